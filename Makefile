@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build modulator bench unit signoff pending cpu test clean
+.PHONY: all build modulator bench spectrum unit signoff pending cpu test clean
 
 all: build
 
@@ -18,6 +18,14 @@ modulator:
 # one bench at one corner while designing: make bench BENCH=resonator CORNER=ss_hot
 bench:
 	signoff sim signoff/dibra.toml $(BENCH) --corner $(CORNER)
+
+# long transistor spectrum, kept out of CI: make spectrum CORNER=ss_hot LEVEL=-2
+LEVEL ?= -6
+spectrum:
+	@mkdir -p build
+	-SPECTRUM_LEVEL_DBFS=$(LEVEL) signoff sim sweeps/spectrum.toml spectrum --corner $(CORNER) \
+		--out build/spectrum/$(CORNER)_$(LEVEL) > build/spectrum_$(CORNER)_$(LEVEL).txt 2>&1
+	tclsh scripts/spectrum_record.tcl build/spectrum_$(CORNER)_$(LEVEL).txt $(CORNER) $(LEVEL) doc/spectrum.md
 
 unit:
 	tclsh tests/all.tcl

@@ -1,0 +1,95 @@
+# Whole modulator on transistors with one input tone, for the modulator and spectrum benches
+
+namespace eval modulator {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable period 3.125e-9
+    variable first_edge 1.0e-9
+    variable full_scale 0.4
+}
+
+proc modulator::require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Writes and runs the deck; returns the mean supply current over the record
+proc modulator::run {folder header netlist vdd ibias code level_dbfs frequency settle record} {
+    variable root
+    variable period
+    variable first_edge
+    variable full_scale
+    set amplitude [expr {$full_scale * pow(10, $level_dbfs / 20.0)}]
+    set stop [expr {$first_edge + ($settle + $record + 1.2) * $period}]
+    set from [expr {$first_edge + $settle * $period}]
+    set to [expr {$first_edge + ($settle + $record) * $period}]
+
+    set deck [file join $folder modulator.sp]
+    set handle [open $deck w]
+    puts $handle "DIBRA modulator with a [format %.1f $level_dbfs] dBFS [format %.4f [expr {$frequency / 1e6}]] MHz tone, code $code
+.include $header
+.include $netlist
+.include [file join $root circuits resonator.sp]
+.include [file join $root circuits dibra.sp]
+* The operating point of the whole modulator does not converge at ss_cold with
+* reltol=1e-4, so this deck goes back to ngspice's default of 1e-3.
+.options num_threads=1 method=gear reltol=1e-3
+.param vdd=$vdd ibias=$ibias
+
+* supply and the bench's V/R current
+vsupply vdd 0 {vdd}
+ibench vdd ibias {ibias}
+
+* 50 ohm per side signal source
+vsigp sigp 0 sin(0 [expr {$amplitude / 2}] $frequency 0 0 30)
+vsign sign 0 sin(0 [expr {-$amplitude / 2}] $frequency 0 0 30)
+rsigp sigp vinp 50
+rsign sign vinn 50
+
+* 320 MHz clock through 50 ohm with 50 ps edges
+vclock clock_source 0 pulse(0 {vdd} $first_edge 50p 50p [expr {$period / 2 - 50e-12}] $period)
+rclock clock_source clk 50
+
+* holding-register drive of the code and the tone controls
+"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
+        puts $handle "vcode$bit code${bit}_drive 0 $level\nrcode$bit code${bit}_drive code$bit 500"
+    }
+    puts $handle "vtone0 tone0 0 0
+vtone1 tone1 0 0
+vtone_en tone_en 0 0
+
+xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en dout0 dout1 dout2 vdd 0 dibra
+
+* logic inputs on dout
+cdout0 dout0 0 10f
+cdout1 dout1 0 10f
+cdout2 dout2 0 10f
+
+.save v(dout0) v(dout1) v(dout2) i(vsupply)
+* a .tran card beside a control block would run the transient twice in batch mode
+.control
+tran 20p $stop 0 20p
+meas tran supply_current avg i(vsupply) from=$from to=$to
+echo \"supply_current = \$&supply_current\"
+wrdata [file join $folder dout.txt] v(dout0) v(dout1) v(dout2)
+* CPU record for CI
+rusage all
+.endc
+.end"
+    close $handle
+
+    set log [file join $folder modulator.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^supply_current\s*=\s*(\S+)} $text -> current] || ![string is double -strict $current]} {
+        error "no supply current in $log"
+    }
+    return $current
+}

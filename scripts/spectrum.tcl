@@ -1,0 +1,46 @@
+# Long spectrum of the whole modulator on transistors: 2048 cycles after 64, tone at bin 513 (80.156 MHz)
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim.tcl]
+source [file join $root scripts modulator_deck.tcl]
+
+proc fail {message} {
+    puts stderr "spectrum.tcl: $message"
+    exit 1
+}
+
+if {[catch {
+    set folder [modulator::require_env SIGNOFF_DIR]
+    set header [modulator::require_env SIGNOFF_HEADER]
+    set netlist [modulator::require_env SIGNOFF_NETLIST]
+    set vdd [modulator::require_env SIGNOFF_VDD]
+    set ibias [modulator::require_env SIGNOFF_IBIAS]
+    set level_dbfs [modulator::require_env SPECTRUM_LEVEL_DBFS]
+} message]} {
+    fail $message
+}
+if {![string is double -strict $level_dbfs]} {
+    fail "SPECTRUM_LEVEL_DBFS is not a number: $level_dbfs"
+}
+
+set settle 64
+set points 2048
+set tone_bin 513
+set frequency [expr {$tone_bin / ($points * $modulator::period)}]
+
+if {[catch {trim::nearest_code $folder $header $netlist $vdd $ibias} code]} {
+    fail "trim failed: $code"
+}
+puts "trim_code = $code"
+puts "level_dbfs = $level_dbfs"
+
+if {[catch {modulator::run $folder $header $netlist $vdd $ibias $code $level_dbfs $frequency $settle $points} current]} {
+    fail $current
+}
+puts [format "power_mw = %.4f" [expr {-$current * $vdd * 1e3}]]
+
+if {[catch {exec python3 [file join $root scripts sndr.py] [file join $folder dout.txt] \
+        --period $modulator::period --first-edge $modulator::first_edge --settle $settle \
+        --points $points --tone-bin $tone_bin --vdd $vdd 2>@1} result]} {
+    fail "spectrum measurement failed: $result"
+}
+puts $result
