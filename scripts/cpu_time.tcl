@@ -21,26 +21,41 @@ foreach path [logs_below $top] {
         set seconds [expr {$seconds + $value}]
     }
     if {$seconds == 0.0} continue
-    # build/signoff/CONFIG/spec/BENCH/CORNER/...
+
+    # build/signoff/CONFIG/spec/BENCH/CORNER/..., one run a corner or sample
     set parts [file split [string range $path [string length $top] end]]
     set index [lsearch $parts spec]
-    set bench [expr {$index >= 0 ? [lindex $parts $index+1] : [lindex $parts 1]}]
-    dict incr runs $bench
-    if {![dict exists $totals $bench]} {
-        dict set totals $bench 0.0
+    if {$index >= 0} {
+        set bench [lindex $parts $index+1]
+        set run [lindex $parts $index+2]
+    } else {
+        set bench [lindex $parts 1]
+        set run [lindex $parts 2]
     }
-    dict set totals $bench [expr {[dict get $totals $bench] + $seconds}]
+    set key [list $bench $run]
+    if {[dict exists $runs {*}$key]} {
+        set seconds [expr {$seconds + [dict get $runs {*}$key]}]
+    }
+    dict set runs {*}$key $seconds
 }
 
-if {[dict size $totals] == 0} {
+if {[dict size $runs] == 0} {
     puts stderr "cpu_time.tcl: no ngspice log under $top"
     exit 1
 }
 set sum 0.0
-puts [format "%-16s %6s %12s" bench logs cpu_minutes]
-foreach bench [lsort [dict keys $totals]] {
-    set minutes [expr {[dict get $totals $bench] / 60.0}]
-    set sum [expr {$sum + $minutes}]
-    puts [format "%-16s %6d %12.2f" $bench [dict get $runs $bench] $minutes]
+puts [format "%-16s %5s %12s %16s %s" bench runs cpu_minutes slowest_minutes slowest_run]
+foreach bench [lsort [dict keys $runs]] {
+    set total 0.0
+    set slowest {}
+    dict for {run seconds} [dict get $runs $bench] {
+        set total [expr {$total + $seconds}]
+        if {$slowest eq {} || $seconds > [lindex $slowest 1]} {
+            set slowest [list $run $seconds]
+        }
+    }
+    set sum [expr {$sum + $total / 60.0}]
+    puts [format "%-16s %5d %12.2f %16.2f %s" $bench [dict size [dict get $runs $bench]] \
+        [expr {$total / 60.0}] [expr {[lindex $slowest 1] / 60.0}] [lindex $slowest 0]]
 }
-puts [format "%-16s %6s %12.2f" total "" $sum]
+puts [format "%-16s %5s %12.2f" total "" $sum]
