@@ -6,8 +6,6 @@
 .subckt cap_unit top bot vss cells=1
 xc top plate cap_cmim w=3.34u l=3.34u m={cells}            ; 17.2 fF a cell
 xr plate bot vss rppd w=0.5u l=7.3u b=0 m={cells}          ; 3.8 kohm a cell, R*C about 65 ps, lead less the loss of the blocks on the nodes
-* bottom-plate parasitic, wire load: Metal5 plate 4.54 um square, 7.1 aF/um2 and 27.5 aF/um
-cbp plate vss {0.65f*cells}
 .ends cap_unit
 
 .subckt cap_bank p n b0 b1 b2 b3 b4 vss
