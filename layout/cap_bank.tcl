@@ -1,6 +1,6 @@
-# cap_bank: common-centroid cap_cmim array with its resistors and switches beside it
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cap_bank.tcl
-# with OUT set to the folder that receives cap_bank.mag and cap_bank_magic.gds.
+# cap_bank: common-centroid cap_cmim array, each unit with its resistor and switches beside it
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cap_bank.tcl
+# writes cap_bank.mag and cap_bank_magic.gds into $OUT (default build/layout).
 
 # sizes, from circuits/cap_bank.sp
 set unit_side 3.34
@@ -13,22 +13,14 @@ set clamp_w 1
 set gate_l 0.13
 
 # array
-set columns {p n n p p n n p}
-set channel 3.9
+set columns {p n n p n p p n}
+set channel 7.0
 set plate_gap 0.66
-set track_pitch 0.6
-set track_w 0.3
-
-# bottom region
-set bus_pitch 0.8
-set bus_w 0.4
-set res_pitch 1.0
-set bit_gap 1.0
+set line_w 0.3
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
 
-# groups of one side, in track slot order
 set groups [list f]
 for {set i [expr {$bits - 1}]} {$i >= 0} {incr i -1} { lappend groups b$i }
 set count(f) $fixed_cells
@@ -37,8 +29,9 @@ for {set i 0} {$i < $bits} {incr i} { set count(b$i) [expr {1 << $i}] }
 set plate [expr {$unit_side + 1.2}]
 set half_plate [expr {$plate / 2.0}]
 set half_top [expr {$unit_side / 2.0 - 0.2}]
-set pitch_x [expr {$plate + $channel}]
-set pitch_y [expr {$plate + $plate_gap}]
+set res_height [expr {$res_l + 1.22}]
+set pitch_y [expr {max($plate + $plate_gap, $res_height + 0.68)}]
+set pair_pitch [expr {2 * $plate + $channel + $plate_gap}]
 
 # drawing helpers, in microns
 proc rect {layer x1 y1 x2 y2} {
@@ -62,9 +55,15 @@ proc hwire {layer y x1 x2 w} {
 }
 
 # Vias below Metal5 are single 0.19 um cuts. Magic draws the metal of a contact no
-# larger than the contact itself, so the wires around each one carry the enclosure.
+# larger than the contact itself, so a pad of each metal is painted around it.
 proc via {type x y} {
+    set pads [dict create via1 {m1 0.3 m2 0.4} via2 {m2 0.4 m3 0.4} via3 {m3 0.4 m4 0.4} via4 {m4 0.4 m5 0.4}]
+    dict for {metal size} [dict get $pads $type] { square $metal $x $y $size }
     square $type $x $y 0.2
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} { via via$level $x $y }
 }
 
 proc label_at {name layer x y} {
@@ -92,9 +91,9 @@ proc device {kind name x y args} {
     magic::gencell sg13g2::$kind $name {*}$args
 }
 
-proc unit_cap {name x y} {
-    global unit_side
-    device cap_cmim $name $x $y w $unit_side l $unit_side
+proc nmos {name x y w} {
+    global gate_l
+    device sg13_lv_nmos $name $x $y w $w l $gate_l nf 1 viasrc 0 viadrn 0 viagate 0 botc 0
 }
 
 drc off
@@ -104,117 +103,187 @@ cellname rename (UNNAMED) cap_bank
 load cap_bank
 
 # site assignment
-# Sites pair up by a half turn about the array centre, so every group placed in pairs
-# has its centroid there. The columns of one side follow ABBA, and the n side copies the
-# p side one column inward, so both halves see the same gradient. The odd singles (bit 0,
-# and the fixed group if its count is odd) take the centre pair of the inner columns.
+# Each n unit sits in the next column of the same row as its p twin, so both halves see
+# the same gradient and a slice's switches sit between its two units. The column pairs
+# alternate pn, np, np, pn, so the p columns are the n columns turned half about the
+# centre and both nodes see the same surroundings. Sites are dealt in quads of one site
+# in each p column, on rows placed evenly about the middle row, so every group of a
+# multiple of four has its centroid at the array centre. What is left over (bit 0 and
+# bit 1) takes the middle row, bit 0 nearest the centre.
 set per_side [expr {$fixed_cells + (1 << $bits) - 1}]
 set rows [expr {($per_side + 3) / 4}]
+if {$rows % 2 == 0} { incr rows }
 set middle [expr {$rows / 2}]
-set p_columns {}
-set n_columns {}
-foreach side $columns column [lsort -integer [lsearch -all $columns *]] {
-    lappend ${side}_columns $column
-}
-lassign $p_columns outer_left inner_left inner_right outer_right
 set last_column [expr {[llength $columns] - 1}]
-
-set pairs {}
-for {set r 0} {$r < $rows} {incr r} {
-    foreach column [list $outer_left $inner_left] {
-        set partner [list [expr {$last_column - $column}] [expr {$rows - 1 - $r}]]
-        if {$column == $inner_left && $rows % 2 == 1 && $r == $middle} continue
-        lappend pairs [list [list $column $r] $partner]
-    }
+set p_columns [lsearch -all $columns p]
+set n_columns [lsearch -all $columns n]
+set twin [dict create]
+foreach column $p_columns { dict set twin $column [expr {$column ^ 1}] }
+if {[llength $p_columns] != 4 || [lsort [concat $p_columns [dict values $twin]]] ne [lsort -integer [lsearch -all $columns *]]} {
+    error "cap_bank: the columns must be four twin pairs"
 }
+lassign $p_columns first_column second_column third_column fourth_column
 
-set singles {}
-set need_pairs {}
-foreach group $groups {
-    if {$count($group) % 2} { lappend singles $group }
-    dict set need_pairs $group [expr {$count($group) / 2}]
+set quads {}
+for {set r 0} {$r < $middle} {incr r} {
+    set mirror [expr {$rows - 1 - $r}]
+    lappend quads [list [list $first_column $r] [list $second_column $mirror] [list $third_column $r] [list $fourth_column $mirror]]
+    lappend quads [list [list $first_column $mirror] [list $second_column $r] [list $third_column $mirror] [list $fourth_column $r]]
 }
-set spare_pairs [expr {[llength $pairs] - [tcl::mathop::+ {*}[dict values $need_pairs]]}]
-if {$spare_pairs < 0 || [llength $singles] > 2} {
+set middle_quad [list [list $second_column $middle] [list $first_column $middle] [list $fourth_column $middle] [list $third_column $middle]]
+
+set need_quads [dict create]
+set rest {}
+foreach group [lreverse $groups] {
+    dict set need_quads $group [expr {$count($group) / 4}]
+    lappend rest {*}[lrepeat [expr {$count($group) % 4}] $group]
+}
+set spare_quads [expr {[llength $quads] - [tcl::mathop::+ {*}[dict values $need_quads]]}]
+if {$spare_quads < 0 || [llength $rest] > 4} {
     error "cap_bank: $per_side units a side do not fit $rows rows"
 }
-if {$rows % 2 == 0 && [llength $singles] > 0} {
-    error "cap_bank: odd groups need an odd row count"
-}
 
-# Deal the pairs to the groups by largest deficit, so each group spreads over the array.
-set total_pairs [llength $pairs]
+# Deal the quads to the groups by largest deficit, so each group spreads over the array.
 set given [dict create]
 foreach group $groups { dict set given $group 0 }
 set k 0
-foreach pair $pairs {
-    set best ""
+foreach quad $quads {
+    set best spare
     set best_deficit -1e9
     foreach group $groups {
-        set wanted [dict get $need_pairs $group]
+        set wanted [dict get $need_quads $group]
         if {[dict get $given $group] >= $wanted} continue
-        set deficit [expr {$wanted * ($k + 1.0) / $total_pairs - [dict get $given $group]}]
+        set deficit [expr {$wanted * ($k + 1.0) / [llength $quads] - [dict get $given $group]}]
         if {$deficit > $best_deficit} {
             set best $group
             set best_deficit $deficit
         }
     }
-    if {$best eq ""} { set best spare }
     if {$best ne "spare"} { dict incr given $best }
-    foreach site $pair { set site_group(p,[join $site ,]) $best }
+    foreach site $quad { set site_group([join $site ,]) $best }
     incr k
 }
-
-# centre pair: the singles, else spares
-set centre_left [list $inner_left $middle]
-set centre_right [list $inner_right $middle]
-lassign [concat $singles spare spare] first second
-set site_group(p,[join $centre_left ,]) $first
-set site_group(p,[join $centre_right ,]) $second
-
-# n side, one column inward; its centre pair is mirrored so bit 0 sits on both sides of the middle
-set inward [dict create $outer_left 1 $inner_left -1 $inner_right 1 $outer_right -1]
-foreach key [array names site_group p,*] {
-    lassign [split [string range $key 2 end] ,] column r
-    set n_column [expr {$column + [dict get $inward $column]}]
-    set site_group(n,$n_column,$r) $site_group($key)
+foreach site $middle_quad group [concat $rest [lrepeat [expr {4 - [llength $rest]}] spare]] {
+    set site_group([join $site ,]) $group
 }
-set n_centre_left [expr {$inner_left + [dict get $inward $inner_left]}]
-set n_centre_right [expr {$inner_right + [dict get $inward $inner_right]}]
-set site_group(n,$n_centre_left,$middle) $second
-set site_group(n,$n_centre_right,$middle) $first
 
-proc site_x {column} { global pitch_x; expr {$column * $pitch_x} }
+# geometry of a column and a row
+proc site_x {column} {
+    global pair_pitch plate channel
+    expr {($column / 2) * $pair_pitch + ($column % 2) * ($plate + $channel)}
+}
 proc site_y {r} { global pitch_y; expr {$r * $pitch_y} }
-proc slot_x {column group} {
-    global groups half_plate track_pitch
-    expr {[site_x $column] + $half_plate + 0.45 + [lsearch $groups $group] * $track_pitch}
+
+# Slice in the channel of one column pair, at the row centre y. x is the channel's left
+# edge. Each plate drops through a via stack to the top of its resistor; the bottom ends
+# meet the switch between them and the clamps to vss.
+set x_gl 2.0
+set x_sw [expr {$channel / 2.0}]
+set x_gr [expr {$channel - 2.0}]
+set x_line {}
+foreach offset {-1.35 -0.75 0.75 1.35 1.95} { lappend x_line [expr {$x_sw + $offset}] }
+set y_head [expr {$res_l / 2.0 + 0.24}]
+set y_switch [expr {-$y_head + 0.43 + $switch_w / 2.0}]
+set y_clamp [expr {$y_switch + ($switch_w - $clamp_w) / 2.0}]
+set y_gate [expr {$y_switch + $switch_w / 2.0 + 0.125}]
+set y_tap [expr {-$pitch_y / 2.0}]
+
+proc plate_drop {x_plate_edge x_res y side} {
+    global y_head
+    set inner [expr {$x_plate_edge - 0.5 * $side}]
+    set outer [expr {$x_res + 0.3 * $side}]
+    rect m5 [expr {min($inner, $outer)}] [expr {$y + 1.5}] [expr {max($inner, $outer)}] [expr {$y + $y_head + 0.2}]
+    stack $x_res [expr {$y + $y_head}] 2 5
 }
 
-# capacitor array
-set track_top [dict create]
+proc slice {name x y group} {
+    global channel half_plate res_w res_l switch_w clamp_w x_gl x_sw x_gr x_line
+    global y_head y_switch y_clamp y_gate y_tap
+    set x_left [expr {$x + 0.75}]
+    set x_right [expr {$x + $channel - 0.75}]
+    device rppd ${name}_rl $x_left $y w $res_w l $res_l bar 0 guard 0
+    device rppd ${name}_rr $x_right $y w $res_w l $res_l bar 0 guard 0
+    plate_drop $x $x_left $y 1
+    plate_drop [expr {$x + $channel}] $x_right $y -1
+
+    # substrate tap and its drop to the vss line
+    box [format %.3fum [expr {$x + 1.6}]] [format %.3fum [expr {$y + $y_tap - 0.15}]] \
+        [format %.3fum [expr {$x + $channel - 1.6}]] [format %.3fum [expr {$y + $y_tap + 0.15}]]
+    sg13g2::subconn_draw
+    stack [expr {$x + $x_sw}] [expr {$y + $y_tap}] 1 4
+
+    set y_bottom [expr {$y - $y_head}]
+    if {$group eq "f"} {
+        hwire m2 $y_bottom $x_left $x_right 0.2
+        stack [expr {$x + $x_sw}] $y_bottom 2 4
+        return
+    }
+
+    set xl [expr {$x + $x_gl}]
+    set xs [expr {$x + $x_sw}]
+    set xr [expr {$x + $x_gr}]
+    nmos ${name}_gl $xl [expr {$y + $y_clamp}] $clamp_w
+    nmos ${name}_sw $xs [expr {$y + $y_switch}] $switch_w
+    nmos ${name}_gr $xr [expr {$y + $y_clamp}] $clamp_w
+
+    # bottom plate nets, Metal2 at the resistor ends
+    set y_stripe_switch [expr {$y + $y_switch - $switch_w / 2.0 - 0.025}]
+    set y_stripe_clamp [expr {$y + $y_clamp - $clamp_w / 2.0 - 0.025}]
+    # The switch reaches its clamps on Metal1, so no Metal2 runs between its two sides.
+    foreach {clamp_x switch_x} [list [expr {$xl + 0.255}] [expr {$xs - 0.255}] [expr {$xr - 0.255}] [expr {$xs + 0.255}]] {
+        vwire m1 $clamp_x [expr {$y_stripe_clamp + 0.1}] [expr {$y_bottom - 0.15}] 0.26
+        vwire m1 $switch_x [expr {$y_stripe_switch + 0.1}] [expr {$y_bottom - 0.13}] 0.26
+        hwire m1 $y_bottom $clamp_x $switch_x 0.26
+        via via1 $clamp_x $y_bottom
+    }
+    hwire m2 $y_bottom $x_left [expr {$xl + 0.255}] 0.2
+    hwire m2 $y_bottom [expr {$xr - 0.255}] $x_right 0.2
+
+    # clamp sources down to the tap
+    foreach sx [list [expr {$xl - 0.255}] [expr {$xr + 0.255}]] {
+        vwire m1 $sx [expr {$y_stripe_clamp + 0.1}] [expr {$y + $y_tap}] 0.26
+    }
+
+    # gates to this bit's line
+    set bit [string range $group 1 end]
+    set line [expr {$x + [lindex $x_line $bit]}]
+    hwire m1 [expr {$y + $y_gate}] [expr {$xl - 0.13}] [expr {max($xr + 0.13, $line)}] 0.16
+    square m1 $line [expr {$y + $y_gate + 0.07}] 0.3
+    stack $line [expr {$y + $y_gate + 0.07}] 1 3
+}
+
+# Spare site: its plates are shorted through a TopVia1 beside the plate, so it is no
+# device and the array stays uniform.
+proc spare_short {x y side} {
+    global half_plate half_top
+    set via_x [expr {$x + ($half_plate + 0.46) * $side}]
+    set plate_edge [expr {$x + ($half_plate - 0.3) * $side}]
+    set top_edge [expr {$x + ($half_top - 0.3) * $side}]
+    set via_far [expr {$via_x + 0.31 * $side}]
+    rect m5 [expr {min($plate_edge, $via_far)}] [expr {$y - 0.31}] [expr {max($plate_edge, $via_far)}] [expr {$y + 0.31}]
+    square via5 $via_x $y 0.62
+    set far [expr {$via_x + 0.73 * $side}]
+    rect m6 [expr {min($top_edge, $far)}] [expr {$y - 0.82}] [expr {max($top_edge, $far)}] [expr {$y + 0.82}]
+}
+
+# capacitor array and slices
 foreach key [lsort [array names site_group]] {
-    lassign [split $key ,] side column r
+    lassign [split $key ,] column r
+    set p_column $column
+    set n_column [dict get $twin $column]
     set group $site_group($key)
-    set x [site_x $column]
     set y [site_y $r]
-    unit_cap c_${side}_${column}_$r $x $y
+    foreach c [list $p_column $n_column] {
+        device cap_cmim c_${c}_$r [site_x $c] $y w $unit_side l $unit_side
+    }
+    set left [expr {min($p_column, $n_column)}]
+    set channel_x [expr {[site_x $left] + $half_plate}]
     if {$group eq "spare"} {
-        # Spare site: its plates are shorted through a TopVia1 beside the plate, so
-        # it is no device and the array stays uniform.
-        set via_x [expr {$x + $half_plate + 0.46}]
-        rect m5 [expr {$x + $half_plate - 0.3}] [expr {$y - 0.31}] [expr {$via_x + 0.31}] [expr {$y + 0.31}]
-        square via5 $via_x $y 0.62
-        rect m6 [expr {$x + $half_top - 0.3}] [expr {$y - 0.82}] [expr {$via_x + 0.73}] [expr {$y + 0.82}]
+        spare_short [site_x $left] $y 1
+        spare_short [site_x [expr {$left + 1}]] $y -1
         continue
     }
-    set track_x [slot_x $column $group]
-    rect m5 [expr {$x + $half_plate - 0.3}] [expr {$y - 0.2}] [expr {$track_x + 0.2}] [expr {$y + 0.2}]
-    via via4 $track_x $y
-    set track_key $side,$group,$column
-    if {![dict exists $track_top $track_key] || [dict get $track_top $track_key] < $y} {
-        dict set track_top $track_key $y
-    }
+    slice s_${left}_$r $channel_x $y $group
 }
 
 # top plates, one TopMetal1 stripe a column
@@ -225,36 +294,48 @@ foreach column [concat $p_columns $n_columns] {
 }
 
 # dummy ring, both plates on vss
-set ring_left -1
-set ring_right [llength $columns]
-set ring_bottom -1
-set ring_top $rows
-for {set column $ring_left} {$column <= $ring_right} {incr column} {
-    foreach r [list $ring_bottom $ring_top] { unit_cap d_${column}_$r [site_x $column] [site_y $r] }
+set ring_left [expr {[site_x 0] - $plate - $plate_gap}]
+set ring_right [expr {[site_x $last_column] + $plate + $plate_gap}]
+set y_ring_bottom [site_y -1]
+set y_ring_top [site_y $rows]
+set ring_x [list $ring_left]
+foreach column [lsearch -all $columns *] { lappend ring_x [site_x $column] }
+lappend ring_x $ring_right
+set k 0
+foreach x $ring_x {
+    device cap_cmim d_bottom_$k $x $y_ring_bottom w $unit_side l $unit_side
+    device cap_cmim d_top_$k $x $y_ring_top w $unit_side l $unit_side
+    incr k
 }
 for {set r 0} {$r < $rows} {incr r} {
-    foreach column [list $ring_left $ring_right] { unit_cap d_${column}_$r [site_x $column] [site_y $r] }
+    device cap_cmim d_left_$r $ring_left [site_y $r] w $unit_side l $unit_side
+    device cap_cmim d_right_$r $ring_right [site_y $r] w $unit_side l $unit_side
 }
-set x_ring_left [site_x $ring_left]
-set x_ring_right [site_x $ring_right]
-set y_ring_bottom [site_y $ring_bottom]
-set y_ring_top [site_y $ring_top]
 foreach {layer half} [list m5 $half_plate m6 $half_top] {
     foreach y [list $y_ring_bottom $y_ring_top] {
-        hwire $layer $y [expr {$x_ring_left - $half}] [expr {$x_ring_right + $half}] [expr {2 * $half}]
-    }
-    foreach x [list $x_ring_left $x_ring_right] {
-        vwire $layer $x [expr {$y_ring_bottom - $half}] [expr {$y_ring_top + $half}] [expr {2 * $half}]
+        hwire $layer $y [expr {$ring_left - $half}] [expr {$ring_right + $half}] [expr {2 * $half}]
     }
 }
-for {set column $ring_left} {$column < $ring_right} {incr column} {
-    foreach y [list $y_ring_bottom $y_ring_top] {
-        square via5 [expr {[site_x $column] + $pitch_x / 2.0}] $y 0.62
-    }
+foreach x [list $ring_left $ring_right] {
+    vwire m5 $x [expr {$y_ring_bottom - $half_plate}] [expr {$y_ring_top + $half_plate}] $plate
+}
+
+# The side dummies tie their top plates outward, so no vss TopMetal1 runs beside the
+# outer columns, which belong to one side only.
+for {set r 0} {$r < $rows} {incr r} {
+    spare_short $ring_left [site_y $r] -1
+    spare_short $ring_right [site_y $r] 1
+}
+set channel_centres {}
+for {set column 0} {$column < $last_column} {incr column 2} {
+    lappend channel_centres [expr {[site_x $column] + $half_plate + $channel / 2.0}]
+}
+foreach x $channel_centres {
+    foreach y [list $y_ring_bottom $y_ring_top] { square via5 $x $y 0.62 }
 }
 
 # node buses on TopMetal2, p over the top row and n over the bottom row
-set bus_left [expr {$x_ring_left - $half_plate - 6.0}]
+set bus_left [expr {$ring_left - $half_plate - 6.0}]
 foreach {side r} [list p [expr {$rows - 1}] n 0] {
     set y [site_y $r]
     set right 0
@@ -265,152 +346,30 @@ foreach {side r} [list p [expr {$rows - 1}] n 0] {
     hwire m7 $y $bus_left $right 2.4
     label_at $side m7 [expr {$bus_left + 1.2}] $y
 }
-label_at vss m6 $x_ring_left [site_y $middle]
+label_at vss m6 $ring_left $y_ring_top
 
-# bottom region: plate buses, resistors, bit straps and switches
-set y_bus0 [expr {$y_ring_bottom - $half_plate - 0.9}]
-set bus_list {}
-foreach side {p n} { foreach group $groups { lappend bus_list $side,$group } }
-foreach name $bus_list {
-    set bus_y($name) [expr {$y_bus0 - [lsearch $bus_list $name] * $bus_pitch}]
-    set bus_span($name) {}
-}
-set y_res [expr {$bus_y([lindex $bus_list end]) - 1.0 - 4.26 - ($res_l - 7.3) / 2.0}]
-set res_half [expr {$res_l / 2.0 + 0.28}]
-set y_head_top [expr {$y_res + $res_half}]
-set y_head_bottom [expr {$y_res - $res_half}]
-
-set y_strap_p [expr {$y_head_bottom - 0.8}]
-set y_strap_n [expr {$y_strap_p - 0.9}]
-set y_row_a [expr {$y_strap_n - 0.6 - $switch_w / 2.0 - 0.275}]
-set y_row_b [expr {$y_row_a - $switch_w / 2.0 - 0.275 - 0.5 - $clamp_w / 2.0 - 0.275}]
-set y_tap_b [expr {$y_row_b - $clamp_w / 2.0 - 0.275 - 0.55}]
-set y_row_c [expr {$y_tap_b - 0.7 - $clamp_w / 2.0 - 0.275}]
-set y_tap_c [expr {$y_row_c - $clamp_w / 2.0 - 0.275 - 0.55}]
-set y_vss [expr {$y_tap_c - 0.8}]
-set y_pin [expr {$y_vss - 1.0}]
-
-# gate head and source/drain stripes of a generated single-finger nmos, from its centre
-proc gate_y {y w} { expr {$y + $w / 2.0 + 0.125} }
-proc stripe_bottom {y w} { expr {$y - $w / 2.0 - 0.025} }
-
-set region_width [expr {2 * $fixed_cells * $res_pitch}]
+# bit lines and vss lines down every channel
+# Every bit's gate runs the same path: one line in each channel and one bus below the ring.
+set y_line_top [expr {$y_last + $pitch_y / 2.0}]
+set y_bus0 [expr {$y_ring_bottom - $half_plate - 0.8}]
 for {set i 0} {$i < $bits} {incr i} {
-    set region_width [expr {$region_width + $bit_gap + (2 << $i) * $res_pitch}]
-}
-set centre_x [expr {([site_x 0] + [site_x $last_column]) / 2.0}]
-set region_left [expr {$centre_x - $region_width / 2.0}]
-
-proc resistor {name x plate_bus} {
-    global res_w res_l y_res y_head_top bus_y bus_span
-    device rppd $name $x $y_res w $res_w l $res_l bar 0 guard 0
-    vwire m2 $x [expr {$y_head_top - 0.2}] [expr {$bus_y($plate_bus) + 0.25}] 0.2
-    via via2 $x $bus_y($plate_bus)
-    lappend bus_span($plate_bus) $x
-}
-
-# fixed pair resistors, straight down to vss
-set x $region_left
-foreach side {p n} {
-    for {set k 0} {$k < $fixed_cells} {incr k} {
-        set rx [expr {$x + $k * $res_pitch + 0.755}]
-        resistor r_${side}_f_$k $rx $side,f
-        vwire m2 $rx [expr {$y_head_bottom + 0.2}] [expr {$y_vss - 0.25}] 0.2
-        via via1 $rx $y_tap_b
-        via via1 $rx $y_tap_c
-        via via2 $rx $y_vss
+    set y_bus [expr {$y_bus0 - $i * 0.8}]
+    foreach centre $channel_centres {
+        set line [expr {$centre - $channel / 2.0 + [lindex $x_line $i]}]
+        vwire m3 $line $y_line_top [expr {$y_bus - 0.25}] $line_w
+        via via2 $line $y_bus
     }
-    set x [expr {$x + $fixed_cells * $res_pitch}]
+    hwire m2 $y_bus [expr {$bus_left}] [expr {[lindex $channel_centres end] + $channel / 2.0}] 0.4
+    label_at b$i m2 [expr {$bus_left + 0.3}] $y_bus
 }
-
-# bits
-for {set i 0} {$i < $bits} {incr i} {
-    set n_units [expr {1 << $i}]
-    set spine_x [expr {$x + $bit_gap / 2.0}]
-    set left [expr {$x + $bit_gap}]
-    set right [expr {$left + 2 * $n_units * $res_pitch}]
-
-    foreach side {p n} offset [list 0 $n_units] {
-        for {set k 0} {$k < $n_units} {incr k} {
-            set rx [expr {$left + ($offset + $k) * $res_pitch + 0.755}]
-            resistor r_${side}_b${i}_$k $rx $side,b$i
-            set strap [set y_strap_$side]
-            vwire m2 $rx [expr {$y_head_bottom + 0.2}] [expr {$strap - 0.25}] 0.2
-            via via2 $rx $strap
-        }
-    }
-    hwire m3 $y_strap_p [expr {$left + 0.1}] [expr {$right - 0.1}] $bus_w
-    hwire m3 $y_strap_n [expr {$left + 0.1}] [expr {$right - 0.1}] $bus_w
-
-    # Switch between the plates in row a, clamps to vss in rows b and c, one of each in every 2 um cell
-    for {set k 0} {$k < $n_units} {incr k} {
-        set cell [expr {$left + 2 * $k * $res_pitch}]
-        set xa [expr {$cell + 0.5}]
-        set xb [expr {$cell + 1.5}]
-        device sg13_lv_nmos s_b${i}_$k $xa $y_row_a w $switch_w l $gate_l nf 1 viasrc 0 viadrn 0 viagate 0 botc 0
-        device sg13_lv_nmos g_p_b${i}_$k $xb $y_row_b w $clamp_w l $gate_l nf 1 viasrc 0 viadrn 0 viagate 0 botc 0
-        device sg13_lv_nmos g_n_b${i}_$k $xb $y_row_c w $clamp_w l $gate_l nf 1 viasrc 0 viadrn 0 viagate 0 botc 0
-
-        set bottom_a [stripe_bottom $y_row_a $switch_w]
-        set bottom_b [stripe_bottom $y_row_b $clamp_w]
-        set bottom_c [stripe_bottom $y_row_c $clamp_w]
-        foreach {sx y_from strap} [list \
-                [expr {$xa - 0.255}] $bottom_a $y_strap_p \
-                [expr {$xa + 0.255}] $bottom_a $y_strap_n \
-                [expr {$xb - 0.255}] $bottom_b $y_strap_p \
-                [expr {$xb + 0.255}] $bottom_c $y_strap_n] {
-            via via1 $sx [expr {$y_from + 0.2}]
-            vwire m2 $sx [expr {$y_from + 0.05}] [expr {$strap + 0.25}] 0.2
-            via via2 $sx $strap
-        }
-        vwire m1 [expr {$xb + 0.255}] [expr {$bottom_b + 0.1}] $y_tap_b 0.26
-        vwire m1 [expr {$xb - 0.255}] [expr {$bottom_c + 0.1}] $y_tap_c 0.26
-    }
-
-    # gate straps to the spine; every spine has the same length
-    foreach y [list [gate_y $y_row_a $switch_w] [gate_y $y_row_b $clamp_w] [gate_y $y_row_c $clamp_w]] {
-        hwire m1 $y $spine_x [expr {$right - 0.37}] 0.16
-        square m1 $spine_x $y 0.3
-        via via1 $spine_x $y
-    }
-    vwire m2 $spine_x [expr {[gate_y $y_row_a $switch_w] + 0.15}] $y_pin 0.2
-    label_at b$i m2 $spine_x [expr {$y_pin + 0.1}]
-
-    set x $right
-}
-set region_right $x
-
-# substrate taps under rows b and c, and the vss strap
-foreach y [list $y_tap_b $y_tap_c] {
-    box [format %.3fum [expr {$region_left + 0.3}]] [format %.3fum [expr {$y - 0.15}]] \
-        [format %.3fum [expr {$region_right - 0.3}]] [format %.3fum [expr {$y + 0.15}]]
-    sg13g2::subconn_draw
-}
-set vss_left [expr {min($region_left, $x_ring_left - 0.5)}]
-set vss_right [expr {max($region_right, $x_ring_right + 0.5)}]
-hwire m3 $y_vss $vss_left $vss_right $bus_w
-foreach x [list $x_ring_left $x_ring_right] {
-    vwire m4 $x [expr {$y_vss - 0.25}] [expr {$y_ring_bottom + 0.25}] 0.3
-    via via3 $x $y_vss
-    via via4 $x $y_ring_bottom
-}
-
-# plate tracks down the channels to their buses
-dict for {track_key y_top} $track_top {
-    lassign [split $track_key ,] side group column
-    set track_x [slot_x $column $group]
-    set y_bus $bus_y($side,$group)
-    vwire m4 $track_x [expr {$y_top + 0.2}] [expr {$y_bus - 0.25}] $track_w
-    via via3 $track_x $y_bus
-    lappend bus_span($side,$group) $track_x
-}
-foreach name $bus_list {
-    set xs [lsort -real $bus_span($name)]
-    hwire m3 $bus_y($name) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $bus_w
+foreach centre $channel_centres {
+    vwire m4 $centre [expr {$y_ring_top + 0.3}] [expr {$y_ring_bottom - 0.3}] $line_w
+    via via4 $centre $y_ring_bottom
+    via via4 $centre $y_ring_top
 }
 
 select top cell
-puts "cap_bank: [llength [array names site_group]] sites, $rows rows, bbox [box values]"
+puts "cap_bank: [array size site_group] site pairs, $rows rows, bbox [box values]"
 cd $out
 save cap_bank
 gds write cap_bank_magic.gds
