@@ -133,19 +133,19 @@ for {set r 0} {$r < $middle} {incr r} {
 set middle_quad [list [list $second_column $middle] [list $first_column $middle] [list $fourth_column $middle] [list $third_column $middle]]
 
 set need_quads [dict create]
-set rest {}
+set rest_pairs {}
+set rest_singles {}
 foreach group [lreverse $groups] {
     dict set need_quads $group [expr {$count($group) / 4}]
-    lappend rest {*}[lrepeat [expr {$count($group) % 4}] $group]
-}
-set spare_quads [expr {[llength $quads] - [tcl::mathop::+ {*}[dict values $need_quads]]}]
-if {$spare_quads < 0 || [llength $rest] > 4} {
-    error "cap_bank: $per_side units a side do not fit $rows rows"
+    set left_over [expr {$count($group) % 4}]
+    if {$left_over >= 2} { lappend rest_pairs $group }
+    if {$left_over % 2} { lappend rest_singles $group }
 }
 
 # Deal the quads to the groups by largest deficit, so each group spreads over the array.
 set given [dict create]
 foreach group $groups { dict set given $group 0 }
+set spare_quads {}
 set k 0
 foreach quad $quads {
     set best spare
@@ -159,12 +159,44 @@ foreach quad $quads {
             set best_deficit $deficit
         }
     }
-    if {$best ne "spare"} { dict incr given $best }
+    if {$best eq "spare"} {
+        lappend spare_quads $quad
+    } else {
+        dict incr given $best
+    }
     foreach site $quad { set site_group([join $site ,]) $best }
     incr k
 }
-foreach site $middle_quad group [concat $rest [lrepeat [expr {4 - [llength $rest]}] spare]] {
+if {[tcl::mathop::+ {*}[dict values $given]] < [tcl::mathop::+ {*}[dict values $need_quads]]} {
+    error "cap_bank: $per_side units a side do not fit $rows rows"
+}
+
+# Left-over pairs keep their two units on mirrored rows: the middle quad holds one pair
+# between two singles, and spare quads take two pairs each.
+set slots [list [list [lindex $middle_quad 0]] [lrange $middle_quad 1 2] [list [lindex $middle_quad 3]]]
+foreach quad $spare_quads {
+    lassign $quad first second third fourth
+    lappend slots [list $first $fourth] [list $second $third]
+}
+set taken {}
+foreach group $rest_pairs {
+    set found ""
+    foreach slot $slots { if {[llength $slot] == 2 && [lsearch -exact $taken $slot] < 0} { set found $slot; break } }
+    if {$found eq ""} { error "cap_bank: no room left for the rest of group $group" }
+    lappend taken $found
+    foreach site $found { set site_group([join $site ,]) $group }
+}
+set free_sites {}
+foreach slot $slots { if {[lsearch -exact $taken $slot] < 0} { lappend free_sites {*}$slot } }
+foreach group $rest_singles site [lrange $free_sites 0 [expr {[llength $rest_singles] - 1}]] {
+    if {$site eq ""} { error "cap_bank: no room left for the rest of group $group" }
     set site_group([join $site ,]) $group
+}
+foreach site [lrange $free_sites [llength $rest_singles] end] {
+    if {![info exists site_group([join $site ,])]} { set site_group([join $site ,]) spare }
+}
+foreach site $middle_quad {
+    if {![info exists site_group([join $site ,])]} { set site_group([join $site ,]) spare }
 }
 
 # geometry of a column and a row

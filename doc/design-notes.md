@@ -87,3 +87,11 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **Clock edges of 85 to 106 ps at ss_cold.** Drain self-loading and the cross-coupled inverters fighting the skew. Fingered drivers, a transmission-gate path that matches the ckb delay, and weaker keepers.
 
 **Threshold bench read 143 mV.** The bench held inn fixed, which moved the pair's common mode. It now drives the inputs symmetrically and reads 150.0 mV.
+
+## Drawn resonator cells
+
+Figures in this section come from the extracted cap_bank (Magic, capacitance only) unless they are marked as schematic, from `signoff sim signoff/resonator.toml bank_cells --corner tt` and `signoff sim signoff/dibra.toml resonator --corner tt`, run on 2026-12-20.
+
+**Plates routed to shared switches.** The first drawing tied the plates of each bit together under the array and put the bit's resistors and switches in rows below it, so the schematic could stay as it was. Long Metal4 plate tracks side by side in the channels and the bp/bn straps of the switch rows coupled 25 to 50 fF between nets that carry signal when a bit is off. The bank alone read C0 = 491 fF and C31 = 795 fF (ratio 1.62) against 304 fF and 742 fF on the schematic (ratio 2.44), and the MSB step was 0.55 LSB short. The bank is now drawn in slices: each p unit has its n twin in the next column of the same row, and the two resistors, the switch and the clamps sit in the channel between them, so no plate net leaves its unit. The schematic lists the same slices (cap_slice) so LVS can match them. The bank then read C0 = 410 fF, C31 = 814 fF and an MSB step 0.14 LSB short.
+
+**Outer columns against the dummy ring.** With the pair orientation pn, np, pn, np both outer columns were p, and only p faced the vss plates and TopMetal1 of the dummy ring. Node p read 37 fF to vss against 23 fF for n. The pairs now run pn, np, np, pn, so the p columns are the n columns turned half about the centre, and the side dummies tie their top plates outward through a TopVia1. Each node now reads 28 fF to vss, with 8 fF between p and n where the two inner pairs meet. Groups of a multiple of four are dealt in quads with one unit in each p column, so their centroids still sit at the array centre. Bit 1 and bit 0 share the middle row, half a column off the centre.
