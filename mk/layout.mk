@@ -3,7 +3,7 @@
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
-LAYOUT_CELLS := cap_bank
+LAYOUT_CELLS := cap_bank ota
 
 .PHONY: layout layout-png
 
