@@ -57,21 +57,21 @@ proc fingers {pattern specs} {
 set rows {}
 
 set specs [dict create \
-    t1 [list xt1 $tail_w $mirror_l bias vss s1 top] \
-    t2 [list xt2 $tail_w $mirror_l bias vss s2 top]]
+    t1 [list xt1 $tail_w $mirror_l bias s1] \
+    t2 [list xt2 $tail_w $mirror_l bias s2]]
 # The source nets s1 and s2 keep to opposite sides of the tail and pair rows, because
 # about 1 fF between them spends the resonator's Q margin.
-lappend rows [list tail nmos [fingers [abba t1 t2 8] $specs] {{s2 vss} {bias s1}}]
+lappend rows [list tail nmos [fingers [abba t1 t2 4] $specs] {{s2 - - vss} {bias - - s1}} shared]
 
 set specs [dict create \
     m1 [list xm1 $pair_w $pair_l gp s1 fn top] \
     m2 [list xm2 $pair_w $pair_l gn s2 fp bottom]]
-lappend rows [list pair nmos [fingers [abba m1 m2 4] $specs] {{s1 vss gn} {fn gp fp s2}}]
+lappend rows [list pair nmos [fingers [abba m1 m2 4] $specs] {{s1 - - vss gn} {fn - gp - fp - - s2}}]
 
 set specs [dict create \
-    s1 [list xs1 $sink_w $mirror_l bias vss ap top] \
-    s2 [list xs2 $sink_w $mirror_l bias vss an top]]
-lappend rows [list sink nmos [fingers [abba s1 s2 8] $specs]]
+    s1 [list xs1 $sink_w $mirror_l bias ap] \
+    s2 [list xs2 $sink_w $mirror_l bias an]]
+lappend rows [list sink nmos [fingers [abba s1 s2 4] $specs] {{vss} {bias - ap - - an}} shared]
 
 lappend rows [list bias_n nmos [list \
     [list xta $bias_w $mirror_l bias vss sa top] \
@@ -84,7 +84,7 @@ set specs [dict create \
     c1 [list xnc1 $cascode_n_w $cascode_n_l vcn ap outp top] \
     c2 [list xnc2 $cascode_n_w $cascode_n_l vcn an outn top]]
 lappend rows [list cascode_n nmos [concat [fingers [abba c1 c2 2] $specs] \
-    [list [list xncb $bias_w $cascode_n_l vcn rn vcn top]]]]
+    [list [list xncb $bias_w $cascode_n_l vcn rn vcn top]]] {{ap - - vss rn - - an} {vcn outp - - - outn}}]
 
 # The sensing devices are single fingers in the schematic, so the two pairs are
 # interleaved as whole devices, output sides outermost.
@@ -98,9 +98,9 @@ lappend rows [list sense nmos [list \
     [list xnd 1 $steer_l cmfb_out vss cmfb_out top]]]
 
 set specs [dict create \
-    p1 [list xp1 $fold_w $fold_l pr vdd fp top] \
-    p2 [list xp2 $fold_w $fold_l pr vdd fn top]]
-lappend rows [list fold pmos [fingers [abba p1 p2 $fold_fingers] $specs] {{vdd} {fp pr fn}}]
+    p1 [list xp1 $fold_w $fold_l pr fp] \
+    p2 [list xp2 $fold_w $fold_l pr fn]]
+lappend rows [list fold pmos [fingers [abba p1 p2 [expr {$fold_fingers / 2}]] $specs] {{vdd} {pr - - fp - - fn}} shared]
 
 lappend rows [list bias_p pmos [list \
     [list xls1 7 $fold_l pr vdd gp top] \
@@ -113,7 +113,7 @@ set specs [dict create \
     k2 [list xc2 $cascode_p_w $cascode_p_l vcp fn outn top]]
 lappend rows [list cascode_p pmos [concat [fingers [abba k1 k2 8] $specs] [list \
     [list xpbc 4 $cascode_p_l vcp pf pr top] \
-    [list xpcb 4 $cascode_p_l vcp rp vcp top]]]]
+    [list xpcb 4 $cascode_p_l vcp rp vcp top]]] {{fp - - pf vdd rp - - fn} {vcp outp - - pr - - outn}}]
 
 lappend rows [list load_p pmos [list \
     [list xda 2 0.3 da vdd da top] \
@@ -235,10 +235,12 @@ proc draw_row {name kind fingers y_base order} {
         lappend below $gate
     }
 
-    # A row may set its own strap order, lowest first, to keep given nets apart.
+    # A row may set its own strap order, lowest first, with - for an empty track. Two
+    # empty tracks cut the sidewall coupling of a 0.4 um gap to a fifth.
     if {[llength $order]} {
         lassign $order ordered_below ordered_above
-        if {[lsort [concat $below $above]] ne [lsort [concat $ordered_below $ordered_above]]} {
+        set ordered_nets [lsearch -all -inline -not [concat $ordered_below $ordered_above] -]
+        if {[lsort [concat $below $above]] ne [lsort $ordered_nets]} {
             error "ota: row $name orders [concat $ordered_below $ordered_above] but has [concat $below $above]"
         }
         set below $ordered_below
@@ -302,7 +304,7 @@ proc draw_row {name kind fingers y_base order} {
     }
     set x_end [expr {$x + $pitch}]
 
-    foreach net [concat $below $above] {
+    foreach net [lsearch -all -inline -not [concat $below $above] -] {
         set y [strap_y $net]
         hwire m3 $y -1.0 $x_end $strap_w
         lappend strap_ends [list $net $y $x_end]
@@ -344,11 +346,99 @@ proc draw_row {name kind fingers y_base order} {
     return [list [expr {$y_top_straps + [llength $above] * $strap_pitch + 0.2}] $x_end]
 }
 
+# A row of one multi-finger device whose fingers share their diffusion: fingers go in
+# pairs around a shared drain, with sources on the rail between pairs, and one dummy
+# finger with its gate on the rail at each end. pairs lists each pair's device as
+# name width length gate drain.
+proc draw_shared_row {name kind pairs y_base order} {
+    global strap_pitch strap_w strap_ends
+    set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+    lassign [lindex $pairs 0] - w l gate
+    set fingers [expr {2 * [llength $pairs] + 2}]
+    set step [expr {$l + 0.38}]
+    lassign $order below above
+    set y_bottom_straps [expr {$y_base + 1.05}]
+    set ya [expr {$y_bottom_straps + [llength $below] * $strap_pitch + 1.0 + $w / 2.0}]
+    set y_top_straps [expr {$ya + $w / 2.0 + 1.0}]
+    set strap_of [dict create]
+    foreach net $below k [lsearch -all $below *] { dict set strap_of $net [expr {$y_bottom_straps + $k * $strap_pitch}] }
+    foreach net $above k [lsearch -all $above *] { dict set strap_of $net [expr {$y_top_straps + $k * $strap_pitch}] }
+
+    set x_centre [expr {1.5 + ($fingers / 2.0) * $step}]
+    set origin [expr {$ya + 0.095}]
+    set centre [expr {$kind eq "pmos" ? $origin - 0.065 : $origin}]
+    device sg13_lv_$kind ${name}_shared $x_centre $centre w $w l $l nf $fingers viasrc 0 viadrn 0 viagate 0 botc 0
+    set stripe_low [expr {$ya - $w / 2.0 + 0.07}]
+    set stripe_high [expr {$ya + $w / 2.0 - 0.07}]
+    set head [expr {$ya + $w / 2.0 + 0.22}]
+    proc stripe_x {k} [list expr "$x_centre + (\$k - $fingers / 2.0) * $step"]
+
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [stripe_x $k]
+        set net $rail
+        if {$k % 2 == 0 && $k > 0 && $k < $fingers} { set net [lindex $pairs [expr {$k / 2 - 1}] 4] }
+        set strap [dict get $strap_of $net]
+        if {$strap > $ya} {
+            square via1 $x [expr {$stripe_high - 0.15}] 0.2
+            vwire m2 $x [expr {$stripe_high - 0.3}] [expr {$strap + 0.25}] 0.2
+        } else {
+            square via1 $x [expr {$stripe_low + 0.15}] 0.2
+            vwire m2 $x [expr {$stripe_low + 0.3}] [expr {$strap - 0.25}] 0.2
+        }
+        square via2 $x $strap 0.2
+    }
+
+    # dummy gates to their outer stripe, the others on one strap jogged past the dummy
+    set half_head [expr {$l / 2.0 - 0.02}]
+    foreach finger [list 0 [expr {$fingers - 1}]] outer [list 0 $fingers] {
+        set gx [expr {([stripe_x $finger] + [stripe_x [expr {$finger + 1}]]) / 2.0}]
+        vwire m1 [stripe_x $outer] $stripe_high [expr {$head + 0.08}] 0.26
+        hwire m1 $head [stripe_x $outer] $gx 0.16
+    }
+    set first_gate [expr {([stripe_x 1] + [stripe_x 2]) / 2.0}]
+    set last_gate [expr {([stripe_x [expr {$fingers - 1}]] + [stripe_x [expr {$fingers - 2}]]) / 2.0}]
+    hwire m1 $head [expr {$first_gate - $half_head}] [expr {$last_gate + $half_head}] 0.16
+    set jog [expr {$head + 0.4}]
+    vwire m1 [expr {$first_gate - $half_head + 0.08}] $head $jog 0.16
+    hwire m1 $jog 0.05 [expr {$first_gate - $half_head + 0.16}] 0.16
+    set strap [dict get $strap_of $gate]
+    vwire m1 0.2 [expr {$jog - 0.08}] $strap 0.3
+    stack 0.2 $strap 1 3
+
+    set x_end [expr {[stripe_x $fingers] + 1.5}]
+    foreach net [lsearch -all -inline -not [concat $below $above] -] {
+        set y [dict get $strap_of $net]
+        hwire m3 $y -1.0 $x_end $strap_w
+        lappend strap_ends [list $net $y $x_end]
+    }
+
+    set y_tap [expr {$y_base + 0.25}]
+    if {$kind eq "pmos"} {
+        rect nwell -0.5 [expr {$y_tap - 0.6}] [expr {$x_end + 0.5}] [expr {$ya + $w / 2.0 + 0.9}]
+        rect nsd 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
+        rect nsc 0.67 [expr {$y_tap - 0.08}] [expr {$x_end - 0.27}] [expr {$y_tap + 0.08}]
+        rect m1 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
+    } else {
+        box [format %.3fum 0.7] [format %.3fum [expr {$y_tap - 0.15}]] [format %.3fum [expr {$x_end - 0.4}]] [format %.3fum [expr {$y_tap + 0.15}]]
+        sg13g2::subconn_draw
+    }
+    stack 0.9 $y_tap 1 3
+    hwire m3 $y_tap -1.0 1.1 $strap_w
+    lappend strap_ends [list $rail $y_tap 1.1]
+
+    set top_used [expr {[llength $above] ? [llength $above] : 0}]
+    return [list [expr {$y_top_straps + $top_used * $strap_pitch + 0.2}] $x_end]
+}
+
 set y 0.0
 set width 0.0
 foreach row $rows {
-    lassign $row name kind fingers order
-    lassign [draw_row $name $kind $fingers $y $order] y x_end
+    lassign $row name kind fingers order shared
+    if {$shared eq "shared"} {
+        lassign [draw_shared_row $name $kind $fingers $y $order] y x_end
+    } else {
+        lassign [draw_row $name $kind $fingers $y $order] y x_end
+    }
     dict set row_end $name $x_end
     set width [expr {max($width, $x_end)}]
     puts "ota: row $name ends at [format %.2f $y]"
