@@ -95,3 +95,7 @@ Figures in this section come from the extracted cap_bank (Magic, capacitance onl
 **Plates routed to shared switches.** The first drawing tied the plates of each bit together under the array and put the bit's resistors and switches in rows below it, so the schematic could stay as it was. Long Metal4 plate tracks side by side in the channels and the bp/bn straps of the switch rows coupled 25 to 50 fF between nets that carry signal when a bit is off. The bank alone read C0 = 491 fF and C31 = 795 fF (ratio 1.62) against 304 fF and 742 fF on the schematic (ratio 2.44), and the MSB step was 0.55 LSB short. The bank is now drawn in slices: each p unit has its n twin in the next column of the same row, and the two resistors, the switch and the clamps sit in the channel between them, so no plate net leaves its unit. The schematic lists the same slices (cap_slice) so LVS can match them. The bank then read C0 = 410 fF, C31 = 814 fF and an MSB step 0.14 LSB short.
 
 **Outer columns against the dummy ring.** With the pair orientation pn, np, pn, np both outer columns were p, and only p faced the vss plates and TopMetal1 of the dummy ring. Node p read 37 fF to vss against 23 fF for n. The pairs now run pn, np, np, pn, so the p columns are the n columns turned half about the centre, and the side dummies tie their top plates outward through a TopVia1. Each node now reads 28 fF to vss, with 8 fF between p and n where the two inner pairs meet. Groups of a multiple of four are dealt in quads with one unit in each p column, so their centroids still sit at the array centre. Bit 1 and bit 0 share the middle row, half a column off the centre.
+
+**OTA rows of separate fingers.** The first OTA drawing placed every finger as a device of its own, so the row of folding sources ran 121 um, and every Metal4 trunk ran the whole 196 um height at 0.7 um pitch. The extracted OTA read 320 uS and 4.8 degrees of lag at tt against 352 uS and 3.0 degrees on the schematic (ota_cell bench). The outp and outn trunks coupled 33 fF, and s1 and s2 coupled 29 fF because their straps ran side by side out to the degeneration resistors. The source nets now keep to opposite sides of the tail and pair rows and each has its own trunk beside its own half of the resistor, trunks are only as long as their net with a quiet trunk between two differential ones, and the tail, fixed sinks and folding sources are each one device whose fingers share their diffusion. The same bench then read s1 to s2 0.08 fF, s1 and s2 to vss 6.7 and 11.0 fF, and at tt 320 uS and 4.29 degrees. Over the corners the lag is 3.77 to 5.20 degrees against 2.46 to 3.85 on the schematic, which is still open.
+
+**Sensing pairs split in two.** Each sensing device was drawn as two fingers of half width to interleave the pairs, and LVS refused them, because it compares finger widths and the schematic has one finger. The two pairs are now interleaved as whole devices, output sides outermost.
