@@ -6,23 +6,35 @@
 # A device of ng fingers in circuits/ota.sp is drawn as ng fingers of w/ng, because LVS
 # compares finger widths. Every row has a dummy at each end with all its terminals on
 # the rail.
-set pair_w 4
-set pair_l 0.15
-set tail_w 5
-set sink_w 5.5
+# device sizes as in circuits/ota.sp: total width, length, fingers
+set tail_w 40
+set tail_ng 8
+set sink_w 44
+set sink_ng 8
 set mirror_l 1
-set bias_w 4
-set fold_w 5
+set pair_w 16
+set pair_l 0.15
+set pair_ng 4
+set fold_w 140
 set fold_l 0.8
-set fold_fingers 28
-set cascode_p_w 4
+set fold_ng 28
+set cascode_p_w 32
 set cascode_p_l 0.3
-set cascode_n_w 5
+set cascode_p_ng 8
+set cascode_n_w 10
 set cascode_n_l 0.8
+set cascode_n_ng 2
+set mirror_n_w 4
+set cascode_ref_n_w 4
+set mirror_p_w 7
+set cascode_ref_p_w 4
 set sense_w 4
 set sense_l 0.5
 set steer_w 3
 set steer_l 0.5
+set cmfb_diode_w 1
+set load_w 2
+set load_l 0.3
 
 # resistors: net_a net_b width total_length segments
 set resistors {
@@ -57,34 +69,34 @@ proc fingers {pattern specs} {
 set rows {}
 
 set specs [dict create \
-    t1 [list xt1 $tail_w $mirror_l bias s1] \
-    t2 [list xt2 $tail_w $mirror_l bias s2]]
+    t1 [list xt1 [expr {double($tail_w) / $tail_ng}] $mirror_l bias s1] \
+    t2 [list xt2 [expr {double($tail_w) / $tail_ng}] $mirror_l bias s2]]
 # The source nets s1 and s2 keep to opposite sides of the tail and pair rows, because
 # about 1 fF between them spends the resonator's Q margin.
-lappend rows [list tail nmos [fingers [abba t1 t2 4] $specs] {{s2 - - vss} {bias - - s1}} shared]
+lappend rows [list tail nmos [fingers [abba t1 t2 [expr {$tail_ng / 2}]] $specs] {{s2 - - vss} {bias - - s1}} shared]
 
 set specs [dict create \
-    m1 [list xm1 $pair_w $pair_l gp s1 fn top] \
-    m2 [list xm2 $pair_w $pair_l gn s2 fp bottom]]
-lappend rows [list pair nmos [fingers [abba m1 m2 4] $specs] {{s1 - - vss gn} {fn - gp - fp - - s2}}]
+    m1 [list xm1 [expr {double($pair_w) / $pair_ng}] $pair_l gp s1 fn top] \
+    m2 [list xm2 [expr {double($pair_w) / $pair_ng}] $pair_l gn s2 fp bottom]]
+lappend rows [list pair nmos [fingers [abba m1 m2 $pair_ng] $specs] {{s1 - - vss gn} {fn - gp - fp - - s2}}]
 
 set specs [dict create \
-    s1 [list xs1 $sink_w $mirror_l bias ap] \
-    s2 [list xs2 $sink_w $mirror_l bias an]]
-lappend rows [list sink nmos [fingers [abba s1 s2 4] $specs] {{vss} {bias - ap - - an}} shared]
+    s1 [list xs1 [expr {double($sink_w) / $sink_ng}] $mirror_l bias ap] \
+    s2 [list xs2 [expr {double($sink_w) / $sink_ng}] $mirror_l bias an]]
+lappend rows [list sink nmos [fingers [abba s1 s2 [expr {$sink_ng / 2}]] $specs] {{vss} {bias - ap - - an}} shared]
 
 lappend rows [list bias_n nmos [list \
-    [list xta $bias_w $mirror_l bias vss sa top] \
-    [list xnm0 $bias_w $mirror_l bias vss pr top] \
-    [list xnb $bias_w $mirror_l bias vss bias top] \
-    [list xnm1 $bias_w $mirror_l bias vss vcp top] \
-    [list xtb $bias_w $mirror_l bias vss sb top]]]
+    [list xta $mirror_n_w $mirror_l bias vss sa top] \
+    [list xnm0 $mirror_n_w $mirror_l bias vss pr top] \
+    [list xnb $mirror_n_w $mirror_l bias vss bias top] \
+    [list xnm1 $mirror_n_w $mirror_l bias vss vcp top] \
+    [list xtb $mirror_n_w $mirror_l bias vss sb top]]]
 
 set specs [dict create \
-    c1 [list xnc1 $cascode_n_w $cascode_n_l vcn ap outp top] \
-    c2 [list xnc2 $cascode_n_w $cascode_n_l vcn an outn top]]
-lappend rows [list cascode_n nmos [concat [fingers [abba c1 c2 2] $specs] \
-    [list [list xncb $bias_w $cascode_n_l vcn rn vcn top]]] {{ap - - vss rn - - an} {vcn outp - - - outn}}]
+    c1 [list xnc1 [expr {double($cascode_n_w) / $cascode_n_ng}] $cascode_n_l vcn ap outp top] \
+    c2 [list xnc2 [expr {double($cascode_n_w) / $cascode_n_ng}] $cascode_n_l vcn an outn top]]
+lappend rows [list cascode_n nmos [concat [fingers [abba c1 c2 $cascode_n_ng] $specs] \
+    [list [list xncb $cascode_ref_n_w $cascode_n_l vcn rn vcn top]]] {{ap - - vss rn - - an} {vcn outp - - - outn}}]
 
 # The sensing devices are single fingers in the schematic, so the two pairs are
 # interleaved as whole devices, output sides outermost.
@@ -95,30 +107,30 @@ lappend rows [list sense nmos [list \
     [list xb1 $sense_w $sense_l outn sb da top] \
     [list xf1 $steer_w $steer_l cmfb_in vss ap top] \
     [list xf2 $steer_w $steer_l cmfb_in vss an top] \
-    [list xnd 1 $steer_l cmfb_out vss cmfb_out top]]]
+    [list xnd $cmfb_diode_w $steer_l cmfb_out vss cmfb_out top]]]
 
 set specs [dict create \
-    p1 [list xp1 $fold_w $fold_l pr fp] \
-    p2 [list xp2 $fold_w $fold_l pr fn]]
-lappend rows [list fold pmos [fingers [abba p1 p2 [expr {$fold_fingers / 2}]] $specs] {{vdd} {pr - - fp - - fn}} shared]
+    p1 [list xp1 [expr {double($fold_w) / $fold_ng}] $fold_l pr fp] \
+    p2 [list xp2 [expr {double($fold_w) / $fold_ng}] $fold_l pr fn]]
+lappend rows [list fold pmos [fingers [abba p1 p2 [expr {$fold_ng / 2}]] $specs] {{vdd} {pr - - fp - - fn}} shared]
 
 lappend rows [list bias_p pmos [list \
-    [list xls1 7 $fold_l pr vdd gp top] \
-    [list xpm1 7 $fold_l pr vdd vcn top] \
-    [list xpb 7 $fold_l pr vdd pf top] \
-    [list xls2 7 $fold_l pr vdd gn top]]]
+    [list xls1 $mirror_p_w $fold_l pr vdd gp top] \
+    [list xpm1 $mirror_p_w $fold_l pr vdd vcn top] \
+    [list xpb $mirror_p_w $fold_l pr vdd pf top] \
+    [list xls2 $mirror_p_w $fold_l pr vdd gn top]]]
 
 set specs [dict create \
-    k1 [list xc1 $cascode_p_w $cascode_p_l vcp fp outp top] \
-    k2 [list xc2 $cascode_p_w $cascode_p_l vcp fn outn top]]
-lappend rows [list cascode_p pmos [concat [fingers [abba k1 k2 8] $specs] [list \
-    [list xpbc 4 $cascode_p_l vcp pf pr top] \
-    [list xpcb 4 $cascode_p_l vcp rp vcp top]]] {{fp - - pf vdd rp - - fn} {vcp outp - - pr - - outn}}]
+    k1 [list xc1 [expr {double($cascode_p_w) / $cascode_p_ng}] $cascode_p_l vcp fp outp top] \
+    k2 [list xc2 [expr {double($cascode_p_w) / $cascode_p_ng}] $cascode_p_l vcp fn outn top]]
+lappend rows [list cascode_p pmos [concat [fingers [abba k1 k2 $cascode_p_ng] $specs] [list \
+    [list xpbc $cascode_ref_p_w $cascode_p_l vcp pf pr top] \
+    [list xpcb $cascode_ref_p_w $cascode_p_l vcp rp vcp top]]] {{fp - - pf vdd rp - - fn} {vcp outp - - pr - - outn}}]
 
 lappend rows [list load_p pmos [list \
-    [list xda 2 0.3 da vdd da top] \
-    [list xdb 2 0.3 db vdd db bottom] \
-    [list xpc 2 0.3 da vdd cmfb_out top]]]
+    [list xda $load_w $load_l da vdd da top] \
+    [list xdb $load_w $load_l db vdd db bottom] \
+    [list xpc $load_w $load_l da vdd cmfb_out top]]]
 
 # drawing helpers, in microns
 proc rect {layer x1 y1 x2 y2} {
