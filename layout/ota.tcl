@@ -65,7 +65,7 @@ proc fingers {pattern specs} {
     return $row
 }
 
-# rows, bottom to top
+# rows
 set rows {}
 
 set specs [dict create \
@@ -131,6 +131,12 @@ lappend rows [list load_p pmos [list \
     [list xda $load_w $load_l da vdd da top] \
     [list xdb $load_w $load_l db vdd db bottom] \
     [list xpc $load_w $load_l da vdd cmfb_out top]]]
+
+# Rows stack bottom to top along the signal, so the folding, output and sink nets
+# reach from one row to the next instead of across the block.
+set by_name [dict create]
+foreach row $rows { dict set by_name [lindex $row 0] $row }
+set rows [lmap name {tail pair fold cascode_p cascode_n sink sense bias_n bias_p load_p} {dict get $by_name $name}]
 
 # drawing helpers, in microns
 proc rect {layer x1 y1 x2 y2} {

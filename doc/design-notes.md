@@ -100,6 +100,6 @@ Figures in this section come from the extracted cap_bank (Magic, capacitance onl
 
 **Extracted bank slows the trim five times.** Two codes of the resonator trim at ss_hot took 46.6 s of CPU with the extracted bank against 10.7 s with the schematic, and the whole trim took about 13 minutes a corner. Extraction leaves each of the 86 resistor bodies as a node of its own, tied to ground through 1e15 ohm and coupled by a few aF to the bit lines, both nodes and neighbouring slices. Eliminating those nodes fills the matrix in (39751 fill-in entries against 4144). With the bodies and their 1121 couplings left out of a copy of the netlist, the same two codes took 12.7 s. A vss Metal1 shield over every body halved its couplings to the nodes but left the fill-in as it was, so it was not kept.
 
-**OTA rows of separate fingers.** The first OTA drawing placed every finger as a device of its own, so the row of folding sources ran 121 um, and every Metal4 trunk ran the whole 196 um height at 0.7 um pitch. The extracted OTA read 320 uS and 4.8 degrees of lag at tt against 352 uS and 3.0 degrees on the schematic (ota_cell bench). The outp and outn trunks coupled 33 fF, and s1 and s2 coupled 29 fF because their straps ran side by side out to the degeneration resistors. The source nets now keep to opposite sides of the tail and pair rows and each has its own trunk beside its own half of the resistor, trunks are only as long as their net with a quiet trunk between two differential ones, and the tail, fixed sinks and folding sources are each one device whose fingers share their diffusion. The same bench then read s1 to s2 0.08 fF, s1 and s2 to vss 6.7 and 11.0 fF, and at tt 320 uS and 4.29 degrees. Over the corners the lag is 3.77 to 5.20 degrees against 2.46 to 3.85 on the schematic, which is still open.
+**OTA rows of separate fingers.** The first OTA drawing placed every finger as a device of its own, so the row of folding sources ran 121 um, and every Metal4 trunk ran the whole 196 um height at 0.7 um pitch. The extracted OTA read 320 uS and 4.8 degrees of lag at tt against 352 uS and 3.0 degrees on the schematic (ota_cell bench). The outp and outn trunks coupled 33 fF, and s1 and s2 coupled 29 fF because their straps ran side by side out to the degeneration resistors. The source nets now keep to opposite sides of the tail and pair rows and each has its own trunk beside its own half of the resistor, trunks are only as long as their net with a quiet trunk between two differential ones, and the tail, fixed sinks and folding sources are each one device whose fingers share their diffusion. The rows now also stack along the signal (tail, pair, folding sources, PMOS and NMOS cascodes, sinks, sensing), so the folding and output nets reach only the next row. The same bench then read s1 to s2 0.08 fF, s1 and s2 to vss 6.7 and 9.8 fF, and at tt 320 uS and 4.08 degrees. Over the corners the extracted OTA reads 272 to 367 uS and 3.56 to 4.94 degrees of lag, against 297 to 408 uS and 2.46 to 3.85 degrees on the schematic. Most of the difference is wiring on the folding nodes (fp reads about 45 fF to its neighbours), and it is still open.
 
 **Sensing pairs split in two.** Each sensing device was drawn as two fingers of half width to interleave the pairs, and LVS refused them, because it compares finger widths and the schematic has one finger. The two pairs are now interleaved as whole devices, output sides outermost.
