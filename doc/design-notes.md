@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 ## Drawn resonator cells
 
-Figures in this section come from the extracted cap_bank (Magic, capacitance only) unless they are marked as schematic, from `signoff sim signoff/resonator.toml bank_cells --corner tt` and `signoff sim signoff/dibra.toml resonator --corner tt`, run on 2026-12-20.
+Figures in this section come from extracted layouts (Magic, capacitance only) unless they are marked as schematic, all run on 2026-12-20. Bank figures are from `signoff sim signoff/resonator.toml bank_cells --corner tt` and `signoff sim signoff/dibra.toml resonator` at tt and ss_hot. OTA figures are from the ota_cell deck on the extracted OTA, matched by LVS against a copy of circuits/ota.sp without its six wire-load capacitors, because the drawn OTA is not listed in signoff/resonator.toml yet. The CPU times are from a copy of the ss_hot trim deck cut to two codes.
 
 **Plates routed to shared switches.** The first drawing tied the plates of each bit together under the array and put the bit's resistors and switches in rows below it, so the schematic could stay as it was. Long Metal4 plate tracks side by side in the channels and the bp/bn straps of the switch rows coupled 25 to 50 fF between nets that carry signal when a bit is off. The bank alone read C0 = 491 fF and C31 = 795 fF (ratio 1.62) against 304 fF and 742 fF on the schematic (ratio 2.44), and the MSB step was 0.55 LSB short. The bank is now drawn in slices: each p unit has its n twin in the next column of the same row, and the two resistors, the switch and the clamps sit in the channel between them, so no plate net leaves its unit. The schematic lists the same slices (cap_slice) so LVS can match them. The bank then read C0 = 410 fF, C31 = 814 fF and an MSB step 0.14 LSB short.
 
