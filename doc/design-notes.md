@@ -87,3 +87,19 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **Clock edges of 85 to 106 ps at ss_cold.** Drain self-loading and the cross-coupled inverters fighting the skew. Fingered drivers, a transmission-gate path that matches the ckb delay, and weaker keepers.
 
 **Threshold bench read 143 mV.** The bench held inn fixed, which moved the pair's common mode. It now drives the inputs symmetrically and reads 150.0 mV.
+
+## Drawn resonator cells
+
+Figures in this section come from extracted layouts (Magic, capacitance only) unless they are marked as schematic, all run on 2026-12-20. Bank figures are from `signoff sim signoff/resonator.toml bank_cells --corner tt` and `signoff sim signoff/dibra.toml resonator` at tt and ss_hot. OTA figures are from the ota_cell deck on the extracted OTA, matched by LVS against a copy of circuits/ota.sp without its six wire-load capacitors, because the drawn OTA is not listed in signoff/resonator.toml yet. The CPU times are from a copy of the ss_hot trim deck cut to two codes.
+
+**Plates routed to shared switches.** The first drawing tied the plates of each bit together under the array and put the bit's resistors and switches in rows below it, so the schematic could stay as it was. Long Metal4 plate tracks side by side in the channels and the bp/bn straps of the switch rows coupled 25 to 50 fF between nets that carry signal when a bit is off. The bank alone read C0 = 491 fF and C31 = 795 fF (ratio 1.62) against 304 fF and 742 fF on the schematic (ratio 2.44), and the MSB step was 0.55 LSB short. The bank is now drawn in slices: each p unit has its n twin in the next column of the same row, and the two resistors, the switch and the clamps sit in the channel between them, so no plate net leaves its unit. The schematic lists the same slices (cap_slice) so LVS can match them. The bank then read C0 = 410 fF, C31 = 814 fF and an MSB step 0.14 LSB short.
+
+**Outer columns against the dummy ring.** With the pair orientation pn, np, pn, np both outer columns were p, and only p faced the vss plates and TopMetal1 of the dummy ring. Node p read 37 fF to vss against 23 fF for n. The pairs now run pn, np, np, pn, so the p columns are the n columns turned half about the centre, and the side dummies tie their top plates outward through a TopVia1. Each node now reads 28 fF to vss, with 8 fF between p and n where the two inner pairs meet. Groups of a multiple of four are dealt in quads with one unit in each p column, so their centroids still sit at the array centre. Bit 1 and bit 0 share the middle row, half a column off the centre.
+
+**Drawn bank moves the trim range down.** With the extracted bank in the resonator trim, f0 at code 13 fell from 84.5 MHz (schematic) to 73.7 MHz at tt, and the range from 61.1 to 116.8 MHz became 56.4 to 95.0 MHz. At ss_hot the range is 44.1 to 75.7 MHz, so 80 MHz is out of reach. The cause is the 110 fF a side that the drawing adds at code 0 (node wiring, and about 2 fF on each switched-off unit). Q at the trimmed code rose from 59 to 138 at tt. Shrinking the fixed pair by about six cells should recentre the range; that change is not made yet.
+
+**Extracted bank slows the trim five times.** Two codes of the resonator trim at ss_hot took 46.6 s of CPU with the extracted bank against 10.7 s with the schematic, and the whole trim took about 13 minutes a corner. Extraction leaves each of the 86 resistor bodies as a node of its own, tied to ground through 1e15 ohm and coupled by a few aF to the bit lines, both nodes and neighbouring slices. Eliminating those nodes fills the matrix in (39751 fill-in entries against 4144). With the bodies and their 1121 couplings left out of a copy of the netlist, the same two codes took 12.7 s. A vss Metal1 shield over every body halved its couplings to the nodes but left the fill-in as it was, so it was not kept.
+
+**OTA rows of separate fingers.** The first OTA drawing placed every finger as a device of its own, so the row of folding sources ran 121 um, and every Metal4 trunk ran the whole 196 um height at 0.7 um pitch. The extracted OTA read 320 uS and 4.8 degrees of lag at tt against 352 uS and 3.0 degrees on the schematic (ota_cell bench). The outp and outn trunks coupled 33 fF, and s1 and s2 coupled 29 fF because their straps ran side by side out to the degeneration resistors. The source nets now keep to opposite sides of the tail and pair rows and each has its own trunk beside its own half of the resistor, trunks are only as long as their net with a quiet trunk between two differential ones, and the tail, fixed sinks and folding sources are each one device whose fingers share their diffusion. The rows now also stack along the signal (tail, pair, folding sources, PMOS and NMOS cascodes, sinks, sensing), so the folding and output nets reach only the next row. The same bench then read s1 to s2 0.08 fF, s1 and s2 to vss 6.7 and 9.8 fF, and at tt 320 uS and 4.08 degrees. Over the corners the extracted OTA reads 272 to 367 uS and 3.56 to 4.94 degrees of lag, against 297 to 408 uS and 2.46 to 3.85 degrees on the schematic. Most of the difference is wiring on the folding nodes (fp reads about 45 fF to its neighbours), and it is still open.
+
+**Sensing pairs split in two.** Each sensing device was drawn as two fingers of half width to interleave the pairs, and LVS refused them, because it compares finger widths and the schematic has one finger. The two pairs are now interleaved as whole devices, output sides outermost.
