@@ -6,3 +6,5 @@ A run costs 70 to 120 CPU-minutes and is kept out of CI. Every run appends one r
 
 | Date | Commit | Corner | Level (dBFS) | Code | SNDR (dB) | SNR without harmonics (dB) | 3rd (dBc) | 5th (dBc) | Signal (dBFS) | Power (mW) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| 2026-12-20 | 0a24777 | tt | -6 | 15 | 44.69 | 50.25 | -51.83 | -46.26 | -6.087 | 4.0475 | ran |
+| 2026-12-20 | 0a24777 | ss_hot | -6 | 4 | 39.62 | 46.57 | -40.85 | -47.4 | -6.732 | 3.0126 | ran |
