@@ -7,8 +7,10 @@ CORNER ?= tt
 
 all: build
 
-# nothing is compiled yet; the configurations must read and match the lock
-build:
+include mk/layout.mk
+
+# the drawn cells are built; the configurations must read and match the lock
+build: layout
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 	signoff lock
 
