@@ -115,6 +115,20 @@ proc trim::bracket_q {poles {target {}}} {
     return $q
 }
 
+# Frequency step in percent between the two codes that bracket the target, which
+# is the step the calibration has to choose within. A target outside the bank
+# range has no such step and is an error.
+proc trim::step_pct {poles {target {}}} {
+    set pair [trim::bracket $poles $target]
+    if {[llength $pair] != 2} {
+        error "trim: no two codes bracket the target"
+    }
+    lassign $pair a b
+    set fa [lindex [dict get $poles $a] 0]
+    set fb [lindex [dict get $poles $b] 0]
+    return [expr {200.0 * abs($fa - $fb) / ($fa + $fb)}]
+}
+
 # The deck prefix must include the models and circuits, drive the bank from
 # .param bit0 .. bit4 (0 or 1), and carry a small AC source. probe names the
 # response, for example v(n2p,n2n).

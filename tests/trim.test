@@ -113,6 +113,26 @@ test bracket-outside {a target beyond the bank returns the end code alone} -body
     trim::bracket [dict create 0 {78e6 40} 1 {76e6 40} 2 {74e6 40}] 80e6
 } -result 0
 
+test step-known {81 and 79 MHz either side of 80 MHz are a 2.5% step} -body {
+    format %.4f [trim::step_pct [dict create 12 {83e6 50} 13 {81e6 48} 14 {79e6 47} 15 {77e6 45}] 80e6]
+} -result 2.5000
+
+test step-first {of two unequal steps, the one around the target is read} -body {
+    format %.4f [trim::step_pct [dict create 3 {84.1e6 40} 4 {80.4e6 38} 5 {76.8e6 36}] 82e6]
+} -result 4.4985
+
+test step-second {the same bank with the target in the other bracket} -body {
+    format %.4f [trim::step_pct [dict create 3 {84.1e6 40} 4 {80.4e6 38} 5 {76.8e6 36}] 80e6]
+} -result 4.5802
+
+test step-outside {a target beyond the bank range has no step} -body {
+    trim::step_pct [dict create 0 {78e6 40} 1 {76e6 40} 2 {74e6 40}] 80e6
+} -returnCodes error -match glob -result {*no two codes*}
+
+test step-empty {no poles is an error} -body {
+    trim::step_pct [dict create] 80e6
+} -returnCodes error -match glob -result {*no poles*}
+
 test nearest-empty {no poles is an error} -body {
     trim::nearest [dict create] 80e6
 } -returnCodes error -match glob -result {*no poles*}
