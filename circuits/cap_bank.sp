@@ -4,22 +4,22 @@
 * plate), so the series R*C and with it the phase lead is the same for every code. The
 * resistor sits below the cap to keep its own parasitic off the node.
 .subckt cap_unit top bot vss cells=1
-xc top plate cap_cmim w=3.34u l=3.34u m={cells}            ; 17.2 fF a cell
-xr plate bot vss rppd w=0.5u l=7.3u b=0 m={cells}          ; 3.8 kohm a cell, R*C about 65 ps, lead less the loss of the blocks on the nodes
-* bottom-plate parasitic, wire load: Metal5 plate 4.54 um square, 7.1 aF/um2 and 27.5 aF/um
-cbp plate vss {0.65f*cells}
+xc top plate cap_cmim w=3.22u l=3.22u m={cells}            ; 16.0 fF a cell, sized so the bank spans the drift with two codes to spare
+xr plate bot vss rppd w=0.5u l=6.7u b=0 m={cells}          ; 3.5 kohm a cell, R*C about 56 ps, lead less the loss of the blocks on the nodes
+* bottom-plate parasitic, wire load: Metal5 plate 4.42 um square, 7.1 aF/um2 and 27.5 aF/um
+cbp plate vss {0.62f*cells}
 .ends cap_unit
 
 .subckt cap_bank p n b0 b1 b2 b3 b4 vss
 
 * fixed pair
-xfp p vss vss cap_unit cells=12                                ; sets C_min with the node parasitics and the loads of the blocks on the node
-xfn n vss vss cap_unit cells=12
+xfp p vss vss cap_unit cells=15                                ; sets C_min with the node parasitics and the loads of the blocks on the node
+xfn n vss vss cap_unit cells=15
 
 * bit 0
 xu0p p bp0 vss cap_unit cells=1
 xu0n n bn0 vss cap_unit cells=1
-xw0 bp0 b0 bn0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1      ; between the plates, 0.5 kohm at most, a tenth of R
+xw0 bp0 b0 bn0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1      ; between the plates, 0.5 kohm at most, a seventh of R
 xg0p bp0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; clamps the bottom plate to vss when on
 xg0n bn0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 

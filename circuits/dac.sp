@@ -3,67 +3,73 @@
 .subckt dac dp0 dp1 dp2 dn0 dn1 dn2 tone0 tone1 tone_en ck ckb n1p n1n sp sn vdd vss bias
 
 * bias
-* Every NMOS source is built of 4.33 um fingers, because current per width
-* still rises with finger width in this model. The reference is cascoded like
-* the units so that its drain sits at their 0.3 V. Without both, Iu came out
-* 5% to 8% high.
-xbiasc bias vcn bx vss sg13_lv_nmos w=8u l=0.5u ng=2
-xbias bx bias vss vss sg13_lv_nmos w=8.67u l=13u ng=2   ; 10 uA, two fingers of a three-finger unit
-* Each cascode gate is a narrow diode stacked on a long device, which holds it
-* about one overdrive above the source gates over the corners.
-xcsrc vcn pref vdd vdd sg13_lv_pmos w=6.67u l=4u        ; 5 uA
-xcref vcn vcn vcm vss sg13_lv_nmos w=0.25u l=0.5u
-xcbot vcm vcn vss vss sg13_lv_nmos w=4.33u l=13u
-xpref pref pref vdd vdd sg13_lv_pmos w=20u l=4u ng=2    ; PMOS reference diode, 10 um fingers throughout
-xcpsnk vcp bias vss vss sg13_lv_nmos w=4.33u l=13u      ; 5 uA
-xcpref vcp vcp vpm vdd sg13_lv_pmos w=1.67u l=0.5u
-xcptop vpm pref vdd vdd sg13_lv_pmos w=6.67u l=4u
+* Every NMOS source is built of 4.33 um by 9.75 um fingers, because current per
+* width still rises with finger width in this model. The reference is cascoded
+* like the units so that its drain sits at their voltage.
+xbiasc bias vcn bx vss sg13_lv_nmos w=16u l=1u ng=2      ; density of the unit cascodes
+xbias bx bias vss vss sg13_lv_nmos w=26u l=9.75u ng=6   ; 10 uA, six fingers
+* The NMOS cascode gate is a replica of the unit cascode at a third of its
+* current, sitting on 5 uA into an rppd. The source of every cascode then sits
+* near 0.25 V over the corners, because the current is a V/R copy, and leaves
+* the cascode 0.12 V at the bottom of the node swing at 1.08 V.
+xcsrc vcn pref vdd vdd sg13_lv_pmos w=20u l=3u ng=2     ; 5 uA
+xcref vcn vcn vcm vss sg13_lv_nmos w=8u l=1u            ; a third of a unit cascode
+xcres vcm vss vss rppd w=0.5u l=90u b=0                 ; 47 kohm, 0.24 V
+xpref pref pref vdd vdd sg13_lv_pmos w=60u l=3u ng=6    ; PMOS reference diode, 10 um fingers throughout
+xcpsnk vcp bias vss vss sg13_lv_nmos w=13u l=9.75u ng=3  ; 5 uA
+xcpref vcp vcp vpm vdd sg13_lv_pmos w=1.67u l=0.5u      ; a quarter of the return cascode density
+xcptop vpm pref vdd vdd sg13_lv_pmos w=30u l=3u ng=3     ; 7.5 uA against 5 uA of demand, so it sits in triode
 * The return sink is left without a cascode. With one, the cascode gate and
 * the PMOS reference held each other off and the block could start at zero.
-xpsnk pref bias vss vss sg13_lv_nmos w=13u l=13.8u ng=3 ; a unit, longer for its 0.4 V drain
+xpsnk pref bias vss vss sg13_lv_nmos w=39u l=11u ng=9   ; a unit, longer for its 0.7 V drain
 
 * main cells
-xm0s m0y bias vss vss sg13_lv_nmos w=13u l=13u ng=3      ; Iu = 15 uA, 169 um2 for 0.25% sigma
-xm0c m0x vcn m0y vss sg13_lv_nmos w=12u l=0.5u ng=2        ; cascode
-xm0p n1p dp0 m0x vss sg13_lv_nmos w=3u l=0.13u      ; switches, in triode at the node 1 common mode
-xm0n n1n dn0 m0x vss sg13_lv_nmos w=3u l=0.13u
-xm1s m1y bias vss vss sg13_lv_nmos w=13u l=13u ng=3
-xm1c m1x vcn m1y vss sg13_lv_nmos w=12u l=0.5u ng=2
-xm1p n1p dp1 m1x vss sg13_lv_nmos w=3u l=0.13u
-xm1n n1n dn1 m1x vss sg13_lv_nmos w=3u l=0.13u
-xm2s m2y bias vss vss sg13_lv_nmos w=13u l=13u ng=3
-xm2c m2x vcn m2y vss sg13_lv_nmos w=12u l=0.5u ng=2
-xm2p n1p dp2 m2x vss sg13_lv_nmos w=3u l=0.13u
-xm2n n1n dn2 m2x vss sg13_lv_nmos w=3u l=0.13u
+* The switches are in triode, so each cell's switch node follows whichever
+* side it steers to, and every change of code moves its charge by the node-1
+* differential voltage. That acts as a code-dependent resistor across node 1
+* and was the main odd-order distortion of the loop. The switches are kept
+* small to hold that charge down.
+xm0s m0y bias vss vss sg13_lv_nmos w=39u l=9.75u ng=9   ; Iu = 15 uA, W/L of 4 for 0.2 V of saturation, 380 um2
+xm0c m0x vcn m0y vss sg13_lv_nmos w=24u l=1u ng=4       ; cascode, 1 um for gain
+xm0p n1p dp0 m0x vss sg13_lv_nmos w=1u l=0.13u          ; switches, 5 fF of switched charge a cell
+xm0n n1n dn0 m0x vss sg13_lv_nmos w=1u l=0.13u
+xm1s m1y bias vss vss sg13_lv_nmos w=39u l=9.75u ng=9
+xm1c m1x vcn m1y vss sg13_lv_nmos w=24u l=1u ng=4
+xm1p n1p dp1 m1x vss sg13_lv_nmos w=1u l=0.13u
+xm1n n1n dn1 m1x vss sg13_lv_nmos w=1u l=0.13u
+xm2s m2y bias vss vss sg13_lv_nmos w=39u l=9.75u ng=9
+xm2c m2x vcn m2y vss sg13_lv_nmos w=24u l=1u ng=4
+xm2p n1p dp2 m2x vss sg13_lv_nmos w=1u l=0.13u
+xm2n n1n dn2 m2x vss sg13_lv_nmos w=1u l=0.13u
 
 * return of the mean main current, 1.5 Iu a side
-xrp rpy pref vdd vdd sg13_lv_pmos w=30u l=4u ng=3      ; low overdrive leaves room for the cascode
-xrn rny pref vdd vdd sg13_lv_pmos w=30u l=4u ng=3
+xrp rpy pref vdd vdd sg13_lv_pmos w=90u l=3u ng=9      ; W/L of 30 leaves room for the cascode at 1.08 V
+xrn rny pref vdd vdd sg13_lv_pmos w=90u l=3u ng=9
 xrpc n1p vcp rpy vdd sg13_lv_pmos w=30u l=0.5u ng=3
 xrnc n1n vcp rny vdd sg13_lv_pmos w=30u l=0.5u ng=3
 
 * direct cells
-xd0s d0y bias vss vss sg13_lv_nmos w=4.33u l=12.57u     ; Id = 5.17 uA, one finger made shorter
-xd0c d0x vcn d0y vss sg13_lv_nmos w=4u l=0.5u
+xd0s d0y bias vss vss sg13_lv_nmos w=13u l=9.43u ng=3  ; Id = 5.17 uA, three fingers made shorter
+xd0c d0x vcn d0y vss sg13_lv_nmos w=8u l=1u
 xd0p sp dp0 d0x vss sg13_lv_nmos w=1u l=0.13u
 xd0n sn dn0 d0x vss sg13_lv_nmos w=1u l=0.13u
-xd1s d1y bias vss vss sg13_lv_nmos w=4.33u l=12.57u
-xd1c d1x vcn d1y vss sg13_lv_nmos w=4u l=0.5u
+xd1s d1y bias vss vss sg13_lv_nmos w=13u l=9.43u ng=3
+xd1c d1x vcn d1y vss sg13_lv_nmos w=8u l=1u
 xd1p sp dp1 d1x vss sg13_lv_nmos w=1u l=0.13u
 xd1n sn dn1 d1x vss sg13_lv_nmos w=1u l=0.13u
-xd2s d2y bias vss vss sg13_lv_nmos w=4.33u l=12.57u
-xd2c d2x vcn d2y vss sg13_lv_nmos w=4u l=0.5u
+xd2s d2y bias vss vss sg13_lv_nmos w=13u l=9.43u ng=3
+xd2c d2x vcn d2y vss sg13_lv_nmos w=8u l=1u
 xd2p sp dp2 d2x vss sg13_lv_nmos w=1u l=0.13u
 xd2n sn dn2 d2x vss sg13_lv_nmos w=1u l=0.13u
 
 * tone cells
-xt0s t0y bias vss vss sg13_lv_nmos w=8.67u l=10.2u ng=2    ; It = 12.5 uA, two fingers made shorter
-xt0c t0x vcn t0y vss sg13_lv_nmos w=10u l=0.5u ng=2
+xt0s t0y bias vss vss sg13_lv_nmos w=34.67u l=10.4u ng=8 ; It = 12.5 uA, eight fingers made longer
+xt0c t0x vcn t0y vss sg13_lv_nmos w=20u l=1u ng=2
 xt0p sp gp0 t0x vss sg13_lv_nmos w=1.5u l=0.13u
 xt0n sn gn0 t0x vss sg13_lv_nmos w=1.5u l=0.13u
 xt0d vdd gd t0x vss sg13_lv_nmos w=1.5u l=0.13u     ; dump while tone_en is low
-xt1s t1y bias vss vss sg13_lv_nmos w=8.67u l=10.2u ng=2
-xt1c t1x vcn t1y vss sg13_lv_nmos w=10u l=0.5u ng=2
+xt1s t1y bias vss vss sg13_lv_nmos w=34.67u l=10.4u ng=8
+xt1c t1x vcn t1y vss sg13_lv_nmos w=20u l=1u ng=2
 xt1p sp gp1 t1x vss sg13_lv_nmos w=1.5u l=0.13u
 xt1n sn gn1 t1x vss sg13_lv_nmos w=1.5u l=0.13u
 xt1d vdd gd t1x vss sg13_lv_nmos w=1.5u l=0.13u
