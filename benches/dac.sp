@@ -22,7 +22,7 @@ vck ck 0 0
 vckb ckb 0 {vdd}
 vtone tone 0 0
 
-* node 1 held at its common mode; the swept side is moved across the swing
+* node 1 held at its common mode, one side at a time swept over the swing
 vn1p n1p 0 {vdd/2}
 vn1n n1n 0 {vdd/2}
 vn2p n2p 0 {vdd/2}

@@ -90,21 +90,21 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 ## Loop distortion on transistors
 
-The runs in this section are whole-modulator transients at the calibrated code with a -2 dBFS tone at 80.3125 MHz (bin 257 of 1024, 1024 cycles after 64 of settling, codes read one period after each rising edge, Hann window over 79 to 81 MHz). The third harmonic aliases to 79.06 MHz and stays in band, the fifth falls outside. With only seven bins in band the SNR figure of such a record scatters by a few dB, so the harmonic level is the figure to compare.
+The figures in this section and the two after it are from schematic runs made on 2026-12-20. The loop runs are whole-modulator transients at the calibrated code with a -2 dBFS tone at 80.3125 MHz (bin 257 of 1024, 1024 cycles after 64 of settling, codes read one period after each rising edge, Hann window over 79 to 81 MHz). The third harmonic aliases to 79.06 MHz and stays in band, the fifth falls outside. With only seven bins in band the SNR figure of such a record scatters by a few dB, so the harmonic level is the figure to compare.
 
 **Aliased third harmonic at -51.6 dBc.** The first circuit read an in-band SNDR of 50.4 dB at tt with the third at -51.6 dBc. We swapped one block at a time for an ideal one in scratch copies. With the DAC's main cells replaced by ideal switched currents (plus a fixed 52 fF a side for their mean node capacitance) the same run read 56.6 dB and -62.1 dBc. The cause is in the DAC switches. They are in triode, so each cell's switch node follows whichever side of node 1 the cell steers to, and an AC run of the DAC bench at tt showed 12.7 fF on node 1 for every cell switched on, most of it the 3 um switch's own gate and channel. At each change of a bit that charge is moved by the node-1 differential voltage. The cells then act as a resistor across node 1 whose value follows the number of bit changes per cycle, and that number falls as the signal grows. The ideal-DAC residual matches the resonator OTA alone, which gives -62.5 dBc of third harmonic in its output current at 140 mV differential at tt (-61.6 dBc at ss_hot), with its outputs held.
 
 **Attempt 1, smaller switches.** The main-cell switches went from 3 um to 1 um wide, which cuts the switched charge to 5.0 fF a cell (same AC run). At tt the third harmonic fell from -51.6 to -57.0 dBc and the SNDR read 50.3 dB (code 16 from the trim, 1024-point record). Everything else was still the first circuit.
 
-**A faster OTA pair was not taken.** Tails of 150 uA instead of 105 uA, with the folding sources and the degeneration scaled to keep Gm, lowered the OTA's third harmonic by 5.8 dB at tt (-68.3 dBc at 140 mV). The lag fell from 3.0 to 2.6 degrees at tt, so at the old bank resistor Q at tt dropped from 60 to 26, and the Gm still fell 13.5% from ss_cold to ss_hot. With the DAC mended the OTA residual sits near -62 dBc, so the OTA stays as it was and this change is left for when the OTA is reworked.
+**A faster OTA pair was not taken.** Tails of 150 uA instead of 105 uA, with the folding sources and the degeneration scaled to keep Gm, lowered the OTA's third harmonic by 5.8 dB at tt (-68.3 dBc at 140 mV). The lag fell from 3.0 to 2.6 degrees at tt, so with the new DAC and the old bank resistor Q at tt dropped from 60 to 26, and the Gm still fell 13.5% from ss_cold to ss_hot. With the DAC mended the OTA residual sits near -62 dBc, so the OTA stays as it was and this change is left for when the OTA is reworked.
 
 ## DAC output conductance
 
-**6.1 uS at ss_hot at the bottom of the node swing.** The DAC bench (codes +3 and -3, each side of node 1 swept over its common mode +-125 mV) read 0.58 uS at tt, 0.38 uS at ss_cold, 6.11 uS at ss_hot, 0.54 uS at ff_cold and 2.31 uS at ff_hot. At 1.08 V the bottom of the swing is 0.415 V. The unit sink (W/L of 1) needs about 0.3 V, and the narrow cascode-gate diode put the sink drain at 0.36 V at ss_hot, which left the cascode 0.06 V. The PMOS return (W/L of 7.5) needed 0.38 V at ss_hot and pressed its cascode into triode at the top of the swing. At ff_hot the off switches leak, because their gates sit at vdd - 0.69 V, 0.1 V above the bottom of the swing.
+**6.1 uS at ss_hot at the bottom of the node swing.** The DAC bench (codes +3 and -3, each side of node 1 swept over its common mode +-125 mV) read 0.58 uS at tt, 0.38 uS at ss_cold, 6.11 uS at ss_hot, 0.54 uS at ff_cold and 2.31 uS at ff_hot. At 1.08 V the bottom of the swing is 0.415 V. The unit sink (W/L of 1) needs about 0.3 V, and the narrow cascode-gate diode put the sink drain at 0.35 V at ss_hot, which left the cascode 0.05 V. The PMOS return (W/L of 7.5) needed 0.38 V at ss_hot and pressed its cascode into triode at the top of the swing. At ff_hot the off switches leak, because their gates sit at vdd - 0.69 V, 0.1 V above the bottom of the swing.
 
 **Fix.** The sinks are W/L of 4 (39/9.75 um, 380 um2, so the area grows with the overdrive), with every NMOS source and the reference on the same 4.33/9.75 um finger. The cascodes are 24/1 um for gain. Their gate is a replica of the unit cascode on 5 uA into a 47 kohm rppd, which holds the sink drains at 0.24 V over the corners because the current is a V/R copy. The PMOS return is W/L of 30 on 10 um fingers. The DAC bench then read 0.51 uS at tt, 0.31 uS at ss_cold, 1.28 uS at ss_hot, 0.56 uS at ff_cold and 1.39 uS at ff_hot, each the on side at the bottom of the swing. The row of 0.5 uS is missed at every corner but ss_cold. At ss_hot the sink, cascode and switch drop do not fit in 0.415 V, and at ff_hot the off-switch leakage alone is about 0.4 uS. Both need a lower low level at the switch gates than the comparator's CML gives.
 
-**Return cascode gate starved.** The replica that sets the return cascode gate had two fingers of the PMOS reference against a 5 uA sink, which is exactly the current it can give, so the gate was set by the sink in triode. At tt it sat at 0.24 V and left the return cascode in triode at the top of the swing. The replica top device has three fingers now and the diode is back at a quarter of the cascode's density.
+**Return cascode gate starved.** The replica that sets the return cascode gate had two fingers of the PMOS reference against a 5 uA sink, no more than the sink demands (as in the first circuit), so the gate was set by the sink in triode. At tt it sat at 0.24 V and left the return cascode in triode at the top of the swing. The replica top device has three fingers now and the diode is back at a quarter of the cascode's density.
 
 **Return ratio.** The reference unit under the PMOS diode sits at a drain of about 0.7 V against the units' 0.24 V, so it is 11 um long instead of 9.75 um. The return then lies 1% to 4% below 1.5 Iu over the corners (the first circuit's was 2.3% low at tt), and the CMFB of ota2 takes the difference.
 
@@ -112,4 +112,4 @@ The runs in this section are whole-modulator transients at the calibrated code w
 
 **Q below 30 at ss_cold and ss_hot.** The first circuit's Q at the codes that bracket 80 MHz was 27.5 at ss_cold and 27.8 at ss_hot. The bank resistor went from 3.8 to 3.5 kohm a cell, with the cell capacitance below, so the series R*C fell from 65 to 56 ps. The resonator bench then read Q of 95.3 at tt, 33.8 at ss_cold, 34.3 at ss_hot, 44.5 at ff_cold and 46.7 at ff_hot, together with the DAC and bank changes below. The codes with negative Q now run from 0 to 8 at tt and 0 to 7 at ff_cold (0 to 6 before).
 
-**Bank step of 2.55% at ss_hot.** At the calibrated code of ss_hot (code 4) the step to the next code was 2.55%, and ff_cold calibrated at code 28, so the bank had no codes left to spend. The step at 80 MHz depends only on the unit against the node capacitance that puts the pole at 80 MHz, so a smaller unit is the only way down, and the drift sets how many codes it needs. The unit went from 17.2 to 16.0 fF (cap_cmim 3.22 um square) and the fixed pair from 12 to 15 cells, which puts ss_hot at codes 2 and 3 and ff_cold at codes 28 and 29 with two codes to spare at either end. The resonator bench reads steps of 1.80% at tt, 2.09% at ss_cold, 2.39% at ss_hot, 1.38% at ff_cold and 1.57% at ff_hot, so ss_hot is still above 2.2%. A 2.2% step needs the unit 14% below the first circuit's, and then the drift needs 28 codes. The Gm of the OTA falls 13% from ss_cold to ss_hot. In a DC run the degeneration's current per volt fell 6% over that range, where the bias current tracks only 3%, and the pair's own 1/gm share added 7%.
+**Bank step of 2.55% at ss_hot.** At the calibrated code of ss_hot (code 4) the step to the next code was 2.55%, and ff_cold calibrated at code 28, so the bank had no codes left to spend. The step at 80 MHz depends only on the unit against the node capacitance that puts the pole at 80 MHz, so a smaller unit is the only way down, and the drift sets how many codes it needs. The unit went from 17.2 to 16.0 fF (cap_cmim 3.22 um square) and the fixed pair from 12 to 15 cells, which puts ss_hot at codes 2 and 3 and ff_cold at codes 28 and 29 with two codes to spare at either end. The resonator bench reads steps of 1.80% at tt, 2.09% at ss_cold, 2.39% at ss_hot, 1.38% at ff_cold and 1.57% at ff_hot, so ss_hot is still above 2.2%. A 2.2% step needs the unit 14% below the first circuit's, and the drift then spans about 28 codes where two spare codes at either end leave 26. The Gm of the OTA falls 13% from ss_cold to ss_hot. In a DC run the degeneration's current per volt fell 6% over that range, where the bias current tracks only 3%, and the pair's own 1/gm share added 7%.
