@@ -96,7 +96,9 @@ The figures in this section and the two after it are from schematic runs made on
 
 **Attempt 1, smaller switches.** The main-cell switches went from 3 um to 1 um wide, which cuts the switched charge to 5.0 fF a cell (same AC run). At tt the third harmonic fell from -51.6 to -57.0 dBc and the SNDR read 50.3 dB (code 16 from the trim, 1024-point record). Everything else was still the first circuit.
 
-**A faster OTA pair was not taken.** Tails of 150 uA instead of 105 uA, with the folding sources and the degeneration scaled to keep Gm, lowered the OTA's third harmonic by 5.8 dB at tt (-68.3 dBc at 140 mV). The lag fell from 3.0 to 2.6 degrees at tt, so with the new DAC and the old bank resistor Q at tt dropped from 60 to 26, and the Gm still fell 13.5% from ss_cold to ss_hot. With the DAC mended the OTA residual sits near -62 dBc, so the OTA stays as it was and this change is left for when the OTA is reworked.
+**Attempt 2, smaller switches with the DAC headroom mended.** The 1 um switches together with the DAC stack and bias of the next section, and the bank below, read an SNDR of 50.4 dB with the third at -51.8 dBc at tt (code 14), and 49.5 dB with the third at -51.1 dBc at ss_hot (code 2, the tone at -2.8 dBFS). That is no better than the first circuit at tt. The wider and longer cascodes (24/1 um on four fingers) put their drains on the switch node, and the same AC run reads 8.5 fF a cell again instead of 5.0 fF. This run also still had the starved return-cascode bias described below, so its node-1 conductance reached 0.64 uS at the top of the swing at tt and 0.88 uS at ss_hot, against 0.21 uS and 0.33 uS once mended. Going back to 12/0.5 um cascodes reads 6.0 fF a cell but raises the DAC bench to 0.73 uS at tt and 2.2 uS at ss_hot, so the switched charge and the headroom pull against each other in this cell. The circuit as committed is this attempt with the return bias mended. The 50 dB target at -6 and -2 dBFS is not shown on it, and the next step is a cell whose switch node does not follow node 1.
+
+**A faster OTA pair was not taken.** Tails of 150 uA instead of 105 uA, with the folding sources and the degeneration scaled to keep Gm, lowered the OTA's third harmonic by 5.8 dB at tt (-68.3 dBc at 140 mV). The lag fell from 3.0 to 2.6 degrees at tt, so with the new DAC and the old bank resistor Q at tt dropped from 60 to 26, and the Gm still fell 13.5% from ss_cold to ss_hot. With the ideal DAC the residual sits at -62 dBc, so the OTA stays as it was until the DAC's share is down.
 
 ## DAC output conductance
 
