@@ -3,11 +3,11 @@
 # writes cap_bank.mag and cap_bank_magic.gds into $OUT (default build/layout).
 
 # sizes, from circuits/cap_bank.sp
-set unit_side 3.34
-set fixed_cells 12
+set unit_side 3.22
+set fixed_cells 15
 set bits 5
 set res_w 0.5
-set res_l 7.3
+set res_l 6.7
 set switch_w 2
 set clamp_w 1
 set gate_l 0.13

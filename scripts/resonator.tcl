@@ -26,22 +26,22 @@ dict for {code pole} $poles {
 
 set trim_code [trim::nearest $poles]
 set pair [trim::bracket $poles]
-set q [trim::bracket_q $poles]
-if {[llength $pair] == 2} {
-    set step [trim::step_pct $poles]
+
+# With 80 MHz outside the range no code can be calibrated, so Q at the end code means nothing
+if {[llength $pair] == 1} {
+    puts stderr [format "resonator: 80 MHz lies outside the bank range (%.3f to %.3f MHz)" \
+        [expr {[lindex [dict get $poles 31] 0] / 1e6}] [expr {[lindex [dict get $poles 0] 0] / 1e6}]]
+    exit 1
 }
+set q [trim::bracket_q $poles]
+set step [trim::step_pct $poles]
 
 puts [format "q = %.2f" $q]
 puts [format "f0_code13_mhz = %.3f" [expr {[lindex [dict get $poles 13] 0] / 1e6}]]
 puts "trim_code = $trim_code"
 puts [format "trim_f0_mhz = %.3f" [expr {[lindex [dict get $poles $trim_code] 0] / 1e6}]]
 puts [format "trim_q = %.2f" [lindex [dict get $poles $trim_code] 1]]
-if {[llength $pair] == 2} {
-    puts [format "step_pct = %.3f" $step]
-    puts "spare_codes = [expr {min([lindex $pair 0], 31 - [lindex $pair 1])}]"
-}
+puts [format "step_pct = %.3f" $step]
+puts "spare_codes = [expr {min([lindex $pair 0], 31 - [lindex $pair 1])}]"
 puts [format "f0_code0_mhz = %.3f" [expr {[lindex [dict get $poles 0] 0] / 1e6}]]
 puts [format "f0_code31_mhz = %.3f" [expr {[lindex [dict get $poles 31] 0] / 1e6}]]
-if {[llength $pair] == 1} {
-    puts "resonator: 80 MHz lies outside the bank range"
-}
