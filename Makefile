@@ -23,11 +23,12 @@ bench:
 
 # long transistor spectrum, kept out of CI: make spectrum CORNER=ss_hot LEVEL=-2
 LEVEL ?= -6
+COMMIT := $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no -- circuits scripts), with uncommitted changes)
 spectrum:
 	@mkdir -p build
 	-SPECTRUM_LEVEL_DBFS=$(LEVEL) signoff sim sweeps/spectrum.toml spectrum --corner $(CORNER) \
 		--out build/spectrum/$(CORNER)_$(LEVEL) > build/spectrum_$(CORNER)_$(LEVEL).txt 2>&1
-	tclsh scripts/spectrum_record.tcl build/spectrum_$(CORNER)_$(LEVEL).txt $(CORNER) $(LEVEL) doc/spectrum.md
+	tclsh scripts/spectrum_record.tcl build/spectrum_$(CORNER)_$(LEVEL).txt $(CORNER) $(LEVEL) doc/spectrum.md "$(COMMIT)"
 
 unit:
 	tclsh tests/all.tcl

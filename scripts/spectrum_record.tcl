@@ -1,5 +1,5 @@
 # Appends one make spectrum run, failures too, to the table in doc/spectrum.md
-lassign $argv output corner level table
+lassign $argv output corner level table commit
 
 proc figure {text name} {
     if {[regexp "(?:^|\[\\s,:\])${name}\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value] && [string is double -strict $value]} {
@@ -8,8 +8,8 @@ proc figure {text name} {
     return ""
 }
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: spectrum_record.tcl OUTPUT CORNER LEVEL TABLE"
+if {[llength $argv] != 5} {
+    puts stderr "usage: spectrum_record.tcl OUTPUT CORNER LEVEL TABLE COMMIT"
     exit 2
 }
 if {[catch {open $output r} handle]} {
@@ -19,10 +19,6 @@ if {[catch {open $output r} handle]} {
 set text [read $handle]
 close $handle
 
-set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no -- circuits scripts] ne ""} {
-    append commit " with uncommitted changes"
-}
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
 set names {trim_code in_band_sndr_db snr_without_harmonics_db harmonic3_dbc harmonic5_dbc signal_dbfs power_mw}
