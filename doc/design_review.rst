@@ -119,3 +119,95 @@ Second review
      - serious
      - Held. The Q budget uses Q = 1/(2 x net lead). The bank's series R*C (65 ps a cell) is set against the OTA excess lag and the losses of the blocks on the nodes, and Q at the codes that bracket 80 MHz is 27.5 (ss_cold) to 60 (tt). At codes far above 80 MHz (codes 0 to 6 at tt and ff_cold) the OTA lag outgrows the lead and Q is negative, which stays open.
      - resonator bench (q with its sign, every code printed) at every corner; the negative-Q codes are listed as open in the sign-off pending list.
+
+Review of the first circuit and second reading of the revised plan
+--------------------------------------------------------------------
+
+The first whole modulator on transistors was read as netlists and benches,
+its sign-off run was repeated on a clean clone, and long transistor runs were
+made. The revised plan was then read once more, working cases by arithmetic.
+Figures below are from schematic runs on 2026-12-20 unless they say
+otherwise: the resonator, DAC, stability and start-up benches through
+``signoff sim`` at each corner, and the long records of ``make spectrum``
+(doc/spectrum.md). Cases C5, C6, D1 and D2 belong to parts that are not built
+yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Q at the codes that bracket 80 MHz was 27.5 at ss_cold against 25, and the parasitics of a drawn bank and OTA move the net lead either way.
+     - serious
+     - The bank resistor went from 3.8 to 3.5 kohm a cell, so Q on the schematic is now 33.8 (ss_cold) to 95.3 (tt). The bank and the OTA are drawn. The drawn bank is not yet in the modulator's benches (pending resonator_layout), and the drawn OTA reads 3.56 to 4.94 degrees of lag against 2.46 to 3.85 on the schematic.
+     - resonator bench q at every corner; signoff/resonator.toml (DRC, LVS, bank and OTA rows on each cell alone).
+   * - C2
+     - The auxiliary pair of the transconductor bought only 0.2 to 3 dB of IM3.
+     - serious
+     - @C2FIX@
+     - transconductor bench (im3_dbc and im3_noaux_dbc) at every corner; make aux_sweep (doc/aux-sweep.md).
+   * - C3
+     - The transconductor, comparator and stability benches took their bias from ideal sources, and the CMFB loops were measured with estimates in place of the blocks on the nodes.
+     - serious
+     - @C3FIX@
+     - stability.phase_margin_deg at every corner; transconductor and comparator rows at every corner.
+   * - C4
+     - DAC output conductance at node 1 reached 8.5 uS at ss_hot and 3.2 uS at ff_hot at the bottom of the node swing, against 0.5 uS.
+     - serious
+     - Sinks at W/L of 4 under 24/1 um cascodes whose gate is a V/R replica, a wider PMOS return, 1 um switches. The DAC bench reads 0.31 to 1.39 uS over the corners (first circuit 0.38 to 6.11 uS). ss_hot lacks headroom and ff_hot leaks through the off switches, so the row stays open.
+     - DAC bench (dac.gout_us, the project's dac_output_conductance row) at every corner; pending.
+   * - C5
+     - The IP exposes only the thermometer code where a 2-bit output is asked for.
+     - minor
+     - Not built yet. The calibration logic registers y[1:0] in offset binary on every rising edge.
+     - Pending (calibration_logic).
+   * - C6
+     - Codes far above 80 MHz have negative Q, and a search that passes near them is judged right only if the model carries the sign.
+     - minor
+     - Not built yet. The model takes the signed Q of every code. The negative-Q codes are now 0 to 8 at tt and 0 to 7 at ff_cold.
+     - Pending (model, budget_resonator_negative_q).
+   * - C7
+     - The sum_amp pole is 0.5 to 0.6 GHz and comparator offset sigma is 9.2 mV against 5 mV.
+     - minor
+     - Unchanged. The model will characterise both per corner and sample.
+     - Pending (budget_sum_amp_pole, budget_comparator_offset, model).
+   * - C8
+     - The modulator bench at ss_cold ran out of its 30 minutes on a busy machine, where tt took 19.3 minutes of ngspice time.
+     - serious
+     - The modulator bench's time-out is 60 minutes, and the CPU record prints each bench's slowest run. @C8RUN@
+     - CI's CPU record (make cpu).
+   * - C9
+     - Distortion limited the in-band SNDR on transistors to 45.0 dB at tt and 39.9 dB at ss_hot at -6 dBFS.
+     - serious
+     - The cause is the charge on the DAC switch nodes, which follow node 1 and move with every bit change: an ideal DAC reads 56.6 dB against 50.4 dB at tt and -2 dBFS. Three attempts are recorded in the design notes, the best at 50.4 dB (tt) and 49.5 dB (ss_hot) at -2 dBFS, with the aliased third near -51 dBc. The 50 dB target at both levels is not shown yet.
+     - make spectrum (doc/spectrum.md); pending (budget_loop_distortion).
+   * - D1
+     - A mute across the transconductor gates gives 12.9 dB at 85 MHz where 37 dB is needed, because of the 9.5 pF couplers.
+     - serious
+     - Not built yet. The mute acts at the transconductor output through a crossed cascode pair.
+     - Pending (review_input_during_calibration).
+   * - D2
+     - Releasing a gate mute steps the gates by up to the input peak and overloads the quantizer.
+     - serious
+     - Not built yet. The output-side mute leaves the couplers alone, and the modulator bench will go through the release at cycle 32.
+     - Pending (review_input_during_calibration, calibration_logic).
+   * - D3
+     - Half a bank step of 1.35% leaves no room in the 1.5% notch row.
+     - serious
+     - A 16 fF unit and a fixed pair of 15 cells give steps of 1.38% to 2.09% at the calibrated codes and 2.39% at ss_hot, with two spare codes at ss_hot and ff_cold. The last two correlations over 2048 cycles come with the logic.
+     - resonator bench step_pct and spare_codes at every corner; pending (budget_bank_step, model).
+   * - D4
+     - About 1 fF between the OTA's two degeneration source nets would spend the Q margin.
+     - serious
+     - Q of 30 or more on the schematic at every corner (33.8 and up). The drawn OTA routes each source net to its own half of the degeneration resistor and reads 0.08 fF between them.
+     - resonator bench q; the OTA's lag row in signoff/resonator.toml (pending until the drawn OTA is listed).
+   * - D5
+     - The plan's CPU table overran its own ceiling.
+     - moderate
+     - Faults stay on short benches and CI records its own CPU time. @D5RUN@
+     - CI's CPU record (make cpu).
