@@ -27,19 +27,14 @@ rsn in sn 3k
 csp sp 0 5f
 csn sn 0 5f
 
-* ref_ladder taps through its output resistance
-vrhi rhis 0 {cm+0.075}
-vrmid rmids 0 {cm}
-vrlo rlos 0 {cm-0.075}
-rrhi rhis rhi 1k
-rrmid rmids rmid 1k
-rrlo rlos rlo 1k
+* V/R current into the bias block, on its own supply
+vddb vddb 0 {vdd}
+ibench vddb ibias {ibias}
+xbias ibias b_gm b_aux b_ota1 b_ota2 b_sum b_ref bd b0 b1 b2 vddb 0 bias
 
-* bias pins
-ib0 0 b0 {ibias/2}
-ib1 0 b1 {ibias/2}
-ib2 0 b2 {ibias/2}
-ibd 0 bd {ibias/2}
+* reference ladder
+vddr vddr 0 {vdd}
+xref rhi rmid rlo vddr 0 b_ref ref_ladder
 
 * quantizer, comparator 1 is the one measured
 xcmp0 sp sn rlo rhi ck ckb q0p q0n vddc 0 b0 comparator

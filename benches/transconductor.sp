@@ -3,11 +3,14 @@ transconductor two-tone intermodulation
 
 * 79 and 81 MHz at -12 dBFS each, 0.1 V differential peak per tone
 .param tone=0.05
-.param auxbias={ibias/2}
 
+* the tail sweep sets aux_scale, the product runs at one
+.param aux_scale=1
+
+* each copy has its own bias block, fed with the V/R current from the bench
 vdd_main vdd_main 0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
-vbias vbias 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
 vcm cm 0 {vdd/2}
 
 * main copy
@@ -17,24 +20,24 @@ vsn1 sn1 cm sin(0 {-tone} 79meg)
 vsm1 sm1 sn1 sin(0 {-tone} 81meg)
 rsp1 sq1 inp1 50
 rsn1 sm1 inn1 50
-ib1 vbias bias1 {ibias/2}
-iba1 vbias baux1 {auxbias}
-xmain inp1 inn1 outp1 outn1 vdd_main 0 bias1 baux1 transconductor
+ibias1 vdd_bias ibias1 {ibias}
+xbias1 ibias1 bgm1 baux1 bota11 bota21 bsum1 bref1 bdac1 bcmp01 bcmp11 bcmp21 vdd_bias 0 bias
+xmain inp1 inn1 outp1 outn1 vdd_main 0 bgm1 baux1 transconductor aux_scale={aux_scale}
 vop1 outp1 cm 0
 von1 outn1 cm 0
 xcp1 outp1 0 cap_cmim w=21.65u l=21.65u
 xcn1 outn1 0 cap_cmim w=21.65u l=21.65u
 
-* reference copy with the auxiliary pair off
+* reference copy with the auxiliary pair off, its bias pin grounded
 vsp2 sp2 cm sin(0 {tone} 79meg)
 vsq2 sq2 sp2 sin(0 {tone} 81meg)
 vsn2 sn2 cm sin(0 {-tone} 79meg)
 vsm2 sm2 sn2 sin(0 {-tone} 81meg)
 rsp2 sq2 inp2 50
 rsn2 sm2 inn2 50
-ib2 vbias bias2 {ibias/2}
-iba2 vbias baux2 0
-xnoaux inp2 inn2 outp2 outn2 vdd_ref 0 bias2 baux2 transconductor
+ibias2 vdd_bias ibias2 {ibias}
+xbias2 ibias2 bgm2 baux2 bota12 bota22 bsum2 bref2 bdac2 bcmp02 bcmp12 bcmp22 vdd_bias 0 bias
+xnoaux inp2 inn2 outp2 outn2 vdd_ref 0 bgm2 0 transconductor
 vop2 outp2 cm 0
 von2 outn2 cm 0
 xcp2 outp2 0 cap_cmim w=21.65u l=21.65u

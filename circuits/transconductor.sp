@@ -1,10 +1,10 @@
 * input transconductor
-.subckt transconductor inp inn outp outn vdd vss bias bias_aux
+.subckt transconductor inp inn outp outn vdd vss bias bias_aux aux_scale=1
 
 * reference diode
 * The diode is cascoded like the sinks, so the sinks copy it at the same drain voltage.
 xmb0c bias gsc b0 vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 $ unit of the sink cascodes
-xmb0 b0 bias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ unit sink, 10 uA
+xmb0 b0 bias vss vss sg13_lv_nmos w=8u l=1u ng=2 m=1 $ unit sink, 10 uA
 
 * start-up
 * The reference cascode takes its gate from a level that needs the PMOS bias, which needs the
@@ -14,10 +14,10 @@ xmst vdd bias gsc vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1 $ weak follower
 
 * PMOS bias
 xmb1c vp gsc b1 vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xmb1 b1 bias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ 10 uA into the PMOS diode stack
+xmb1 b1 bias vss vss sg13_lv_nmos w=8u l=1u ng=2 m=1 $ 10 uA into the PMOS diode stack
 xmpd pmid vp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1 $ unit of the fold sources
 xmpdc vp vpc pmid vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ replica of the output cascode
-xmb2 vpc bias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ 5 uA
+xmb2 vpc bias vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ 5 uA
 xmpa vpc vpc vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 $ weak diode, fold nodes near vdd - 0.3 V
 
 * replica levels
@@ -28,7 +28,7 @@ xmpz gsc vp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 $ 5 uA
 xmr gin gin rx vss sg13_lv_nmos w=18u l=0.3u ng=3 m=1 $ main device at three quarters, same fingers
 xrx rx vss vss rppd w=0.5u l=17.3u $ 8.9 kohm, main sources at 0.40 V
 xmzr gsc gsc rz vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $ sink cascode at one twelfth
-xrz rz vss vss rppd w=0.5u l=77.6u $ 40 kohm, sinks at 0.20 V
+xrz rz vss vss rppd w=0.5u l=62u $ 32 kohm, sinks at 0.16 V
 
 * input coupling
 xcip gp inp cap_cmim w=79.6u l=79.6u $ 9.5 pF, bottom plate on the pin
@@ -40,14 +40,14 @@ xrbn gin gn vss rppd w=0.5u l=38.8u
 * The sources follow the inputs, so the drains fold up to the PMOS side where they have room.
 xmmp fp gp sp vss sg13_lv_nmos w=24u l=0.3u ng=4 m=1 $ 60 uA, 2/gm about a tenth of the degeneration
 xmmn fn gn sn vss sg13_lv_nmos w=24u l=0.3u ng=4 m=1
-xrd sp sn vss rppd w=1u l=55.3u $ sets Gm_in together with 2/gm
+xrd sp sn vss rppd w=1u l=57.5u $ sets Gm_in together with 2/gm and the auxiliary pair
 
 * cascoded sinks
 * A plain sink has about 45 uS of output conductance here, which would shunt the degeneration.
 xmscp sp gsc scp vss sg13_lv_nmos w=24u l=0.5u ng=6 m=1
 xmscn sn gsc scn vss sg13_lv_nmos w=24u l=0.5u ng=6 m=1
-xmsp scp bias vss vss sg13_lv_nmos w=24u l=1u ng=6 m=1 $ 60 uA
-xmsn scn bias vss vss sg13_lv_nmos w=24u l=1u ng=6 m=1
+xmsp scp bias vss vss sg13_lv_nmos w=48u l=1u ng=12 m=1 $ 60 uA
+xmsn scn bias vss vss sg13_lv_nmos w=48u l=1u ng=12 m=1
 
 * fold sources and output cascodes, crossed so that i_od follows v_id
 xmfp fp vp vdd vdd sg13_lv_pmos w=80u l=1u ng=10 m=1 $ 100 uA, 40 uA of it reaches the output
@@ -58,21 +58,25 @@ xmpcn outp vpc fn vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1
 * output sinks
 xmocp outp gsc ocp vss sg13_lv_nmos w=16u l=1u ng=4 m=1
 xmocn outn gsc ocn vss sg13_lv_nmos w=16u l=1u ng=4 m=1
-xmop ocp bias vss vss sg13_lv_nmos w=16u l=1u ng=4 m=1 $ 40 uA
-xmon ocn bias vss vss sg13_lv_nmos w=16u l=1u ng=4 m=1
+xmop ocp bias vss vss sg13_lv_nmos w=32u l=1u ng=8 m=1 $ 40 uA
+xmon ocn bias vss vss sg13_lv_nmos w=32u l=1u ng=8 m=1
 
 * auxiliary pair
-* Its gates see the opposite source node through a cmim divider, so the pair works in its cubic region.
+* Its gates see the opposite source node through a cmim divider, so the pair works in its cubic
+* region. The main pair's third-order product lags a memoryless compressive term by about 45
+* degrees, because the second-order common mode of the source nodes drives their own capacitance.
+* The shunt rppd gives the divider about 60 degrees of lead at 80 MHz, so the pair's cubic opposes
+* that product. aux_scale multiplies the tail for the tail sweep and is one in the product.
 xmad bias_aux bias_aux vss vss sg13_lv_nmos w=4u l=2u ng=4 m=1 $ 10 uA in four fingers
-xmt tail bias_aux vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1 $ one finger, 2.5 uA tail
-xmxa fp ga tail vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 $ weak inversion, tanh transfer
-xmxb fn gb tail vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xcca sn ga cap_cmim w=4.5u l=4.5u $ 30 fF coupling, bottom plate on the aux gate
-xccb sp gb cap_cmim w=4.5u l=4.5u
-xcpa ga vss cap_cmim w=13.4u l=13.4u $ 270 fF shunt, divider near 0.1
-xcpb gb vss cap_cmim w=13.4u l=13.4u
-xrga bias_aux ga vss rppd w=0.5u l=583.6u $ 300 kohm, corner 1.8 MHz
-xrgb bias_aux gb vss rppd w=0.5u l=583.6u
+xmt tail bias_aux vss vss sg13_lv_nmos w=1u l=2u ng=1 m={aux_scale} $ one finger, 2.5 uA tail
+xmxa fp ga tail vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 $ weak inversion, tanh transfer
+xmxb fn gb tail vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+xcca sn ga cap_cmim w=5.8u l=5.8u $ 50 fF coupling, bottom plate on the aux gate
+xccb sp gb cap_cmim w=5.8u l=5.8u
+xcpa ga vss cap_cmim w=9.2u l=9.2u $ 127 fF shunt
+xcpb gb vss cap_cmim w=9.2u l=9.2u
+xrga bias_aux ga vss rppd w=0.5u l=11.5u $ 6 kohm, 60 degrees of lead at 80 MHz
+xrgb bias_aux gb vss rppd w=0.5u l=11.5u
 
 * wire loads and cmim bottom plates
 cwinp inp vss 95f

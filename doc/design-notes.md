@@ -36,6 +36,18 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The auxiliary pair buys little.** At this design point the residual IM3 lies about 45 degrees from a memoryless compressive term, so a memoryless cubic can cancel only part of it, and the pair improves IM3 by only 0.2 to 3 dB. Sensing at the source nodes, as in the thesis topology, helped less, and with a 15 uA tail it broke down to -48.8 dBc. The pair stays in, and the bench reports IM3 with and without it.
 
+**The auxiliary pair's cubic pointed the wrong way.** We read the phase of the 77 and 83 MHz products against 2φ(79) − φ(81) of the same output, on the transconductor bench at tt with the first cut (2.5 uA tail), on 2026-12-20. Without the pair the product lay at -159 degrees, 21 degrees from a memoryless compressive term, and the pair's own share lay at -10 degrees, so the two were 30 degrees from opposition and no tail could take more than about 6 dB. Diagnostic copies under scratch/ isolated the cause. The divider's phase at 80 MHz was 1.2 degrees, and an ideal divider or ideal fold sources left both phases where they were. 60 fF more on each source node turned the product by a further 29 degrees and raised it by 3 dB, and 10 pF on a centre tap of the degeneration raised it by 8 dB. The square law gives the source nodes a second-order common mode (0.09 mV at 160 MHz), which drives current through their own capacitance, and that current mixes back with the fundamental in quadrature.
+
+**Sink cascode at the edge of saturation at ss_hot.** At ss_hot the product without the pair lay at +57 degrees, expansive, and the pair made IM3 1 dB worse (-68.1 against -69.2 dBc). The sink cascodes under the source nodes had 26 mV between drain voltage and saturation voltage (0.200 against 0.174 V), while the source nodes swing 76 mV at the peak of the two tones. At tt the same term nearly balanced the compressive one, which is why the transconductor without the pair already read -77 dBc there.
+
+**Raising the main sources cost IM3.** A replica resistor of 10.6 kohm put the main sources at 0.48 V instead of 0.40 V. The sink cascodes got their room, but the main devices lost drain voltage (0.39 V at tt), and IM3 without the pair went from -76.7 to -69.4 dBc at tt and from -69.2 to -64.1 dBc at ss_hot. Raising the fold nodes instead, by a wider diode at vpc, put the fold sources in triode (0.18 V against 0.19 V) and lowered Gm without the pair from 107.5 to 98.5 uS at tt. Both were undone.
+
+**Sinks at twice the width.** The sinks, the output sinks and their reference are now twice as wide at the same length, and the sink level is 0.16 V instead of 0.20 V, which gives the sink cascode the room at ss_hot without touching the main devices. The product at ss_hot turned compressive (-147 degrees, -71.9 dBc without the pair). At tt the product without the pair rose from -76.7 to -70.2 dBc, because the sink's expansive term no longer hid the compressive one. The bare product lies 45 degrees from a memoryless compressive term, the figure that the entry above gives.
+
+**Divider lead of 28 degrees was not enough.** A 12 kohm shunt rppd on each auxiliary gate, in place of 300 kohm, gave the divider 28 degrees of lead at 80 MHz and turned the pair's share to +13 degrees, against +45 needed. With a 5 uA tail IM3 improved by only 4.5 dB at tt (-74.5 against -70.0 dBc). The divider now has a 50 fF coupler, a 127 fF shunt and a 6 kohm rppd, for 60 degrees of lead, and the pair's share lies at +45 degrees, opposite the product.
+
+**No tail holds the cancellation over the corners.** The pair's cubic moves by a factor of ten over the corners (6.1 nA at ss_cold against 0.57 nA at ff_hot, 3.75 uA tail), because a pair in weak inversion follows 1/T³ and the lead network's magnitude follows the R·C of rppd and cap_cmim, while the main product moves by less than 1.5. A 5 uA tail took 10.5 dB at tt but made ss_cold 0.9 dB worse, and 3.75 uA left 1.7 dB at ss_cold and 1.8 dB at ff_hot. The tail is 2.5 uA, the least improvement then being at ff_hot, and the degeneration rppd was lengthened from 55.3 to 57.5 um to bring Gm_in back to 104.1 uS at tt. The tail sweep and the figures at every corner are in doc/aux-sweep.md.
+
 **Longer cascodes raised the 80 MHz output conductance.** They lowered the 1 MHz figure to about 1.1 uS but raised the 80 MHz figure to 2.5 uS, because the drain-source capacitance into a capacitive internal node gives a real output admittance. Medium sizes were kept.
 
 **sum_amp loaded each node with 6.7 uS.** A 160 kohm rppd gate-bias resistor did it. The kit's rppd model lumps its parasitic capacitance at the two terminals, so long bias resistors look better in simulation than they will be in silicon. The bias resistor is a PMOS in triode, at the cost of slow gate settling at ss.
