@@ -10,7 +10,7 @@ xmb0 b0 bias vss vss sg13_lv_nmos w=8u l=1u ng=2 m=1 $ unit sink, 10 uA
 * The reference cascode takes its gate from a level that needs the PMOS bias, which needs the
 * reference. From all nodes at 0 V the pin rises instead, and this follower lifts gsc until the
 * reference conducts. Running, its gate sits about 0.25 V below its source and it is off.
-xmst vdd bias gsc vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1 $ weak follower
+xmst vdd bias gsc vss sg13_lv_nmos w=1u l=1u ng=1 m=1 $ weak follower
 
 * PMOS bias
 xmb1c vp gsc b1 vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1

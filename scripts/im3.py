@@ -9,6 +9,8 @@ COLUMNS = ("time", "vid", "vgate", "iod_main", "iod_noaux")
 RECORD_S = 1e-6
 TONES_MHZ = (79, 81)
 PRODUCTS_MHZ = (77, 83)
+# each product with the tone it takes twice and the one it takes once
+PRODUCT_TONES = {77: (79, 81), 83: (81, 79)}
 
 
 class RecordError(Exception):
@@ -68,6 +70,17 @@ def intermodulation(current):
     return 20 * np.log10(max(worse, 1e-30) / weaker)
 
 
+def product_phase(current):
+    """Phase of the worse third-order product against a memoryless one, in degrees:
+    0 for an expansive term and +-180 for a compressive one."""
+    lines = spectrum(current)
+    worse = max(PRODUCTS_MHZ, key=lambda f: abs(lines[f]))
+    twice, once = PRODUCT_TONES[worse]
+    reference = 2 * np.angle(lines[twice]) - np.angle(lines[once])
+    phase = np.degrees(np.angle(lines[worse]) - reference)
+    return (phase + 180.0) % 360.0 - 180.0
+
+
 def transconductance(current, voltage):
     """Mean of |I_od / V_id| at the two tones."""
     out = spectrum(current)
@@ -84,6 +97,8 @@ def measure(path):
     return {
         "im3_dbc": intermodulation(samples["iod_main"]),
         "im3_noaux_dbc": intermodulation(samples["iod_noaux"]),
+        "im3_phase_deg": product_phase(samples["iod_main"]),
+        "im3_noaux_phase_deg": product_phase(samples["iod_noaux"]),
         "gm_in_us": 1e6 * transconductance(samples["iod_main"], samples["vid"]),
         "gm_noaux_us": 1e6 * transconductance(samples["iod_noaux"], samples["vid"]),
         "coupling_loss_db": -20 * np.log10(gate),

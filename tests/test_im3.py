@@ -65,6 +65,28 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(figures["gm_in_us"], 104.0, delta=0.1)
         self.assertAlmostEqual(figures["coupling_loss_db"], 0.0435, delta=0.002)
 
+    def test_product_phase_low(self):
+        write_record(self.folder, two_tone(-60.0, -70.0))
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["im3_phase_deg"], np.degrees(0.3), delta=0.5)
+
+    def test_product_phase_high(self):
+        write_record(self.folder, two_tone(-70.0, -60.0))
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["im3_phase_deg"], np.degrees(-1.1), delta=0.5)
+
+    def test_compressive_and_expansive(self):
+        time, vid, vgate, _, _ = two_tone(-70.0, -70.0)
+        compressive = GM * vid - 0.05 * GM * vid ** 3 / TONE ** 2
+        expansive = GM * vid + 0.05 * GM * vid ** 3 / TONE ** 2
+        write_record(self.folder, (time, vid, vgate, compressive, expansive))
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(abs(figures["im3_phase_deg"]), 180.0, delta=0.5)
+        self.assertAlmostEqual(figures["im3_noaux_phase_deg"], 0.0, delta=0.5)
+
     def test_worse_product_low(self):
         write_record(self.folder, two_tone(-44.0, -52.0))
         code, figures = run(self.folder)
