@@ -5,127 +5,152 @@ source [file join $root scripts sweep.tcl]
 cd $root
 
 set config signoff/dibra.toml
-set scales {0 0.5 1 1.5 2 2.5 3 3.5 4}
-# aux_scale multiplies the tail, 2.5 uA in the product
-set tail_ua 2.5
-set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set cores [expr {[info exists env(CORES)] ? $env(CORES) : 2}]
 
-# Runs one signoff sim and returns its output. A failed run is recorded, not fatal,
-# because the record must show failures too.
+# aux_scale multiplies the tail, 2.5 uA in the product
+set tail_ua 2.5
+set tt_scales {0 0.5 1 1.5 2 2.5 3 3.5 4}
+set corner_scales {0.5 1 1.5 2}
+set corners {ss_cold ss_hot ff_cold ff_hot}
+set phases {im3_phase_deg im3_noaux_phase_deg}
+
+# One signoff sim, its output kept in build/sweeps. A failed run is recorded,
+# not fatal, because the record must show failures too.
 proc simulate {arguments out log} {
-    set command [list signoff sim {*}$arguments --out $out]
-    set status [catch {exec {*}$command 2>@1} output]
+    set status [catch {exec signoff sim {*}$arguments --out $out 2>@1} output]
     set handle [open $log w]
     puts $handle $output
     close $handle
-    return [list $status $output]
+    return $status
 }
 
-proc run_folder {out corner scale} {
+# Figures of one run of the sweep, or an error that says why there are none
+proc run_figures {out corner scale} {
     set pattern [file join $out spec transconductor "${corner}_aux_scale_*"]
     foreach folder [glob -nocomplain -type d $pattern] {
         regexp {_aux_scale_(\S+)$} [file tail $folder] -> value
         if {[string is double -strict $value] && $value == $scale} {
-            return $folder
+            set figures [sweep::figures [file join $folder post.log]]
+            foreach name {im3_dbc im3_noaux_dbc gm_in_us im3_phase_deg im3_noaux_phase_deg} {
+                sweep::figure $figures $name "$corner at aux_scale $scale"
+            }
+            return $figures
         }
     }
-    return {}
+    error "no run at $corner, aux_scale $scale"
 }
 
-proc optional {values name} {
-    if {[dict exists $values $name]} {
-        return [format %.0f [dict get $values $name]]
-    }
-    return "not printed"
+proc tail {scale} {
+    return [format %.2f [expr {$scale * $::tail_ua}]]
 }
 
-proc format_figures {figures} {
-    set tail_ua $::tail_ua
-    lassign $figures scale values
-    set im3 [dict get $values im3_dbc]
-    set noaux [dict get $values im3_noaux_dbc]
-    return [list [format %.2f [expr {$scale * $tail_ua}]] [format %.2f $im3] [format %.2f $noaux] \
-        [format %.2f [expr {$noaux - $im3}]] [optional $values im3_phase_deg] \
-        [optional $values im3_noaux_phase_deg] [format %.1f [dict get $values gm_in_us]]]
+proc improvement {figures} {
+    return [expr {[dict get $figures im3_noaux_dbc] - [dict get $figures im3_dbc]}]
+}
+
+proc row_of {label figures} {
+    return [list $label [format %.2f [dict get $figures im3_dbc]] [format %.2f [dict get $figures im3_noaux_dbc]] \
+        [format %.2f [improvement $figures]] [format %.0f [dict get $figures im3_phase_deg]] \
+        [format %.0f [dict get $figures im3_noaux_phase_deg]] [format %.1f [dict get $figures gm_in_us]]]
 }
 
 file mkdir build/sweeps
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set failures 0
 
-# tail sweep at tt
-set out build/signoff/aux_sweep
-lassign [simulate [list $config transconductor --corner tt --at aux_scale=[join $scales ,] -j $cores] \
-    $out build/sweeps/aux_sweep.log] status output
-set points {}
-set rows {}
-foreach scale $scales {
-    set folder [run_folder $out tt $scale]
-    set cells [list [format %.2f [expr {$scale * $tail_ua}]]]
-    if {$folder eq ""} {
-        lappend rows [list {*}$cells "no run" "" "" "" "" ""]
-        continue
-    }
-    if {[catch {sweep::figures [file join $folder post.log]} values]} {
-        lappend rows [list {*}$cells "failed: $values" "" "" "" "" ""]
-        continue
-    }
-    if {[catch {
-        foreach name {im3_dbc im3_noaux_dbc gm_in_us} {
-            sweep::figure $values $name "tt at aux_scale $scale"
-        }
-    } message]} {
-        lappend rows [list {*}$cells "failed: $message" "" "" "" "" ""]
-        continue
-    }
-    lappend points [list $scale $values]
-    lappend rows [format_figures [list $scale $values]]
+# --reuse writes the record again from the runs already in build/signoff
+set out_tt build/signoff/aux_sweep
+set out_corners build/signoff/aux_corners
+set status_tt 0
+set status_corners 0
+if {"--reuse" ni $argv} {
+    set status_tt [simulate [list $config transconductor --corner tt --at aux_scale=[join $tt_scales ,] -j $cores] \
+        $out_tt build/sweeps/aux_sweep.log]
+    set status_corners [simulate [list $config transconductor --corner [join $corners ,] \
+        --at aux_scale=[join $corner_scales ,] -j $cores] $out_corners build/sweeps/aux_corners.log]
 }
 
-# design point at every corner
-set out build/signoff/aux_corners
-lassign [simulate [list $config transconductor --corner [join $corners ,] -j $cores] \
-    $out build/sweeps/aux_corners.log] corner_status corner_output
-set corner_rows {}
-set summary [sweep::summary $corner_output transconductor]
+# tail sweep at tt
+set rows {}
+set results [dict create]
+foreach scale $tt_scales {
+    if {[catch {run_figures $out_tt tt $scale} figures]} {
+        incr failures
+        lappend rows [list [tail $scale] "failed: $figures" "" "" "" "" ""]
+        dict set results tt $scale "failed: $figures"
+        continue
+    }
+    dict set results tt $scale $figures
+    lappend rows [row_of [tail $scale] $figures]
+}
+
+# the same tails at the other corners
 foreach corner $corners {
-    if {![dict exists $summary $corner]} {
-        lappend corner_rows [list $corner "no result" "" "" "" "" ""]
-        continue
+    foreach scale $corner_scales {
+        if {[catch {run_figures $out_corners $corner $scale} figures]} {
+            incr failures
+            dict set results $corner $scale "failed: $figures"
+            continue
+        }
+        dict set results $corner $scale $figures
     }
-    set values [dict get $summary $corner]
-    if {[catch {
-        set im3 [sweep::figure $values im3_dbc $corner]
-        set noaux [sweep::figure $values im3_noaux_dbc $corner]
-        set gm [sweep::figure $values gm_in_us $corner]
-    } message]} {
-        lappend corner_rows [list $corner "failed: $message" "" "" "" "" ""]
-        continue
+}
+
+set grid {}
+set candidates [dict create]
+foreach corner [list tt {*}$corners] {
+    set cells [list $corner]
+    foreach scale $corner_scales {
+        set figures [dict get $results $corner $scale]
+        if {[string match "failed:*" $figures]} {
+            lappend cells $figures
+            continue
+        }
+        set gain [improvement $figures]
+        lappend cells [format %.2f $gain]
+        dict lappend candidates $scale $gain
     }
-    lappend corner_rows [list $corner [format %.2f $im3] [format %.2f $noaux] \
-        [format %.2f [expr {$noaux - $im3}]] [optional $values im3_phase_deg] \
-        [optional $values im3_noaux_phase_deg] [format %.1f $gm]]
+    lappend grid $cells
+}
+
+set design {}
+foreach corner [list tt {*}$corners] {
+    set figures [dict get $results $corner 1]
+    if {[string match "failed:*" $figures]} {
+        lappend design [list $corner $figures "" "" "" "" ""]
+    } else {
+        lappend design [row_of $corner $figures]
+    }
 }
 
 set lines [list "# Auxiliary pair tail sweep" ""]
-lappend lines "Generated by `make aux_sweep` (scripts/aux_sweep.tcl) on $date, from the transconductor bench on the schematic (transistors with junction areas and estimated wire loads). The main copy carries the auxiliary pair at the tail shown, the reference copy of the same bench has its auxiliary bias pin grounded, and the improvement is im3_noaux_dbc minus im3_dbc. The phase is that of the worse product against a memoryless third-order term of the same output (0 degrees expansive, 180 compressive), so the pair cancels best where its share lies opposite the product without it. The design point is a 2.5 uA tail (aux_scale 1)." ""
+lappend lines "Generated by `make aux_sweep` (scripts/aux_sweep.tcl) on $date, from the transconductor bench on the schematic (transistors with junction areas and estimated wire loads). The main copy of the bench carries the auxiliary pair at the tail shown, the reference copy has its auxiliary bias pin grounded, and the improvement is im3_noaux_dbc minus im3_dbc. The phase is that of the worse product against a memoryless third-order term of the same output (0 degrees expansive, 180 compressive), so the pair cancels best where its product lies opposite the product without it. The product has a 2.5 uA tail." ""
 lappend lines "## Tail current at tt" ""
 lappend lines [sweep::table {"Tail (uA)" "IM3 (dBc)" "IM3 without the pair (dBc)" "Improvement (dB)" "Product phase (deg)" "Phase without the pair (deg)" "Gm_in (uS)"} $rows] ""
-if {[llength $points] > 0} {
-    lassign [sweep::least $points im3_dbc] best best_im3
-    lappend lines [format "The lowest IM3 at tt, %.2f dBc, is at a %.2f uA tail." $best_im3 [expr {$best * $tail_ua}]] ""
+set header {Corner}
+foreach scale $corner_scales {
+    lappend header "[tail $scale] uA"
 }
-if {$status != 0} {
-    lappend lines "signoff sim ended with an error on the sweep; its output is in build/sweeps/aux_sweep.log." ""
+lappend lines "## Improvement (dB) at every corner" ""
+lappend lines [sweep::table $header $grid] ""
+set complete 1
+dict for {scale gains} $candidates {
+    if {[llength $gains] != [llength $corners] + 1} {
+        set complete 0
+    }
 }
-lappend lines "## Design point at every corner" ""
-lappend lines [sweep::table {"Corner" "IM3 (dBc)" "IM3 without the pair (dBc)" "Improvement (dB)" "Product phase (deg)" "Phase without the pair (deg)" "Gm_in (uS)"} $corner_rows] ""
-if {$corner_status != 0} {
-    lappend lines "signoff sim ended with an error on the corners; its output is in build/sweeps/aux_corners.log." ""
+if {$complete && [dict size $candidates] > 0} {
+    lassign [sweep::best_worst $candidates] best worst
+    lappend lines [format "Of these tails, %s uA has the greatest least improvement over the corners, %.2f dB." [tail $best] $worst] ""
+}
+lappend lines "## Product at every corner" ""
+lappend lines [sweep::table {"Corner" "IM3 (dBc)" "IM3 without the pair (dBc)" "Improvement (dB)" "Product phase (deg)" "Phase without the pair (deg)" "Gm_in (uS)"} $design] ""
+if {$failures > 0 || $status_tt != 0 || $status_corners != 0} {
+    lappend lines "$failures runs gave no figures. signoff's output is kept in build/sweeps/aux_sweep.log and build/sweeps/aux_corners.log." ""
 }
 
 set handle [open doc/aux-sweep.md w]
 puts -nonewline $handle [join $lines \n]
 close $handle
-puts "aux_sweep: wrote doc/aux-sweep.md"
-exit [expr {[llength $points] == [llength $scales] ? 0 : 1}]
+puts "aux_sweep: wrote doc/aux-sweep.md, $failures runs without figures"
+exit [expr {$failures > 0}]

@@ -84,6 +84,25 @@ proc sweep::least {points name} {
     return $best
 }
 
+# Key of a dict key -> list of figures whose least figure is the greatest,
+# returned with that least figure
+proc sweep::best_worst {candidates} {
+    if {[dict size $candidates] == 0} {
+        error "no candidates to compare"
+    }
+    set best {}
+    dict for {key figures} $candidates {
+        if {[llength $figures] == 0} {
+            error "candidate $key has no figures"
+        }
+        set worst [tcl::mathfunc::min {*}$figures]
+        if {$best eq {} || $worst > [lindex $best 1]} {
+            set best [list $key $worst]
+        }
+    }
+    return $best
+}
+
 # Markdown table from a header list and rows of cells
 proc sweep::table {header rows} {
     set lines [list "| [join $header { | }] |"]

@@ -62,6 +62,20 @@ test least-empty {no points fails} -body {
     sweep::least {} im3_dbc
 } -returnCodes error -result {no points to compare}
 
+test best-worst-either-order {the candidate with the greatest least figure wins in either order} -body {
+    set steady [list 2.5 {4.0 1.9 6.7}]
+    set peaky [list 5.0 {14.4 -0.9 10.0}]
+    list [sweep::best_worst [dict create {*}$steady {*}$peaky]] [sweep::best_worst [dict create {*}$peaky {*}$steady]]
+} -result {{2.5 1.9} {2.5 1.9}}
+
+test best-worst-empty {no candidates fails} -body {
+    sweep::best_worst {}
+} -returnCodes error -result {no candidates to compare}
+
+test best-worst-no-figures {a candidate without figures fails} -body {
+    sweep::best_worst [dict create 1.0 {}]
+} -returnCodes error -result {candidate 1.0 has no figures}
+
 test table-shape {a row of the wrong width fails} -body {
     sweep::table {a b} {{1 2} {3}}
 } -returnCodes error -match glob -result {*has 1 cells for 2 columns}

@@ -48,6 +48,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **No tail holds the cancellation over the corners.** The pair's cubic moves by a factor of ten over the corners (6.1 nA at ss_cold against 0.57 nA at ff_hot, 3.75 uA tail), because a pair in weak inversion follows 1/T³ and the lead network's magnitude follows the R·C of rppd and cap_cmim, while the main product moves by less than 1.5. A 5 uA tail took 10.5 dB at tt but made ss_cold 0.9 dB worse, and 3.75 uA left 1.7 dB at ss_cold and 1.8 dB at ff_hot. The tail is 2.5 uA, the least improvement then being at ff_hot, and the degeneration rppd was lengthened from 55.3 to 57.5 um to bring Gm_in back to 104.1 uS at tt. The tail sweep and the figures at every corner are in doc/aux-sweep.md.
 
+**Start-up stopped at ss_cold after the sink change.** With the sinks at 0.16 V, the start-up deck at ss_cold stopped 0.41 us into the supply ramp with 'timestep too small' at node ibias, where the same deck had started in 1.13 us before. Diagnostic copies started in 1.21 us with the sinks back at 0.20 V, and in 1.20 us with the start-up follower of the reference cascode at twice the width (1 um). The follower is off in operation, so it now has the 1 um width and the sinks keep 0.16 V. The start-up deck then reads 0.13 us (ff_cold) to 1.20 us (ss_cold).
+
 **Longer cascodes raised the 80 MHz output conductance.** They lowered the 1 MHz figure to about 1.1 uS but raised the 80 MHz figure to 2.5 uS, because the drain-source capacitance into a capacitive internal node gives a real output admittance. Medium sizes were kept.
 
 **sum_amp loaded each node with 6.7 uS.** A 160 kohm rppd gate-bias resistor did it. The kit's rppd model lumps its parasitic capacitance at the two terminals, so long bias resistors look better in simulation than they will be in silicon. The bias resistor is a PMOS in triode, at the cost of slow gate settling at ss.
