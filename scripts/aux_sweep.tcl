@@ -10,7 +10,7 @@ set cores [expr {[info exists env(CORES)] ? $env(CORES) : 2}]
 # aux_scale multiplies the tail, 2.5 uA in the product
 set tail_ua 2.5
 set tt_scales {0 0.5 1 1.5 2 2.5 3 3.5 4}
-set corner_scales {0.5 1 1.5 2}
+set corner_scales {0.5 1 1.5}
 set corners {ss_cold ss_hot ff_cold ff_hot}
 set phases {im3_phase_deg im3_noaux_phase_deg}
 
