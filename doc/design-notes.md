@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Divider lead of 28 degrees was not enough.** A 12 kohm shunt rppd on each auxiliary gate, in place of 300 kohm, gave the divider 28 degrees of lead at 80 MHz and turned the pair's share to +13 degrees, against +45 needed. With a 5 uA tail IM3 improved by only 4.5 dB at tt (-74.5 against -70.0 dBc). The divider now has a 50 fF coupler, a 127 fF shunt and a 6 kohm rppd, for 60 degrees of lead, and the pair's share lies at +45 degrees, opposite the product.
 
-**No tail holds the cancellation over the corners.** The pair's cubic moves by a factor of ten over the corners (6.1 nA at ss_cold against 0.57 nA at ff_hot, 3.75 uA tail), because a pair in weak inversion follows 1/T³ and the lead network's magnitude follows the R·C of rppd and cap_cmim, while the product without the pair moves by less than 1.5. At tt a 8.75 uA tail took 27 dB, but 5 uA already made ss_cold 0.9 dB worse, and 3.75 uA left 1.7 dB at ss_cold and 1.8 dB at ff_hot. The tail is 2.5 uA, and the degeneration rppd was lengthened from 55.3 to 57.5 um to bring Gm_in back to 104.1 uS at tt. The pair then improves IM3 by 6.7 dB at tt, 4.0 dB at ss_cold, 4.8 dB at ss_hot, 10.9 dB at ff_cold and 1.9 dB at ff_hot. The tail sweep and the figures at every corner are in doc/aux-sweep.md.
+**No tail holds the cancellation over the corners.** The pair's cubic moves by a factor of ten over the corners (6.1 nA at ss_cold against 0.57 nA at ff_hot, 3.75 uA tail), because a pair in weak inversion follows 1/T³ and the lead network's magnitude follows the R·C of rppd and cap_cmim, while the product without the pair moves by less than 1.5. At tt an 8.75 uA tail took 27 dB, but 3.75 uA already made ss_cold 0.55 dB worse, and 2.5 uA has the greatest least improvement over the corners. The tail is 2.5 uA, and the degeneration rppd was lengthened from 55.3 to 57.5 um to bring Gm_in back to 104.1 uS at tt. The pair then improves IM3 by 6.7 dB at tt, 4.0 dB at ss_cold, 4.8 dB at ss_hot, 10.9 dB at ff_cold and 1.9 dB at ff_hot. The tail sweep and the figures at every corner are in doc/aux-sweep.md.
 
 **Start-up stopped at ss_cold after the sink change.** With the sinks at 0.16 V, the start-up deck at ss_cold stopped 0.41 us into the supply ramp with 'timestep too small' at node ibias, where the same deck had started in 1.13 us before. Diagnostic copies started in 1.21 us with the sinks back at 0.20 V, and in 1.20 us with the start-up follower of the reference cascode at twice the width (1 um). The follower is off in operation, so it now has the 1 um width and the sinks keep 0.16 V. The start-up deck then reads 0.13 us (ff_cold) to 1.20 us (ss_cold).
 
