@@ -7,7 +7,7 @@ CORNER ?= tt
 
 all: build
 
-include mk/layout.mk
+include mk/layout.mk mk/bench-sweeps.mk
 
 # the drawn cells are built; the configurations must read and match the lock
 build: layout

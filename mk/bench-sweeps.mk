@@ -6,6 +6,6 @@
 aux_sweep:
 	tclsh scripts/aux_sweep.tcl
 
-# each block's shortest bench at the crossed corners of crossed/dibra-crossed.toml
+# each block's shortest bench at the crossed corners of sweeps/crossed.toml
 crossed:
 	tclsh scripts/crossed.tcl
