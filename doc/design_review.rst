@@ -149,12 +149,12 @@ yet and stand in the pending list.
    * - C2
      - The auxiliary pair of the transconductor bought only 0.2 to 3 dB of IM3.
      - serious
-     - @C2FIX@
+     - The residual third-order product comes from the capacitance on the main pair's source nodes, which mixes the second-order common mode back in quadrature, and at ss_hot also from sink cascodes with 26 mV of margin. The sinks are twice as wide at a 0.16 V level, and the auxiliary coupler leads by about 60 degrees so the pair's product lies opposite. With a 2.5 uA tail the pair improves IM3 by 6.7 dB at tt and 1.9 to 10.9 dB over the corners. A larger tail does better at tt and worse at ss_cold.
      - transconductor bench (im3_dbc and im3_noaux_dbc) at every corner; make aux_sweep (doc/aux-sweep.md).
    * - C3
      - The transconductor, comparator and stability benches took their bias from ideal sources, and the CMFB loops were measured with estimates in place of the blocks on the nodes.
      - serious
-     - @C3FIX@
+     - Every bench takes its bias from the bias block fed by the V/R current. The stability deck carries the transconductor, sum_amp and DAC on the resonator nodes with the DAC held at code +1, and the comparator bench uses the real reference ladder. The margin is 68.5 to 74.1 degrees over the corners.
      - stability.phase_margin_deg at every corner; transconductor and comparator rows at every corner.
    * - C4
      - DAC output conductance at node 1 reached 8.5 uS at ss_hot and 3.2 uS at ff_hot at the bottom of the node swing, against 0.5 uS.

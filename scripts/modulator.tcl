@@ -8,15 +8,8 @@ proc fail {message} {
     exit 1
 }
 
-if {[catch {
-    set folder [modulator::require_env SIGNOFF_DIR]
-    set header [modulator::require_env SIGNOFF_HEADER]
-    set netlist [modulator::require_env SIGNOFF_NETLIST]
-    set vdd [modulator::require_env SIGNOFF_VDD]
-    set ibias [modulator::require_env SIGNOFF_IBIAS]
-} message]} {
-    fail $message
-}
+set corner [modulator::corner modulator.tcl]
+dict with corner {}
 
 set settle 64
 set record 256

@@ -14,6 +14,20 @@ proc modulator::require_env {name} {
     return $::env($name)
 }
 
+# The corner's files and figures from signoff, as a dict; a bench script stops without them
+proc modulator::corner {script} {
+    set corner [dict create]
+    if {[catch {
+        foreach {key name} {folder SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST vdd SIGNOFF_VDD ibias SIGNOFF_IBIAS} {
+            dict set corner $key [modulator::require_env $name]
+        }
+    } message]} {
+        puts stderr "$script: $message"
+        exit 1
+    }
+    return $corner
+}
+
 # Writes and runs the deck; returns the mean supply current over the record
 proc modulator::run {folder header netlist vdd ibias code level_dbfs frequency settle record} {
     variable root

@@ -8,17 +8,9 @@ proc fail {message} {
     exit 1
 }
 
-if {[catch {
-    set folder [modulator::require_env SIGNOFF_DIR]
-    set header [modulator::require_env SIGNOFF_HEADER]
-    set netlist [modulator::require_env SIGNOFF_NETLIST]
-    set vdd [modulator::require_env SIGNOFF_VDD]
-    set ibias [modulator::require_env SIGNOFF_IBIAS]
-    set level_dbfs [modulator::require_env SPECTRUM_LEVEL_DBFS]
-} message]} {
-    fail $message
-}
-if {![string is double -strict $level_dbfs]} {
+set corner [modulator::corner spectrum.tcl]
+dict with corner {}
+if {[catch {modulator::require_env SPECTRUM_LEVEL_DBFS} level_dbfs] || ![string is double -strict $level_dbfs]} {
     fail "SPECTRUM_LEVEL_DBFS is not a number: $level_dbfs"
 }
 

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import sndr  # noqa: E402
 from tone import MeasureError  # noqa: E402
-from tests.test_tone import FIRST_EDGE, PERIOD, VDD, write_wave  # noqa: E402
+from tests.test_tone import FIRST_EDGE, PERIOD, VDD, figure, write_wave  # noqa: E402
 
 POINTS = 2048
 TONE = 513
@@ -32,14 +32,6 @@ def run(path, *extra):
     return subprocess.run(
         [sys.executable, os.path.join(ROOT, "scripts", "sndr.py"), path, *extra],
         capture_output=True, text=True)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed in {output!r}")
 
 
 class Spectrum(unittest.TestCase):
