@@ -179,7 +179,7 @@ yet and stand in the pending list.
    * - C8
      - The modulator bench at ss_cold ran out of its 30 minutes on a busy machine, where tt took 19.3 minutes of ngspice time.
      - serious
-     - The modulator bench's time-out is 60 minutes, and the CPU record prints each bench's slowest run. @C8RUN@
+     - The modulator bench's time-out is 60 minutes, and the CPU record prints each bench's slowest run. In the sign-off run of 2026-12-20 the slowest modulator run took 27.9 minutes at ss_cold, trim included. ss_cold is the slow corner because its operating point fails gmin and source stepping and falls back to ngspice's transient method at every trim code.
      - CI's CPU record (make cpu).
    * - C9
      - Distortion limited the in-band SNDR on transistors to 45.0 dB at tt and 39.9 dB at ss_hot at -6 dBFS.
@@ -209,5 +209,5 @@ yet and stand in the pending list.
    * - D5
      - The plan's CPU table overran its own ceiling.
      - moderate
-     - Faults stay on short benches and CI records its own CPU time. @D5RUN@
+     - Faults stay on short benches and CI records its own CPU time. The sign-off run of 2026-12-20 recorded 207 minutes of single-threaded ngspice time on 8 loaded cores, over the 190-minute budget, and the overrun stands in the pending list.
      - CI's CPU record (make cpu).
