@@ -3,8 +3,11 @@ ota alone: transconductance and excess phase at 80 MHz
 
 * The inputs come from vdd/2 through 50 ohm a side, the outputs are held at vdd/2 by
 * zero-volt sense sources, and the common-mode loop is closed as in the resonator.
+* The bias pin takes its 10 uA from the bias block, fed by the V/R current.
+.include circuits/bias.sp
 vdd vdd 0 {vdd}
-ib vdd bias {ibias/2}
+ibench vdd ibias {ibias}
+xbias ibias b_gm b_aux b_ota1 b_ota2 b_sum b_ref b_dac b_cmp0 b_cmp1 b_cmp2 vdd 0 bias
 vip sp 0 dc {vdd/2} ac 0.5
 vin sn 0 dc {vdd/2} ac 0.5 180
 rip sp inp 50
@@ -12,7 +15,7 @@ rin sn inn 50
 vop outp mid 0
 von outn mid 0
 vmid mid 0 {vdd/2}
-xota inp inn outp outn vdd 0 bias cm cm ota
+xota inp inn outp outn vdd 0 b_ota1 cm cm ota
 
 .control
 op

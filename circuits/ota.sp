@@ -22,8 +22,8 @@ xls1 gp pr vdd vdd sg13_lv_pmos w=7u l=0.8u ng=1           ; 10 uA shift current
 xls2 gn pr vdd vdd sg13_lv_pmos w=7u l=0.8u ng=1
 xrs1 gp inp vss rppd w=0.5u l=42u b=0                      ; 22 kohm, 0.22 V shift
 xrs2 gn inn vss rppd w=0.5u l=42u b=0
-xcs1 gp inp cap_cmim w=18u l=18u                           ; 490 fF bypass, 20 times the gate load
-xcs2 gn inn cap_cmim w=18u l=18u
+xcs1 gp inp cap_cmim w=30u l=19.2u                           ; 860 fF bypass, so the 20 fF of drawn gate wiring costs under 3% of Gm
+xcs2 gn inn cap_cmim w=30u l=19.2u
 
 * degenerated input pair, one tail per side
 xt1 s1 bias vss vss sg13_lv_nmos w=40u l=1u ng=8           ; 105 uA tail at tt, wide for a low saturation voltage
@@ -59,13 +59,5 @@ xda da da vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1            ; load carrying the o
 xdb db db vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1            ; matching load on the reference side
 xpc cmfb_out da vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1      ; copies the output-side current
 xnd cmfb_out cmfb_out vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ; a third of a steered sink, light gate load keeps its pole high
-
-* wire loads, with the bypass caps' bottom plates (Metal5 19.2 um square) on the nodes
-cbs1 inp vss 4.7f
-cbs2 inn vss 4.7f
-cwfp fp vss 3f
-cwfn fn vss 3f
-cws1 s1 vss 2f
-cws2 s2 vss 2f
 
 .ends ota

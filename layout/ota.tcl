@@ -46,44 +46,41 @@ set resistors {
     xr1 vdd vref 0.5 192 8
     xr2 vref vss 0.5 192 8
 }
-set cap_side 18
+# bypass caps: width along x, length along y
+set cap_w 30
+set cap_l 19.2
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
 
+# Two matched devices interleaved a b b a over the given number of pairs, each given
+# as one finger: name width length gate source/drain...
 proc abba {a b pairs} {
-    set order {}
-    for {set k 0} {$k < $pairs} {incr k} {
-        lappend order {*}[expr {$k % 2 ? [list $b $a] : [list $a $b]}]
-    }
-    return $order
-}
-
-proc fingers {pattern specs} {
     set row {}
-    foreach name $pattern { lappend row [dict get $specs $name] }
+    for {set k 0} {$k < $pairs} {incr k} {
+        lappend row {*}[expr {$k % 2 ? [list $b $a] : [list $a $b]}]
+    }
     return $row
 }
+
+proc finger_w {w ng} { return [expr {double($w) / $ng}] }
 
 # rows
 set rows {}
 
-set specs [dict create \
-    t1 [list xt1 [expr {double($tail_w) / $tail_ng}] $mirror_l bias s1] \
-    t2 [list xt2 [expr {double($tail_w) / $tail_ng}] $mirror_l bias s2]]
 # The source nets s1 and s2 keep to opposite sides of the tail and pair rows, because
 # about 1 fF between them spends the resonator's Q margin.
-lappend rows [list tail nmos [fingers [abba t1 t2 [expr {$tail_ng / 2}]] $specs] {{s2 - - vss} {bias - - s1}} shared]
+set w [finger_w $tail_w $tail_ng]
+lappend rows [list tail nmos [abba [list xt1 $w $mirror_l bias s1] [list xt2 $w $mirror_l bias s2] [expr {$tail_ng / 2}]] \
+    {{s2 - - vss} {bias - - s1}} shared]
 
-set specs [dict create \
-    m1 [list xm1 [expr {double($pair_w) / $pair_ng}] $pair_l gp s1 fn top] \
-    m2 [list xm2 [expr {double($pair_w) / $pair_ng}] $pair_l gn s2 fp bottom]]
-lappend rows [list pair nmos [fingers [abba m1 m2 $pair_ng] $specs] {{s1 - - vss gn} {fn - gp - fp - - s2}}]
+set w [finger_w $pair_w $pair_ng]
+lappend rows [list pair nmos [abba [list xm1 $w $pair_l gp s1 fn top] [list xm2 $w $pair_l gn s2 fp bottom] $pair_ng] \
+    {{s1 - - vss gn} {fn - gp - fp - - s2}}]
 
-set specs [dict create \
-    s1 [list xs1 [expr {double($sink_w) / $sink_ng}] $mirror_l bias ap] \
-    s2 [list xs2 [expr {double($sink_w) / $sink_ng}] $mirror_l bias an]]
-lappend rows [list sink nmos [fingers [abba s1 s2 [expr {$sink_ng / 2}]] $specs] {{vss} {bias - ap - - an}} shared]
+set w [finger_w $sink_w $sink_ng]
+lappend rows [list sink nmos [abba [list xs1 $w $mirror_l bias ap] [list xs2 $w $mirror_l bias an] [expr {$sink_ng / 2}]] \
+    {{vss} {bias - ap - - an}} shared]
 
 lappend rows [list bias_n nmos [list \
     [list xta $mirror_n_w $mirror_l bias vss sa top] \
@@ -92,10 +89,8 @@ lappend rows [list bias_n nmos [list \
     [list xnm1 $mirror_n_w $mirror_l bias vss vcp top] \
     [list xtb $mirror_n_w $mirror_l bias vss sb top]]]
 
-set specs [dict create \
-    c1 [list xnc1 [expr {double($cascode_n_w) / $cascode_n_ng}] $cascode_n_l vcn ap outp top] \
-    c2 [list xnc2 [expr {double($cascode_n_w) / $cascode_n_ng}] $cascode_n_l vcn an outn top]]
-lappend rows [list cascode_n nmos [concat [fingers [abba c1 c2 $cascode_n_ng] $specs] \
+set w [finger_w $cascode_n_w $cascode_n_ng]
+lappend rows [list cascode_n nmos [concat [abba [list xnc1 $w $cascode_n_l vcn ap outp top] [list xnc2 $w $cascode_n_l vcn an outn top] $cascode_n_ng] \
     [list [list xncb $cascode_ref_n_w $cascode_n_l vcn rn vcn top]]] {{ap - - vss rn - - an} {vcn outp - - - outn}}]
 
 # The sensing devices are single fingers in the schematic, so the two pairs are
@@ -109,23 +104,20 @@ lappend rows [list sense nmos [list \
     [list xf2 $steer_w $steer_l cmfb_in vss an top] \
     [list xnd $cmfb_diode_w $steer_l cmfb_out vss cmfb_out top]]]
 
-set specs [dict create \
-    p1 [list xp1 [expr {double($fold_w) / $fold_ng}] $fold_l pr fp] \
-    p2 [list xp2 [expr {double($fold_w) / $fold_ng}] $fold_l pr fn]]
-lappend rows [list fold pmos [fingers [abba p1 p2 [expr {$fold_ng / 2}]] $specs] {{vdd} {pr - - fp - - fn}} shared]
+set w [finger_w $fold_w $fold_ng]
+lappend rows [list fold pmos [abba [list xp1 $w $fold_l pr fp] [list xp2 $w $fold_l pr fn] [expr {$fold_ng / 2}]] \
+    {{vdd} {fp - - fn - pr}} shared]
 
 lappend rows [list bias_p pmos [list \
     [list xls1 $mirror_p_w $fold_l pr vdd gp top] \
     [list xpm1 $mirror_p_w $fold_l pr vdd vcn top] \
     [list xpb $mirror_p_w $fold_l pr vdd pf top] \
-    [list xls2 $mirror_p_w $fold_l pr vdd gn top]]]
+    [list xls2 $mirror_p_w $fold_l pr vdd gn top]] {{vdd} {pr - gp - vcn pf - gn}}]
 
-set specs [dict create \
-    k1 [list xc1 [expr {double($cascode_p_w) / $cascode_p_ng}] $cascode_p_l vcp fp outp top] \
-    k2 [list xc2 [expr {double($cascode_p_w) / $cascode_p_ng}] $cascode_p_l vcp fn outn top]]
-lappend rows [list cascode_p pmos [concat [fingers [abba k1 k2 $cascode_p_ng] $specs] [list \
+set w [finger_w $cascode_p_w $cascode_p_ng]
+lappend rows [list cascode_p pmos [concat [abba [list xc1 $w $cascode_p_l vcp fp outp top] [list xc2 $w $cascode_p_l vcp fn outn top] $cascode_p_ng] [list \
     [list xpbc $cascode_ref_p_w $cascode_p_l vcp pf pr top] \
-    [list xpcb $cascode_ref_p_w $cascode_p_l vcp rp vcp top]]] {{fp - - pf vdd rp - - fn} {vcp outp - - pr - - outn}}]
+    [list xpcb $cascode_ref_p_w $cascode_p_l vcp rp vcp top]]] {{pf vdd rp - fn - - fp} {vcp outp - - pr - - outn}}]
 
 lappend rows [list load_p pmos [list \
     [list xda $load_w $load_l da vdd da top] \
@@ -136,7 +128,7 @@ lappend rows [list load_p pmos [list \
 # reach from one row to the next instead of across the block.
 set by_name [dict create]
 foreach row $rows { dict set by_name [lindex $row 0] $row }
-set rows [lmap name {tail pair fold cascode_p cascode_n sink sense bias_n bias_p load_p} {dict get $by_name $name}]
+set rows [lmap name {bias_p tail pair fold cascode_p cascode_n sink sense bias_n load_p} {dict get $by_name $name}]
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -150,6 +142,26 @@ set strap_pitch 0.8
 set strap_w 0.4
 set trunk_pitch 1.2
 set strap_ends {}
+
+# well or substrate tap along the bottom of a row, tied to the rail's trunk
+proc row_tap {kind y_base x_end well_top} {
+    global strap_w strap_ends
+    set y_tap [expr {$y_base + 0.25}]
+    if {$kind eq "pmos"} {
+        rect nwell -0.5 [expr {$y_tap - 0.6}] [expr {$x_end + 0.5}] $well_top
+        rect nsd 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
+        rect nsc 0.67 [expr {$y_tap - 0.08}] [expr {$x_end - 0.27}] [expr {$y_tap + 0.08}]
+        rect m1 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
+        set rail vdd
+    } else {
+        box [format %.3fum 0.7] [format %.3fum [expr {$y_tap - 0.15}]] [format %.3fum [expr {$x_end - 0.4}]] [format %.3fum [expr {$y_tap + 0.15}]]
+        sg13g2::subconn_draw
+        set rail vss
+    }
+    stack 0.9 $y_tap 1 3
+    hwire m3 $y_tap -1.0 1.1 $strap_w
+    lappend strap_ends [list $rail $y_tap 1.1]
+}
 
 # One finger, placed by the centre of its active area. Returns the x of its left and
 # right stripes, the stripes' y span and the gate head's y.
@@ -301,20 +313,7 @@ proc draw_row {name kind fingers y_base order} {
         }
     }
 
-    # well and substrate tap, tied to the rail's trunk
-    set y_tap [expr {$y_base + 0.25}]
-    if {$kind eq "pmos"} {
-        rect nwell -0.5 [expr {$y_tap - 0.6}] [expr {$x_end + 0.5}] [expr {$ya + $w_max / 2.0 + 0.9}]
-        rect nsd 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
-        rect nsc 0.67 [expr {$y_tap - 0.08}] [expr {$x_end - 0.27}] [expr {$y_tap + 0.08}]
-        rect m1 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
-    } else {
-        box [format %.3fum 0.7] [format %.3fum [expr {$y_tap - 0.15}]] [format %.3fum [expr {$x_end - 0.4}]] [format %.3fum [expr {$y_tap + 0.15}]]
-        sg13g2::subconn_draw
-    }
-    stack 0.9 $y_tap 1 3
-    hwire m3 $y_tap -1.0 1.1 $strap_w
-    lappend strap_ends [list $rail $y_tap 1.1]
+    row_tap $kind $y_base $x_end [expr {$ya + $w_max / 2.0 + 0.9}]
 
     return [list [expr {$y_top_straps + [llength $above] * $strap_pitch + 0.2}] $x_end]
 }
@@ -385,19 +384,7 @@ proc draw_shared_row {name kind pairs y_base order} {
         lappend strap_ends [list $net $y $x_end]
     }
 
-    set y_tap [expr {$y_base + 0.25}]
-    if {$kind eq "pmos"} {
-        rect nwell -0.5 [expr {$y_tap - 0.6}] [expr {$x_end + 0.5}] [expr {$ya + $w / 2.0 + 0.9}]
-        rect nsd 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
-        rect nsc 0.67 [expr {$y_tap - 0.08}] [expr {$x_end - 0.27}] [expr {$y_tap + 0.08}]
-        rect m1 0.6 [expr {$y_tap - 0.15}] [expr {$x_end - 0.2}] [expr {$y_tap + 0.15}]
-    } else {
-        box [format %.3fum 0.7] [format %.3fum [expr {$y_tap - 0.15}]] [format %.3fum [expr {$x_end - 0.4}]] [format %.3fum [expr {$y_tap + 0.15}]]
-        sg13g2::subconn_draw
-    }
-    stack 0.9 $y_tap 1 3
-    hwire m3 $y_tap -1.0 1.1 $strap_w
-    lappend strap_ends [list $rail $y_tap 1.1]
+    row_tap $kind $y_base $x_end [expr {$ya + $w / 2.0 + 0.9}]
 
     set top_used [expr {[llength $above] ? [llength $above] : 0}]
     return [list [expr {$y_top_straps + $top_used * $strap_pitch + 0.2}] $x_end]
@@ -412,6 +399,7 @@ foreach row $rows {
     } else {
         lassign [draw_row $name $kind $fingers $y $order] y x_end
     }
+    dict set row_base $name $y
     dict set row_end $name $x_end
     set width [expr {max($width, $x_end)}]
     puts "ota: row $name ends at [format %.2f $y]"
@@ -441,35 +429,96 @@ proc resistor_chain {name x0 y w l_total segments pitch} {
 foreach {name a b w l segments} $resistors {
     if {$name eq "xrd"} { lassign [list $w $l $segments] rd_w rd_l rd_segments }
 }
-set x_s1 [expr {max([dict get $row_end tail], [dict get $row_end pair]) + 1.5}]
+set x_s1 [expr {max([dict get $row_end bias_p], [dict get $row_end tail], [dict get $row_end pair]) + 1.5}]
 set x_ra [expr {$x_s1 + 1.6}]
 set x_s2 [expr {$x_ra + 2 * 1.9 + 1.6}]
-set y_rd 12.0
+set y_rd [expr {[dict get $row_base tail] + 12.0}]
 lassign [resistor_chain xrd $x_ra $y_rd $rd_w $rd_l $rd_segments 1.9] end_a end_b
-set right_trunks [dict create s1 [list $x_s1 $end_a] s2 [list $x_s2 $end_b]]
-dict for {net place} $right_trunks {
-    lassign $place tx end
+foreach net {s1 s2} end [list $end_a $end_b] {
     lassign $end ex ey
     stack $ex $ey 2 3
-    hwire m3 $ey $ex $tx $strap_w
-    via via3 $tx $ey
+    lappend strap_ends [list $net $ey $ex]
+}
+
+# input group right of the degeneration: the gate nets and inputs on their own trunks,
+# then the shift resistors and the bypass caps, so gp and gn stay within the input rows
+set right_trunks [dict create s1 $x_s1 s2 $x_s2]
+set x $x_s2
+foreach net {gn inn - inp gp} {
+    set x [expr {$x + $trunk_pitch}]
+    if {$net ne "-"} { dict set right_trunks $net $x }
+}
+
+set x_shift [expr {$x + 1.8}]
+set y_shift 1.0
+set k 0
+foreach {name a b w l segments} $resistors {
+    if {$name ni {xrs1 xrs2}} continue
+    set y_res [expr {$y_shift + $l / $segments / 2.0 + 0.6}]
+    lassign [resistor_chain $name $x_shift $y_res $w $l $segments 1.3] end_a end_b
+    foreach net [list $a $b] end [list $end_a $end_b] {
+        lassign $end ex ey
+        set sy [expr {$ey + 1.0 + $k * $strap_pitch}]
+        incr k
+        vwire m2 $ex [expr {$ey - 0.15}] [expr {$sy + 0.25}] 0.2
+        square via2 $ex $sy 0.2
+        lappend strap_ends [list $net $sy [expr {$ex + 0.2}]]
+    }
+    set x_shift [expr {$x_shift + $segments * 1.3 + 1.0}]
+}
+
+# The first Metal3 track at or above y that keeps clear of every strap drawn so far
+proc clear_track {y} {
+    global strap_ends
+    foreach end $strap_ends {
+        if {abs([lindex $end 1] - $y) < 0.9} { return [clear_track [expr {$y + 0.1}]] }
+    }
+    return $y
+}
+
+# bypass caps one above the other, long and low so both fit under the folding row:
+# top plate to the gate net, bottom plate to the input
+set plate_w [expr {$cap_w + 1.2}]
+set plate_l [expr {$cap_l + 1.2}]
+set x_cap [expr {$x_shift + 2.5 + $plate_w / 2.0}]
+set y_cap [expr {$plate_l / 2.0 + 0.5}]
+foreach {name top bottom} {xcs2 gn inn xcs1 gp inp} {
+    device cap_cmim $name $x_cap $y_cap w $cap_w l $cap_l
+    set left_edge [expr {$x_cap - $plate_w / 2.0}]
+
+    # bottom plate: Metal5 tab to a via stack down to Metal3
+    set yb [clear_track [expr {$y_cap - 2.0}]]
+    rect m5 [expr {$left_edge - 1.5}] [expr {$yb - 0.3}] [expr {$left_edge + 0.5}] [expr {$yb + 0.3}]
+    stack [expr {$left_edge - 1.2}] $yb 3 5
+    lappend strap_ends [list $bottom $yb [expr {$left_edge - 1.0}]]
+
+    # top plate: TopMetal1 out past the bottom plate, a TopVia1 onto a Metal5 island
+    set yt [clear_track [expr {$y_cap + 2.0}]]
+    set island [expr {$left_edge - 2.0}]
+    rect m6 [expr {$island - 0.7}] [expr {$yt - 0.82}] [expr {$x_cap - $cap_w / 2.0 + 1.0}] [expr {$yt + 0.82}]
+    rect m5 [expr {$island - 0.4}] [expr {$yt - 0.4}] [expr {$island + 0.4}] [expr {$yt + 0.4}]
+    square via5 $island $yt 0.62
+    stack $island $yt 3 5
+    lappend strap_ends [list $top $yt $island]
+
+    set y_cap [expr {$y_cap + $plate_l + 2.0}]
 }
 
 # other resistors in one row above the transistors, ends taken to stubs above and below
 set y_stub_low [expr {$height + 1.0}]
 set res_l_max 0
 foreach {name a b w l segments} $resistors {
-    if {$name ne "xrd"} { set res_l_max [expr {max($res_l_max, $l / $segments)}] }
+    if {$name ni {xrd xrs1 xrs2}} { set res_l_max [expr {max($res_l_max, $l / $segments)}] }
 }
 set stub_count 0
-foreach {name a b w l segments} $resistors { if {$name ne "xrd"} { incr stub_count } }
+foreach {name a b w l segments} $resistors { if {$name ni {xrd xrs1 xrs2}} { incr stub_count } }
 set y_res [expr {$y_stub_low + $stub_count * $strap_pitch + 1.5 + $res_l_max / 2.0 + 0.6}]
 set y_stub_high [expr {$y_res + $res_l_max / 2.0 + 0.6 + 1.5}]
 set x 2.0
 set low 0
 set high 0
 foreach {name a b w l segments} $resistors {
-    if {$name eq "xrd"} continue
+    if {$name in {xrd xrs1 xrs2}} continue
     lassign [resistor_chain $name $x $y_res $w $l $segments 1.3] end_a end_b
     foreach net [list $a $b] end [list $end_a $end_b] {
         lassign $end ex ey
@@ -490,37 +539,6 @@ foreach {name a b w l segments} $resistors {
 }
 set height [expr {$y_stub_high + $high * $strap_pitch + 0.6}]
 
-# level-shift bypass caps above the resistors: top plate to the gate net, bottom plate to the input
-set plate [expr {$cap_side + 1.2}]
-set y_cap [expr {$height + 2.0 + $plate / 2.0}]
-set x_cap [expr {2.0 + $plate / 2.0 + 3.0}]
-set cap_index 0
-foreach {name top bottom} {xcs1 gp inp xcs2 gn inn} {
-    device cap_cmim $name $x_cap $y_cap w $cap_side l $cap_side
-    set left_edge [expr {$x_cap - $plate / 2.0}]
-
-    # bottom plate: Metal5 tab to a via stack down to Metal3
-    set yb [expr {$y_cap - 4.0 + $cap_index * 1.0}]
-    rect m5 [expr {$left_edge - 1.5}] [expr {$yb - 0.3}] [expr {$left_edge + 0.5}] [expr {$yb + 0.3}]
-    stack [expr {$left_edge - 1.2}] $yb 3 5
-    hwire m3 $yb -1.0 [expr {$left_edge - 1.0}] $strap_w
-    lappend strap_ends [list $bottom $yb [expr {$left_edge - 1.0}]]
-
-    # top plate: TopMetal1 out past the bottom plate, a TopVia1 onto a Metal5 island
-    set yt [expr {$y_cap + 4.0 + $cap_index * 1.0}]
-    set island [expr {$left_edge - 2.0}]
-    rect m6 [expr {$island - 0.7}] [expr {$yt - 0.82}] [expr {$x_cap - $cap_side / 2.0 + 1.0}] [expr {$yt + 0.82}]
-    rect m5 [expr {$island - 0.4}] [expr {$yt - 0.4}] [expr {$island + 0.4}] [expr {$yt + 0.4}]
-    square via5 $island $yt 0.62
-    stack $island $yt 3 5
-    hwire m3 $yt -1.0 $island $strap_w
-    lappend strap_ends [list $top $yt $island]
-
-    set x_cap [expr {$x_cap + $plate + 6.0}]
-    incr cap_index
-}
-set height [expr {$y_cap + $plate / 2.0 + 1.0}]
-
 # trunks: one Metal4 line a net, left of the rows, with the source nets on the right
 # Every trunk of a differential net has quiet trunks on both sides.
 set trunk_order {vss inp vdd inn bias outp vcp outn vcn gp pr gn vref fp pf fn rp ap rn an sa da sb db cmfb_in cmfb_out}
@@ -539,7 +557,7 @@ foreach net $trunk_order {
 foreach end $strap_ends {
     lassign $end net y x_end
     if {[dict exists $right_trunks $net]} {
-        set tx [lindex [dict get $right_trunks $net] 0]
+        set tx [dict get $right_trunks $net]
         hwire m3 $y $x_end $tx $strap_w
     } else {
         set tx [dict get $trunk_x $net]
@@ -553,15 +571,20 @@ dict for {net tx} $trunk_x {
     set top [expr {[lsearch $ports $net] >= 0 ? $height + 0.5 : [tcl::mathfunc::max {*}$ys] + 0.3}]
     vwire m4 $tx [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $top 0.3
 }
-dict for {net place} $right_trunks {
-    set ys [lmap end $strap_ends {expr {[lindex $end 0] eq $net ? [lindex $end 1] : [list]}}]
-    set ys [concat {*}$ys [lindex $place 1 1]]
-    vwire m4 [lindex $place 0] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.3
+dict for {net tx} $right_trunks {
+    set ys [concat {*}[lmap end $strap_ends {expr {[lindex $end 0] eq $net ? [lindex $end 1] : [list]}}]]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    vwire m4 $tx [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $top 0.3
+    dict set trunk_top $net $top
 }
 
-# ports on their trunks
+# ports on their trunks, the inputs at the top of theirs beside the input group
 foreach port $ports {
-    label_at $port m4 [dict get $trunk_x $port] [expr {$height + 0.3}]
+    if {[dict exists $right_trunks $port]} {
+        label_at $port m4 [dict get $right_trunks $port] [expr {[dict get $trunk_top $port] - 0.2}]
+    } else {
+        label_at $port m4 [dict get $trunk_x $port] [expr {$height + 0.3}]
+    }
 }
 
 select top cell

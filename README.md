@@ -4,7 +4,7 @@ DIBRA is a continuous-time bandpass sigma-delta IF digitizer for an automotive r
 
 The input transconductor is a source-degenerated NMOS pair with an AC-coupled N-type auxiliary pair that works against its third-order term (High Performance Integrated Circuit Blocks for High-IF Wideband Receivers, section 4.4). Its residual third-order product lies about 45 degrees from a memoryless compressive term, because the main pair's source nodes carry capacitance that mixes the second-order common mode back in quadrature. The coupler of the auxiliary pair therefore leads by about 60 degrees, and with a 2.5 uA tail the pair improves IM3 by 1.9 dB (ff_hot) to 10.9 dB (ff_cold) over the corners (doc/aux-sweep.md). A larger tail does better at tt (27 dB at 8.75 uA) but worse at ss_cold, because the pair's own cubic term changes about tenfold over the corners.
 
-The resonator's two leaf cells are drawn in Magic Tcl from the kit's device generators (layout/cap_bank.tcl and layout/ota.tcl). The bank passes DRC and LVS in its own configuration, signoff/resonator.toml, but the benches of the modulator still simulate the schematic of every block, for reasons given under Open items.
+The resonator's two leaf cells are drawn in Magic Tcl from the kit's device generators (layout/cap_bank.tcl and layout/ota.tcl). Both pass DRC and LVS in their own configuration, signoff/resonator.toml. The benches of the modulator simulate the extracted OTA, and the schematic of every other block, including the bank for reasons given under Open items.
 
 ## Block diagram
 
@@ -66,7 +66,6 @@ The long transistor records of `make spectrum` (doc/spectrum.md) read an in-band
 Every item still open stands in signoff/pending with its best figure, and doc/design-notes.md keeps the failures met on the way. The main ones:
 
 - The drawn bank is not yet simulated in the modulator's benches. Drawn, it adds about 110 fF a side at code 0, which moves the trim range below 80 MHz at ss_hot, its extracted resistor bodies make the trim about five times slower, and in its drawn form (a floating plate pair in every slice) the whole modulator's operating point fails at ss_cold. The benches therefore simulate the bank with each bit's plates shared, and LVS matches the drawing against layout/cap_bank_lvs.sp, which lists the same devices slice by slice.
-- The OTA is drawn (DRC clean, LVS match against its schematic less the wire loads) but not listed, because circuits/ota.sp still carries its wire-load capacitors. Drawn, its lag is 3.6 to 4.9 degrees against 2.5 to 3.9 on the schematic.
 - The DC operating point at ss_cold converges only through ngspice's transient fallback.
 - Design targets still missed: loop distortion, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The crossed corners (doc/crossed-corners.md) were run before the last DAC and bank changes and must be run again.
@@ -84,7 +83,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | stability | both CMFB loops of the resonator at code 14 with the transconductor, sum_amp and DAC on the nodes, Middlebrook injection at the CMFB ports | the DAC held at code +1 and the comparator inputs as in the resonator bench |
 | dac | output conductance of the main cells at node 1 at codes +3 and -3, each side swept over its common mode +-125 mV | the switch gates at CML levels through 5.4 kohm, the node held by sources |
 | startup | the whole dibra top level, clock held, supply and bias current ramped together over 0.5 us from all nodes at 0 V | supply ramp and bias current |
-| bank_cells, ota_cell (signoff/resonator.toml) | the bank alone at codes 0, 15, 16 and 31, and the OTA alone at 80 MHz, each on its own extraction once drawn | 50 ohm drive about vdd/2, and for the OTA its bias from a bench source |
+| bank_cells, ota_cell (signoff/resonator.toml) | the bank alone at codes 0, 15, 16 and 31, and the OTA alone at 80 MHz, each on its own extraction once drawn | 50 ohm drive about vdd/2, and for the OTA the V/R current into the bias block |
 
 ## Using it
 

@@ -140,7 +140,7 @@ The figures in this section and the two after it are from schematic runs made on
 
 ## Drawn resonator cells
 
-Figures in this section come from extracted layouts (Magic, capacitance only) unless they are marked as schematic, all run on 2026-12-20. Bank figures are from `signoff sim signoff/resonator.toml bank_cells --corner tt` and `signoff sim signoff/dibra.toml resonator` at tt and ss_hot. OTA figures are from the ota_cell deck on the extracted OTA, matched by LVS against a copy of circuits/ota.sp without its six wire-load capacitors, because the drawn OTA is not listed in signoff/resonator.toml yet. The CPU times are from a copy of the ss_hot trim deck cut to two codes.
+Figures in this section come from extracted layouts (Magic, capacitance only) unless they are marked as schematic, all run on 2026-12-20. Bank figures are from `signoff sim signoff/resonator.toml bank_cells --corner tt` and `signoff sim signoff/dibra.toml resonator` at tt and ss_hot. OTA figures are from `signoff sim signoff/resonator.toml ota_cell --corner C` on the extracted OTA. Up to the entry on the gate nets that bench was run on a copy of circuits/ota.sp without its six wire-load capacitors, because the OTA was not listed yet. It is listed now, and the schematic has no wire loads. The CPU times are from a copy of the ss_hot trim deck cut to two codes.
 
 **Plates routed to shared switches.** The first drawing tied the plates of each bit together under the array and put the bit's resistors and switches in rows below it, so the schematic could stay as it was. Long Metal4 plate tracks side by side in the channels and the bp/bn straps of the switch rows coupled 25 to 50 fF between nets that carry signal when a bit is off. The bank alone read C0 = 491 fF and C31 = 795 fF (ratio 1.62) against 304 fF and 742 fF on the schematic (ratio 2.44), and the MSB step was 0.55 LSB short. The bank is now drawn in slices: each p unit has its n twin in the next column of the same row, and the two resistors, the switch and the clamps sit in the channel between them, so no plate net leaves its unit. The schematic lists the same slices (cap_slice) so LVS can match them. The bank then read C0 = 410 fF, C31 = 814 fF and an MSB step 0.14 LSB short.
 
@@ -153,3 +153,23 @@ Figures in this section come from extracted layouts (Magic, capacitance only) un
 **OTA rows of separate fingers.** The first OTA drawing placed every finger as a device of its own, so the row of folding sources ran 121 um, and every Metal4 trunk ran the whole 196 um height at 0.7 um pitch. The extracted OTA read 320 uS and 4.8 degrees of lag at tt against 352 uS and 3.0 degrees on the schematic (ota_cell bench). The outp and outn trunks coupled 33 fF, and s1 and s2 coupled 29 fF because their straps ran side by side out to the degeneration resistors. The source nets now keep to opposite sides of the tail and pair rows and each has its own trunk beside its own half of the resistor, trunks are only as long as their net with a quiet trunk between two differential ones, and the tail, fixed sinks and folding sources are each one device whose fingers share their diffusion. The rows now also stack along the signal (tail, pair, folding sources, PMOS and NMOS cascodes, sinks, sensing), so the folding and output nets reach only the next row. The same bench then read s1 to s2 0.08 fF, s1 and s2 to vss 6.7 and 9.8 fF, and at tt 320 uS and 4.08 degrees. Over the corners the extracted OTA reads 272 to 367 uS and 3.56 to 4.94 degrees of lag, against 297 to 408 uS and 2.46 to 3.85 degrees on the schematic. Most of the difference is wiring on the folding nodes (fp reads about 45 fF to its neighbours), and it is still open.
 
 **Sensing pairs split in two.** Each sensing device was drawn as two fingers of half width to interleave the pairs, and LVS refused them, because it compares finger widths and the schematic has one finger. The two pairs are now interleaved as whole devices, output sides outermost.
+
+**Gate nets, not only the folding nodes.** The bypass caps sat above the resistor row at the top of the block, so gp and gn each ran a Metal4 trunk about 180 um long between the pair row and the caps, and read 43 and 47 fF. We removed the capacitances of one net pair at a time from a copy of the extracted ss_hot netlist and reran the deck. Without those on gp and gn, the OTA read 295 uS and 0.8 degree less lag. Without those on fp and fn, it read 274 uS and 1.1 degrees less lag. Every gate-net femtofarad divides the input with the 490 fF bypass cap and also adds lag, because the 22 kohm shift resistor is in parallel with that cap. The shift sources (the bias_p row) now sit at the bottom, below the tail. The shift resistors and bypass caps are placed right of the degeneration resistor, with gp, gn, inp and inn on short trunks of their own there. gp and gn then read 19 and 21 fF, and the OTA read 285 uS and 4.45 degrees at ss_hot (4.07 at ff_hot).
+
+**Folding straps across the row boundary.** The top strap of the folding row (fn) lay next to the bottom strap of the PMOS cascode row (fp), and the fp drops of the cascode row crossed seven tracks. The folding row now puts fp and fn nearest its drains with the pr strap above them. The cascode row puts fp nearest its sources and fn next, with the quiet pf, vdd and rp straps below. This gave 4.36 degrees at ss_hot, still over 4.3. fp and fn still read 40 fF each, and 5 fF between them.
+
+**Gm at ss_hot short by the gate wiring that remains.** Even with every gate-net capacitance removed, the extracted OTA reads 294.5 uS at ss_hot, against 297 uS on the schematic. The 20 fF that the shortest gate route still carries therefore took it to 285 uS. In a copy of the netlist, a 24 um bypass cap gave 294 uS and 4.12 degrees at ss_hot, and a degeneration resistor 3% shorter gave 291 uS with no change in lag. The bypass caps in circuits/ota.sp are now 30 x 19.2 um (860 fF, the same area as 24 um square), with the reason beside the device. The PCell stops at 30 um a side, and the long shape lets both caps stand one above the other below the folding row. On the schematic this raises ff_cold to 417.3 uS and 2.26 degrees, close to both bars (`signoff sim signoff/resonator.toml ota_cell --schematic`).
+
+**Input group wiring shorts.** The first placement of the input group put the shift resistors up into the folding row, which shorted inp to vdd. Caps placed side by side ran the far cap's straps under the near cap's bottom plate, which shorted inp to inn, and the stacked caps' tab straps then met the bias_p row's gp and gn straps. Each cap tab now takes the first Metal3 track clear of every strap already drawn.
+
+With the OTA bias taken from the bias block, the extracted OTA reads as below (`signoff sim signoff/resonator.toml ota_cell --corner C`, 2026-12-20). ota_gm asks for 290 to 418 uS and ota_lag for 2.2 to 4.3 degrees.
+
+| Corner | Gm (uS) | Lag (degrees) |
+|---|---|---|
+| tt | 347.4 | 3.07 |
+| ss_cold | 336.8 | 2.79 |
+| ss_hot | 293.3 | 4.15 |
+| ff_cold | 401.6 | 2.38 |
+| ff_hot | 350.8 | 3.45 |
+
+**Extracted OTA moves the trim range down.** With the extracted OTA in the resonator trim and the bank on its schematic (`signoff sim signoff/dibra.toml resonator --corner C`, 2026-12-20), f0 at code 13 fell from 84.5 to 73.8 MHz at tt, and the range became 56.6 to 94.4 MHz (Q of 314.6 at the codes that bracket 80 MHz, trim code 8). At ss_hot the range is 44.3 to 75.0 MHz, so 80 MHz is out of reach and the bench stops without a Q. The extracted OTA has 38 fF on outp and 13 fF on inp besides its drain junctions, and that alone does not explain a shift of this size. The split between wiring, junctions and any change in the OTA's operating point in the loop is not found yet. The bank's fixed pair must shrink further than the six cells named above for the drawn bank.
