@@ -1,54 +1,67 @@
-* cap_bank: 5-bit binary cap_cmim bank for one resonator node
+* cap_bank: 5-bit binary cap_cmim bank for one resonator node, one slice a unit pair as drawn
 
 * Every branch is made of copies of one cell (a cap_cmim with an rppd under its bottom
 * plate), so the series R*C and with it the phase lead is the same for every code. The
-* resistor sits below the cap to keep its own parasitic off the node.
+* resistor sits below the cap to keep its own parasitic off the node. The drawn bank
+* brings its plate and wiring capacitance through extraction.
 .subckt cap_unit top bot vss cells=1
 xc top plate cap_cmim w=3.22u l=3.22u m={cells}            ; 16.0 fF a cell, sized so the bank spans the drift with two codes to spare
-xr plate bot vss rppd w=0.5u l=6.7u b=0 m={cells}          ; 3.5 kohm a cell, R*C about 56 ps, lead less the loss of the blocks on the nodes
-* bottom-plate parasitic, wire load: Metal5 plate 4.42 um square, 7.1 aF/um2 and 27.5 aF/um
-cbp plate vss {0.62f*cells}
+xr plate bot vss rppd w=0.5u l=9.6u b=0 m={cells}           ; 5.0 kohm a cell, R*C about 80 ps, lead that leaves Q 30 at ff_cold once extracted
 .ends cap_unit
+
+* One p unit, its n twin and their own switches, as drawn side by side in the array. Each
+* slice keeps its plate nets to itself, because routing a bit's plates to shared switches
+* put 190 fF of wiring on the off branches.
+.subckt cap_slice p n b vss
+xup p bp vss cap_unit
+xun n bn vss cap_unit
+xw bp b bn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1          ; between the plates, 0.5 kohm at most, a tenth of R
+xgp bp b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        ; clamps the bottom plate to vss when on
+xgn bn b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends cap_slice
+
+.subckt cap_slices2 p n b vss
+xs0 p n b vss cap_slice
+xs1 p n b vss cap_slice
+.ends cap_slices2
+
+.subckt cap_slices4 p n b vss
+xs0 p n b vss cap_slices2
+xs1 p n b vss cap_slices2
+.ends cap_slices4
+
+.subckt cap_slices8 p n b vss
+xs0 p n b vss cap_slices4
+xs1 p n b vss cap_slices4
+.ends cap_slices8
+
+.subckt cap_slices16 p n b vss
+xs0 p n b vss cap_slices8
+xs1 p n b vss cap_slices8
+.ends cap_slices16
+
+* fixed pair of units, bottom plates through their resistors to vss
+.subckt cap_fixed p n vss
+xup p vss vss cap_unit
+xun n vss vss cap_unit
+.ends cap_fixed
 
 .subckt cap_bank p n b0 b1 b2 b3 b4 vss
 
-* fixed pair
-xfp p vss vss cap_unit cells=15                                ; sets C_min with the node parasitics and the loads of the blocks on the node
-xfn n vss vss cap_unit cells=15
+* fixed pair, 5 units a side
+* With the extracted wiring on the nodes, five units leave code 0 three codes above
+* 80 MHz at ss_hot and code 31 two codes below it at ff_cold.
+xf0 p n vss cap_fixed
+xf1 p n vss cap_fixed
+xf2 p n vss cap_fixed
+xf3 p n vss cap_fixed
+xf4 p n vss cap_fixed
 
-* bit 0
-xu0p p bp0 vss cap_unit cells=1
-xu0n n bn0 vss cap_unit cells=1
-xw0 bp0 b0 bn0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1      ; between the plates, 0.5 kohm at most, a seventh of R
-xg0p bp0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; clamps the bottom plate to vss when on
-xg0n bn0 b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
-* bit 1
-xu1p p bp1 vss cap_unit cells=2
-xu1n n bn1 vss cap_unit cells=2
-xw1 bp1 b1 bn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2
-xg1p bp1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-xg1n bn1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-
-* bit 2
-xu2p p bp2 vss cap_unit cells=4
-xu2n n bn2 vss cap_unit cells=4
-xw2 bp2 b2 bn2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4
-xg2p bp2 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-xg2n bn2 b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4
-
-* bit 3
-xu3p p bp3 vss cap_unit cells=8
-xu3n n bn3 vss cap_unit cells=8
-xw3 bp3 b3 bn3 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8
-xg3p bp3 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
-xg3n bn3 b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8
-
-* bit 4
-xu4p p bp4 vss cap_unit cells=16
-xu4n n bn4 vss cap_unit cells=16
-xw4 bp4 b4 bn4 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=16
-xg4p bp4 b4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
-xg4n bn4 b4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16
+* bits, binary in slices
+xb0 p n b0 vss cap_slice
+xb1 p n b1 vss cap_slices2
+xb2 p n b2 vss cap_slices4
+xb3 p n b3 vss cap_slices8
+xb4 p n b4 vss cap_slices16
 
 .ends cap_bank

@@ -4,10 +4,10 @@
 
 # sizes, from circuits/cap_bank.sp
 set unit_side 3.22
-set fixed_cells 15
+set fixed_cells 5
 set bits 5
 set res_w 0.5
-set res_l 6.7
+set res_l 9.6
 set switch_w 2
 set clamp_w 1
 set gate_l 0.13

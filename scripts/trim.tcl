@@ -131,10 +131,17 @@ proc trim::step_pct {poles {target {}}} {
 
 # The deck prefix must include the models and circuits, drive the bank from
 # .param bit0 .. bit4 (0 or 1), and carry a small AC source. probe names the
-# response, for example v(n2p,n2n).
-proc trim::deck {prefix dir probe {start 30e6} {stop 200e6} {points 341}} {
-    set lines [list $prefix ".control" "set wr_singlescale" "set wr_vecnames=0"]
-    for {set code 0} {$code < $trim::codes} {incr code} {
+# response, for example v(n2p,n2n). options go on an .options line after the prefix.
+proc trim::deck {prefix dir probe {codes {}} {options {}} {start 30e6} {stop 200e6} {points 341}} {
+    if {$codes eq {}} {
+        for {set code 0} {$code < $trim::codes} {incr code} { lappend codes $code }
+    }
+    set lines [list $prefix]
+    if {$options ne {}} {
+        lappend lines ".options $options"
+    }
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames=0"
+    foreach code $codes {
         for {set i 0} {$i < 5} {incr i} {
             lappend lines "alterparam bit$i=[expr {($code >> $i) & 1}]"
         }
@@ -147,26 +154,54 @@ proc trim::deck {prefix dir probe {start 30e6} {stop 200e6} {points 341}} {
     return [join $lines \n]
 }
 
+# Problems that stop the trim, read from an ngspice log
+proc trim::check_log {text log} {
+    if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $text line]} {
+        error "trim: ngspice reported '$line' in $log"
+    }
+
+    # KLU warns of a singular matrix on the first Newton step and the gmin stepping then
+    # converges, so only a singular matrix that is not such a warning stops the trim.
+    set singular [regexp -all {singular matrix} $text]
+    set warned [regexp -all {Warning: singular matrix} $text]
+    if {$singular > $warned} {
+        error "trim: ngspice reported a singular matrix in $log"
+    }
+}
+
+proc trim::run_deck {path text log} {
+    set fh [open $path w]
+    puts $fh $text
+    close $fh
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "trim: ngspice failed on $path: $message"
+    }
+    set fh [open $log r]
+    set result [read $fh]
+    close $fh
+    trim::check_log $result $log
+    return $result
+}
+
+# Code 0 runs first on its own. Where its operating point needed ngspice's transient
+# fallback (ss_cold), the other codes start with it directly, because the failing gmin
+# and source stepping cost twice the fallback itself at every code.
 proc trim::run {prefix dir probe} {
     file mkdir $dir
     for {set code 0} {$code < $trim::codes} {incr code} {
         file delete [file join $dir [format "ac_code%02d.txt" $code]]
     }
-    set path [file join $dir trim.sp]
-    set fh [open $path w]
-    puts $fh [trim::deck $prefix $dir $probe]
-    close $fh
 
-    set log [file join $dir trim.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        error "trim: ngspice failed on $path: $message"
+    set first [trim::run_deck [file join $dir trim_first.sp] \
+        [trim::deck $prefix $dir $probe 0] [file join $dir trim_first.log]]
+    set options {}
+    if {[string match "*Transient op started*" $first]} {
+        set options "noopiter gminsteps=0 srcsteps=0"
     }
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
-        error "trim: ngspice reported '$line' in $log"
-    }
+    set rest {}
+    for {set code 1} {$code < $trim::codes} {incr code} { lappend rest $code }
+    trim::run_deck [file join $dir trim.sp] [trim::deck $prefix $dir $probe $rest $options] \
+        [file join $dir trim.log]
 
     set poles [dict create]
     for {set code 0} {$code < $trim::codes} {incr code} {

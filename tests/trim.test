@@ -150,5 +150,28 @@ test deck-runs {one AC run a code} -body {
     regexp -all {\nac lin} [trim::deck "* prefix" /tmp/run "v(n2p,n2n)"]
 } -result 32
 
+test deck-codes {a code list gives one AC run each} -body {
+    set text [trim::deck "* prefix" /tmp/run "v(n2p,n2n)" {0 31}]
+    list [regexp -all {\nac lin} $text] [regexp {ac_code31.txt} $text] [regexp {ac_code01.txt} $text]
+} -result {2 1 0}
+
+test deck-options {options follow the prefix, before the control block} -body {
+    set text [trim::deck "* prefix" /tmp/run "v(n2p,n2n)" {0} "noopiter gminsteps=0"]
+    expr {[string first ".options noopiter gminsteps=0" $text] < [string first ".control" $text]}
+} -result 1
+
+# log screening
+test log-klu-warning {a warned singular matrix passes} -body {
+    trim::check_log "OSDI(Warning: singular matrix:  check node n.x#NOI\nNote: Dynamic gmin stepping completed" x.log
+} -result {}
+
+test log-singular {a singular matrix without the warning stops the trim} -body {
+    trim::check_log "singular matrix:  check nodes a and b\nWarning: singular matrix: check node c" x.log
+} -returnCodes error -match glob -result {*singular matrix*}
+
+test log-timestep {timestep too small stops the trim} -body {
+    trim::check_log "doAnalyses: TRAN:  Timestep too small" x.log
+} -returnCodes error -match glob -result {*Timestep too small*}
+
 removeDirectory trim_cases
 cleanupTests
