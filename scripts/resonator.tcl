@@ -13,14 +13,14 @@ file mkdir $dir
 
 set prefix [trim::resonator_prefix $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 
-if {[catch {trim::run $prefix $dir "v(n2p,n2n)"} poles]} {
+if {[catch {trim::run $prefix $dir "v(n2p,n2n)" 13} poles]} {
     puts stderr "resonator: $poles"
     exit 1
 }
 
 puts "code  f0_MHz     Q"
-dict for {code pole} $poles {
-    lassign $pole f0 q
+foreach code [lsort -integer [dict keys $poles]] {
+    lassign [dict get $poles $code] f0 q
     puts [format "%4d  %8.3f  %7.1f" $code [expr {$f0 / 1e6}] $q]
 }
 

@@ -183,31 +183,69 @@ proc trim::run_deck {path text log} {
     return $result
 }
 
-# Code 0 runs first on its own. Where its operating point needed ngspice's transient
-# fallback (ss_cold), the other codes start with it directly, because the failing gmin
-# and source stepping cost twice the fallback itself at every code.
-proc trim::run {prefix dir probe} {
-    file mkdir $dir
-    for {set code 0} {$code < $trim::codes} {incr code} {
-        file delete [file join $dir [format "ac_code%02d.txt" $code]]
-    }
+# Pole of one code, from its own ngspice run
+proc trim::probe {prefix dir probe code options} {
+    set name [format "code%02d" $code]
+    set data [file join $dir ac_$name.txt]
+    file delete $data
+    set text [trim::run_deck [file join $dir $name.sp] \
+        [trim::deck $prefix $dir $probe $code $options] [file join $dir $name.log]]
+    return [list [trim::pole_of_file $data] $text]
+}
 
-    set first [trim::run_deck [file join $dir trim_first.sp] \
-        [trim::deck $prefix $dir $probe 0] [file join $dir trim_first.log]]
-    set options {}
-    if {[string match "*Transient op started*" $first]} {
-        set options "noopiter gminsteps=0 srcsteps=0"
+# Where code 0's operating point needed ngspice's transient fallback (ss_cold), the
+# other codes start with it directly, because the failing gmin and source stepping cost
+# twice the fallback itself.
+proc trim::measure {prefix dir probe code} {
+    variable start_options
+    if {$code == 0} {
+        set start_options {}
     }
-    set rest {}
-    for {set code 1} {$code < $trim::codes} {incr code} { lappend rest $code }
-    trim::run_deck [file join $dir trim.sp] [trim::deck $prefix $dir $probe $rest $options] \
-        [file join $dir trim.log]
+    lassign [trim::probe $prefix $dir $probe $code $start_options] pole text
+    if {$code == 0 && [string match "*Transient op started*" $text]} {
+        set start_options "noopiter gminsteps=0 srcsteps=0"
+    }
+    return $pole
+}
 
+# The pole falls as the code rises, so after the two end codes a binary search finds
+# the two codes that bracket the target in five more runs. Codes in extra are run as
+# well. measure is a command that takes a code and returns its pole {f0 q}; the result
+# is a dict code -> {f0 q} of the codes run, code 0 first.
+proc trim::search {measure {extra {}} {target {}}} {
+    if {$target eq {}} {
+        set target $trim::target
+    }
+    set last [expr {$trim::codes - 1}]
     set poles [dict create]
-    for {set code 0} {$code < $trim::codes} {incr code} {
-        dict set poles $code [trim::pole_of_file [file join $dir [format "ac_code%02d.txt" $code]]]
+    foreach code [concat 0 $last $extra] {
+        if {![dict exists $poles $code]} {
+            dict set poles $code [{*}$measure $code]
+        }
+    }
+
+    set low 0
+    set high $last
+    if {[lindex [dict get $poles $low] 0] < $target || [lindex [dict get $poles $high] 0] >= $target} {
+        return $poles
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {![dict exists $poles $middle]} {
+            dict set poles $middle [{*}$measure $middle]
+        }
+        if {[lindex [dict get $poles $middle] 0] >= $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
     }
     return $poles
+}
+
+proc trim::run {prefix dir probe {extra {}}} {
+    file mkdir $dir
+    return [trim::search [list trim::measure $prefix $dir $probe] $extra]
 }
 
 # Runs the trim and returns the code whose pole is nearest 80 MHz

@@ -173,5 +173,40 @@ test log-timestep {timestep too small stops the trim} -body {
     trim::check_log "doAnalyses: TRAN:  Timestep too small" x.log
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+# binary search on a made-up bank whose pole falls 1 MHz a code from f_top
+proc fake_bank {f_top log code} {
+    upvar #0 $log runs
+    lappend runs $code
+    return [list [expr {$f_top - 1e6 * $code}] 30.0]
+}
+
+test search-bracket {the search ends on the two codes either side of 80 MHz} -body {
+    set ::runs {}
+    set poles [trim::search [list fake_bank 100.5e6 ::runs] {} 80e6]
+    list [trim::bracket $poles 80e6] [trim::nearest $poles 80e6] [llength $::runs]
+} -result {{20 21} 21 7}
+
+test search-low-end {a target near code 0 is bracketed by codes 0 and 1} -body {
+    set ::runs {}
+    trim::bracket [trim::search [list fake_bank 80.5e6 ::runs] {} 80e6] 80e6
+} -result {0 1}
+
+test search-high-end {a target near code 31 is bracketed by codes 30 and 31} -body {
+    set ::runs {}
+    trim::bracket [trim::search [list fake_bank 110.5e6 ::runs] {} 80e6] 80e6
+} -result {30 31}
+
+test search-outside {a target above code 0 stops after the end codes} -body {
+    set ::runs {}
+    set poles [trim::search [list fake_bank 79e6 ::runs] {} 80e6]
+    list [lsort -integer [dict keys $poles]] [trim::bracket $poles 80e6]
+} -result {{0 31} 0}
+
+test search-extra {extra codes are run once, code 0 first} -body {
+    set ::runs {}
+    trim::search [list fake_bank 100.5e6 ::runs] {13 31} 80e6
+    list [lindex $::runs 0] [llength [lsearch -all $::runs 13]] [llength [lsearch -all $::runs 31]]
+} -result {0 1 1}
+
 removeDirectory trim_cases
 cleanupTests
