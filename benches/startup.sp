@@ -15,8 +15,8 @@ rsign vinn 0 50
 vclock clock_source 0 0
 rclock clock_source clk 50
 
-* typical bank code 14 (b1, b2, b3 set) and tones off, from a register on the same supply
-rcode0 code0 0 500
+* typical bank code 15 (b0 to b3 set) and tones off, from a register on the same supply
+rcode0 code0 vdd 500
 rcode1 code1 vdd 500
 rcode2 code2 vdd 500
 rcode3 code3 vdd 500
@@ -38,8 +38,9 @@ let cm_sum = (v(xdibra.sp) + v(xdibra.sn)) / 2
 let ref_mid = v(xdibra.ref_mid)
 let cmfb1 = v(xdibra.xres.cm1)
 let cmfb2 = v(xdibra.xres.cm2)
-let plate_bank1 = v(xdibra.xres.xbank1.bp1)
-let plate_bank2 = v(xdibra.xres.xbank2.bp3)
+* bit 0's plates keep their names through extraction
+let plate_bank1 = v(xdibra.xres.xbank1.xb0_bp)
+let plate_bank2 = v(xdibra.xres.xbank2.xb0_bn)
 let bias_gm = v(xdibra.b_gm)
 let bias_ota1 = v(xdibra.b_ota1)
 let bias_dac = v(xdibra.b_dac)
