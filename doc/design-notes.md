@@ -173,3 +173,28 @@ With the OTA bias taken from the bias block, the extracted OTA reads as below (`
 | ff_hot | 350.8 | 3.45 |
 
 **Extracted OTA moves the trim range down.** With the extracted OTA in the resonator trim and the bank on its schematic (`signoff sim signoff/dibra.toml resonator --corner C`, 2026-12-20), f0 at code 13 fell from 84.5 to 73.8 MHz at tt, and the range became 56.6 to 94.4 MHz (Q of 314.6 at the codes that bracket 80 MHz, trim code 8). At ss_hot the range is 44.3 to 75.0 MHz, so 80 MHz is out of reach and the bench stops without a Q. The extracted OTA has 38 fF on outp and 13 fF on inp besides its drain junctions, and that alone does not explain a shift of this size. The split between wiring, junctions and any change in the OTA's operating point in the loop is not found yet. The bank's fixed pair must shrink further than the six cells named above for the drawn bank.
+
+## Both cells drawn in the loop
+
+From here the benches of signoff/dibra.toml simulate the extracted bank and OTA (layout keys), and circuits/cap_bank.sp is the slice form that LVS matches. Figures are from `signoff sim signoff/dibra.toml resonator --corner C` on 2026-12-20, with the other blocks as schematics.
+
+**Both cells drawn left no loss at tt.** With the bank as it stood (fixed pair of 8, 3.5 kohm) and both cells extracted, the trim read Q of -1981 at tt, so the resonator would ring on its own, while ff_cold read 50.6 and ff_hot 67.6. Taken one at a time, the extracted bank moved 1/Q at tt by -0.006 and the extracted OTA by -0.012 against the schematics without wire loads (Q 55.4), and the two effects add. The wiring that extraction brings sits on the nodes without a series resistor, so it dilutes the bank's lead, and the drawn OTA lags about 0.35 degree more than its schematic. The unit resistor had to grow.
+
+**Q depends on the code.** Only the switched-on units and the fixed pair carry the series resistor, so the bank's lead grows with the code. The calibrated codes run with the corners the same way as the OTA's lag falls: ss_hot calibrates near code 3 with the OTA's largest lag, ff_cold near code 28 with its smallest. With 6.2 kohm and a fixed pair of 3, ff_cold read Q of 22.9 at code 29 (one spare code) and ss_hot 45.7 at code 4. At 5.6 kohm and a fixed pair of 4, ff_cold read 26.0. At 5.0 kohm (rppd 9.6 um long) and a fixed pair of 4, ff_cold read 29.2 at code 29, still with one spare code, because the shorter resistors shortened the array and its wiring.
+
+**Range recentred with a fixed pair of five.** The drawing added about 110 fF a side at code 0, so the fixed pair went from 15 to 5 units. The resonator bench then reads:
+
+| Corner | Q | Code | f0 at the code (MHz) | Step (%) | Spare codes | Range (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 76.5 | 14 | 80.31 | 1.70 | 14 | 62.3 to 105.7 |
+| ss_cold | 35.4 | 11 | 79.73 | 1.99 | 10 | 57.2 to 101.8 |
+| ss_hot | 70.3 | 3 | 79.72 | 2.27 | 2 | 49.1 to 85.5 |
+| ff_cold | 30.1 | 28 | 79.72 | 1.28 | 3 | 76.7 to 125.3 |
+
+ff_hot read 43.5 at code 18 with a fixed pair of four and is expected a little lower with five. The bank alone now reads C31/C0 of 2.17 to 2.37 and an MSB step within 0.007 LSB over the corners (`signoff run signoff/resonator.toml`).
+
+**Extracted netlists made the trim five times slower.** The bank's extraction holds 2230 coupling capacitors among its resistor bodies and slices, and the default sparse solver filled the matrix in (43086 fill-in entries for 3438 equations), so factoring took 13.5 of 18 s for one code at tt. ngspice's KLU solver takes 0.44 s for the same factoring, and the AC response agrees within 5e-6. KLU is now set in the configuration's options. KLU warns of a singular matrix on the first Newton step (the PSP noise node has no DC path), and the gmin stepping then converges, so the trim stops only on a singular matrix that is not such a warning.
+
+**ss_cold still needs the transient operating point.** With the slice bank, gmin and source stepping fail at ss_cold as before, and each code took about 45 s with the failing steps and the fallback. The transconductor alone, fed by ideal currents, already fails gmin stepping there and converges with a nodeset on its bias loop, but the whole trim deck does not. The trim now runs code 0 first, and where that needed the fallback it starts the other codes on it directly (17 s a code), with the same response within 1e-4.
+
+**Trim by binary search.** The resonator and modulator benches need the codes either side of 80 MHz, not all 32. The trim runs codes 0 and 31, then halves the range five times, since the pole falls as the code rises. A resonator bench takes 52 s at tt and 187 s at ss_cold instead of 110 s and 509 s. The bench no longer lists the Q of every code, so the codes with negative Q are read from a full scan outside CI.
