@@ -3,11 +3,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts modulator_deck.tcl]
 
-proc fail {message} {
-    puts stderr "modulator.tcl: $message"
-    exit 1
-}
-
 set corner [modulator::corner modulator.tcl]
 dict with corner {}
 
@@ -15,20 +10,16 @@ set settle 64
 set record 256
 set level_dbfs -6.0
 
-# bank code from an AC trim of the resonator at this corner
-if {[catch {trim::nearest_code $folder $header $netlist $vdd $ibias} code]} {
-    fail "trim failed: $code"
-}
-puts "trim_code = $code"
+set code [modulator::trim_code $folder $header $netlist $vdd $ibias]
 
 if {[catch {modulator::run $folder $header $netlist $vdd $ibias $code $level_dbfs 80e6 $settle $record} current]} {
-    fail $current
+    modulator::fail $current
 }
 puts [format "power_mw = %.4f" [expr {-$current * $vdd * 1e3}]]
 
 if {[catch {exec python3 [file join $root scripts tone.py] [file join $folder dout.txt] \
         --period $modulator::period --first-edge $modulator::first_edge --settle $settle --record $record \
         --level-dbfs $level_dbfs --vdd $vdd 2>@1} result]} {
-    fail "tone measurement failed: $result"
+    modulator::fail "tone measurement failed: $result"
 }
 puts $result

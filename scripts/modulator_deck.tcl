@@ -14,18 +14,33 @@ proc modulator::require_env {name} {
     return $::env($name)
 }
 
+proc modulator::fail {message} {
+    variable script
+    puts stderr "$script: $message"
+    exit 1
+}
+
 # The corner's files and figures from signoff, as a dict; a bench script stops without them
-proc modulator::corner {script} {
+proc modulator::corner {name} {
+    variable script $name
     set corner [dict create]
     if {[catch {
-        foreach {key name} {folder SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST vdd SIGNOFF_VDD ibias SIGNOFF_IBIAS} {
-            dict set corner $key [modulator::require_env $name]
+        foreach {key env_name} {folder SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST vdd SIGNOFF_VDD ibias SIGNOFF_IBIAS} {
+            dict set corner $key [modulator::require_env $env_name]
         }
     } message]} {
-        puts stderr "$script: $message"
-        exit 1
+        modulator::fail $message
     }
     return $corner
+}
+
+# Bank code from an AC trim of the resonator at this corner
+proc modulator::trim_code {folder header netlist vdd ibias} {
+    if {[catch {trim::nearest_code $folder $header $netlist $vdd $ibias} code]} {
+        modulator::fail "trim failed: $code"
+    }
+    puts "trim_code = $code"
+    return $code
 }
 
 # Writes and runs the deck; returns the mean supply current over the record

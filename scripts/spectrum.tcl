@@ -3,15 +3,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts modulator_deck.tcl]
 
-proc fail {message} {
-    puts stderr "spectrum.tcl: $message"
-    exit 1
-}
-
 set corner [modulator::corner spectrum.tcl]
 dict with corner {}
 if {[catch {modulator::require_env SPECTRUM_LEVEL_DBFS} level_dbfs] || ![string is double -strict $level_dbfs]} {
-    fail "SPECTRUM_LEVEL_DBFS is not a number: $level_dbfs"
+    modulator::fail "SPECTRUM_LEVEL_DBFS is not a number: $level_dbfs"
 }
 
 set settle 64
@@ -19,20 +14,17 @@ set points 2048
 set tone_bin 513
 set frequency [expr {$tone_bin / ($points * $modulator::period)}]
 
-if {[catch {trim::nearest_code $folder $header $netlist $vdd $ibias} code]} {
-    fail "trim failed: $code"
-}
-puts "trim_code = $code"
+set code [modulator::trim_code $folder $header $netlist $vdd $ibias]
 puts "level_dbfs = $level_dbfs"
 
 if {[catch {modulator::run $folder $header $netlist $vdd $ibias $code $level_dbfs $frequency $settle $points} current]} {
-    fail $current
+    modulator::fail $current
 }
 puts [format "power_mw = %.4f" [expr {-$current * $vdd * 1e3}]]
 
 if {[catch {exec python3 [file join $root scripts sndr.py] [file join $folder dout.txt] \
         --period $modulator::period --first-edge $modulator::first_edge --settle $settle \
         --points $points --tone-bin $tone_bin --vdd $vdd 2>@1} result]} {
-    fail "spectrum measurement failed: $result"
+    modulator::fail "spectrum measurement failed: $result"
 }
 puts $result
