@@ -96,6 +96,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | `make spectrum CORNER=tt LEVEL=-6` | a 2048-cycle transistor record of the whole modulator with its SNDR and aliased harmonics, appended to doc/spectrum.md (70 to 120 CPU-minutes, outside CI) |
 | `make aux_sweep` | IM3 against the auxiliary pair's tail current, into doc/aux-sweep.md (outside CI) |
 | `make crossed` | each block's shortest bench at the crossed corners of sweeps/crossed.toml, into doc/crossed-corners.md (outside CI) |
+| `make scan CORNER=tt` | pole and signed Q of all 32 bank codes, into doc/code-scan.md (outside CI) |
 | `make unit` | the project's own tests of its measurement code |
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.

@@ -197,4 +197,4 @@ ff_hot read 43.5 at code 18 with a fixed pair of four and is expected a little l
 
 **ss_cold still needs the transient operating point.** With the slice bank, gmin and source stepping fail at ss_cold as before, and each code took about 45 s with the failing steps and the fallback. The transconductor alone, fed by ideal currents, already fails gmin stepping there and converges with a nodeset on its bias loop, but the whole trim deck does not. The trim now runs code 0 first, and where that needed the fallback it starts the other codes on it directly (17 s a code), with the same response within 1e-4.
 
-**Trim by binary search.** The resonator and modulator benches need the codes either side of 80 MHz, not all 32. The trim runs codes 0 and 31, then halves the range five times, since the pole falls as the code rises. A resonator bench takes 52 s at tt and 187 s at ss_cold instead of 110 s and 509 s. The bench no longer lists the Q of every code, so the codes with negative Q are read from a full scan outside CI.
+**Trim by binary search.** The resonator and modulator benches need the codes either side of 80 MHz, not all 32. The trim runs codes 0 and 31, then halves the range five times, since the pole falls as the code rises. A resonator bench takes 52 s at tt and 187 s at ss_cold instead of 110 s and 509 s. The bench no longer lists the Q of every code, so `make scan CORNER=...` runs all 32 codes outside CI and records them in doc/code-scan.md.
