@@ -4,7 +4,7 @@ DIBRA is a continuous-time bandpass sigma-delta IF digitizer for an automotive r
 
 The input transconductor is a source-degenerated NMOS pair with an AC-coupled N-type auxiliary pair that works against its third-order term (High Performance Integrated Circuit Blocks for High-IF Wideband Receivers, section 4.4). Its residual third-order product lies about 45 degrees from a memoryless compressive term, because the main pair's source nodes carry capacitance that mixes the second-order common mode back in quadrature. The coupler of the auxiliary pair therefore leads by about 60 degrees, and with a 2.5 uA tail the pair improves IM3 by 1.9 dB (ff_hot) to 10.9 dB (ff_cold) over the corners (doc/aux-sweep.md). A larger tail does better at tt (27 dB at 8.75 uA) but worse at ss_cold, because the pair's own cubic term changes about tenfold over the corners.
 
-The resonator's two leaf cells are drawn in Magic Tcl from the kit's device generators (layout/cap_bank.tcl and layout/ota.tcl). Both pass DRC and LVS in their own configuration, signoff/resonator.toml. The benches of the modulator simulate the extracted OTA, and the schematic of every other block, including the bank for reasons given under Open items.
+The resonator's two leaf cells are drawn in Magic Tcl from the kit's device generators (layout/cap_bank.tcl and layout/ota.tcl). Both pass DRC and LVS in their own configuration, signoff/resonator.toml. The benches of signoff/dibra.toml simulate both cells from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -65,8 +65,7 @@ The long transistor records of `make spectrum` (doc/spectrum.md) read an in-band
 
 Every item still open stands in signoff/pending with its best figure, and doc/design-notes.md keeps the failures met on the way. The main ones:
 
-- The drawn bank is not yet simulated in the modulator's benches. Drawn, it adds about 110 fF a side at code 0, which moves the trim range below 80 MHz at ss_hot, its extracted resistor bodies make the trim about five times slower, and in its drawn form (a floating plate pair in every slice) the whole modulator's operating point fails at ss_cold. The benches therefore simulate the bank with each bit's plates shared, and LVS matches the drawing against layout/cap_bank_lvs.sp, which lists the same devices slice by slice.
-- The DC operating point at ss_cold converges only through ngspice's transient fallback.
+- The DC operating point at ss_cold converges only through ngspice's transient fallback, which the trim then uses from its second code on.
 - Design targets still missed: loop distortion, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The crossed corners (doc/crossed-corners.md) were run before the last DAC and bank changes and must be run again.
 
@@ -77,7 +76,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | Bench | What it runs | What comes from the bench instead of the IP |
 |---|---|---|
 | modulator | the whole dibra top level at the trimmed code, 64 + 256 cycles, tones off | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits through 500 ohm, 10 fF on each dout |
-| resonator | AC trim over the 32 codes of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes; prints Q at the codes that bracket 80 MHz, the step there and the spare codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
+| resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, by binary search from the end codes; prints Q at the codes that bracket 80 MHz, the step there and the spare codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
 | transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
 | comparator | clock driver, three comparators, the reference ladder, the DAC and three output drivers | the input through 3 kohm per side and node 1 held at vdd/2 |
 | stability | both CMFB loops of the resonator at code 14 with the transconductor, sum_amp and DAC on the nodes, Middlebrook injection at the CMFB ports | the DAC held at code +1 and the comparator inputs as in the resonator bench |
@@ -110,7 +109,7 @@ The project needs these tools on the machine: `signoff`, the project's sign-off 
 | circuits/ | one SPICE subcircuit a block, and the wiring levels resonator and dibra |
 | benches/ | plain ngspice decks |
 | scripts/ | Tcl bench drivers and measurements, and the NumPy spectrum measurements |
-| layout/ | Magic Tcl scripts of the drawn cells, the GDS fix-up and the bank's netlist as drawn |
+| layout/ | Magic Tcl scripts of the drawn cells and the GDS fix-up |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the open items |
 | sweeps/ | configurations of the long and crossed-corner runs kept out of CI |
 | mk/ | make fragments of the layout and the sweeps |
