@@ -68,7 +68,7 @@ Every item still open stands in signoff/pending with its best figure, and doc/de
 - The drawn bank is not yet simulated in the modulator's benches. Drawn, it adds about 110 fF a side at code 0, which moves the trim range below 80 MHz at ss_hot, its extracted resistor bodies make the trim about five times slower, and in its drawn form (a floating plate pair in every slice) the whole modulator's operating point fails at ss_cold. The benches therefore simulate the bank with each bit's plates shared, and LVS matches the drawing against layout/cap_bank_lvs.sp, which lists the same devices slice by slice.
 - The DC operating point at ss_cold converges only through ngspice's transient fallback.
 - Design targets still missed: loop distortion, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
-- The crossed corners (doc/crossed-corners.md) were run before the last DAC and bank changes and must be run again.
+- At the crossed corners (doc/crossed-corners.md, `make crossed` on 2026-12-20 with the extracted bank and OTA) the resonator misses Q of 25 at five of eight corners, from -83.1 at ss_hv_hot to 24.2 at ff_lv_cold, and the startup bench probes bank plates that the slice bank no longer has. doc/design-notes.md gives the causes.
 
 ## Benches
 

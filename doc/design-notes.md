@@ -173,3 +173,29 @@ With the OTA bias taken from the bias block, the extracted OTA reads as below (`
 | ff_hot | 350.8 | 3.45 |
 
 **Extracted OTA moves the trim range down.** With the extracted OTA in the resonator trim and the bank on its schematic (`signoff sim signoff/dibra.toml resonator --corner C`, 2026-12-20), f0 at code 13 fell from 84.5 to 73.8 MHz at tt, and the range became 56.6 to 94.4 MHz (Q of 314.6 at the codes that bracket 80 MHz, trim code 8). At ss_hot the range is 44.3 to 75.0 MHz, so 80 MHz is out of reach and the bench stops without a Q. The extracted OTA has 38 fF on outp and 13 fF on inp besides its drain junctions, and that alone does not explain a shift of this size. The split between wiring, junctions and any change in the OTA's operating point in the loop is not found yet. The bank's fixed pair must shrink further than the six cells named above for the drawn bank.
+
+## Crossed corners
+
+Figures in this section come from `make crossed` on 2026-12-20 and from diagnostic copies of its resonator and startup decks made the same day. The bank and the OTA are their extracted layouts (Magic, capacitance only), and every block around them is its schematic with estimated wire loads. The locked ss_hot and ff_hot trims used for comparison were run on the same circuit with `signoff sim signoff/dibra.toml resonator`. The record itself is doc/crossed-corners.md.
+
+To split the loss we took each corner's trim deck at the code that brackets 80 MHz, put a zero-volt source in series with every block on the two nodes and drove node 1 (then node 2) with an AC current at the pole frequency. Each block's real current over the node voltage, divided by the node's susceptance, gives its share of the lead in mrad. Summed over both nodes the shares come within 20% of 1/Q. Two drives also give the OTA's Gm, lag and output conductance as they are in the loop. Its Gm and lag agree with the ota_cell bench, its output conductance is about half of what an OTA alone with its outputs driven reads.
+
+| Corner | Code | Q | Loads (mrad) | Bank (mrad) | OTAs (mrad) | OTA lag (degrees) | OTA output conductance (uS) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 3 | 70.3 | 56.6 | 37.1 | -76.8 | 4.13 | 11.7 |
+| ff_hot | 17 | 43.7 | 47.6 | 52.1 | -73.6 | 3.43 | 9.5 |
+| ss_hv_hot | 4 | -62.9 | 46.6 | 40.4 | -105.5 | 3.89 | 6.7 |
+| ss_bcs_hot | 14 | 18.9 | 62.0 | 38.3 | -39.1 | 4.00 | 18.0 |
+| ff_lv_hot | 14 | 11.5 | 67.9 | 51.2 | -17.6 | 3.51 | 18.8 |
+| ff_wcs_cold | 12 | 23.9 | 50.2 | 54.0 | -56.8 | 2.36 | 5.6 |
+| ff_lv_cold | 27 | 24.2 | 48.9 | 48.3 | -50.8 | 2.50 | 8.3 |
+
+Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the DAC. The OTA column is the lag that both OTAs give back less their own output conductance, so it is negative. Q of 25 allows a net lead of 0 to 40 mrad over both nodes. The crossed corners need -16 mrad (ss_hv_hot) to 87 mrad (ff_lv_hot), so no bank resistor serves both ends, and the spread itself must shrink.
+
+**Q of 11.5 at ff_lv_hot and 18.9 at ss_bcs_hot.** At 1.08 V and 125 C with fast passives, the OTA's output conductance in the loop is 18 to 19 uS, twice the 9.5 to 11.7 uS of the locked hot corners, and it takes back most of the lag. The transconductor's output adds 18 to 20 mrad here against 4.7 to 12 elsewhere. The same decks at 1.2 V read 12.6 uS (ff_lv_hot) and 13.1 uS (ss_bcs_hot), while the bias current of wcs instead of bcs at 1.08 V read 16.8 uS at ss_bcs_hot, so the supply is the cause and the current only a small part. The PMOS output cascode has 0.27 V (ff_lv_hot) and 0.29 V (ss_bcs_hot) across it, and the sinks 0.15 V at ss_bcs_hot, against 0.33 V and 0.21 V at ff_hot. Which device of the output stack gives most of the conductance was not split. The proposed mend is more room for the output stack at 1.08 V, first the PMOS cascode, and the transconductor's output the same way.
+
+**Negative Q at ss_hv_hot.** At 1.32 V with slow transistors and slow passives, the pole at 80 MHz lies at codes 4 and 5, which read Q of -62.9 and -83.1, so the resonator would ring on its own there. Codes 0 to 8 are all negative. The OTA keeps a lag of 3.89 degrees, close to ss_hot's, but its output conductance falls to 6.7 uS with the extra supply, and the transconductor and OTA inputs lose about 9 mrad together. With few codes on, the bank's lead of 40 mrad cannot make up for that. A larger bank resistor would mend this corner and make ff_lv_hot worse, so the mend we propose is a smaller OTA lag at the slow hot corners (3.9 to 4.1 degrees, of which the drawn wiring adds about one degree over the schematic) together with the mend above.
+
+**Q of 23.9 at ff_wcs_cold and 24.2 at ff_lv_cold.** Cold OTAs have little lag (2.36 and 2.50 degrees), and at the high codes these corners need (12 and 27) the bank adds about 50 mrad. The shares are all ordinary, and the two corners miss by less than one Q. They follow from the same spread, and a smaller lag at the hot corners leaves them as they are, so they need either a smaller bank lead or a lag that does not fall with temperature. No single change was found here.
+
+**Start-up bench without a figure.** The startup deck probes the bank plates bp1 and bp3, which the slice bank no longer has, in its schematic or its extraction, so ngspice stops with 'no such vector plate_bank1' at every crossed corner. The same deck will stop the same way at the locked corners. In a copy that probes the same plates (bit 1 and bit 3, p side) by their extracted names, every node settles in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. The copy also probed bit 0's labelled plates, which are off at code 14 and float on leakage. They took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. Extracted names are coordinates and change with every edit, so the proposed mend is a label on the probed plates in the bank drawing and the deck pointed at it. Whether an off plate counts as a common-mode node is still to be decided.
