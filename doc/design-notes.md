@@ -198,3 +198,29 @@ ff_hot read 43.5 at code 18 with a fixed pair of four and is expected a little l
 **ss_cold still needs the transient operating point.** With the slice bank, gmin and source stepping fail at ss_cold as before, and each code took about 45 s with the failing steps and the fallback. The transconductor alone, fed by ideal currents, already fails gmin stepping there and converges with a nodeset on its bias loop, but the whole trim deck does not. The trim now runs code 0 first, and where that needed the fallback it starts the other codes on it directly (17 s a code), with the same response within 1e-4.
 
 **Trim by binary search.** The resonator and modulator benches need the codes either side of 80 MHz, not all 32. The trim runs codes 0 and 31, then halves the range five times, since the pole falls as the code rises. A resonator bench takes 52 s at tt and 187 s at ss_cold instead of 110 s and 509 s. The bench no longer lists the Q of every code, so `make scan CORNER=...` runs all 32 codes outside CI and records them in doc/code-scan.md.
+
+## Crossed corners
+
+Figures in this section come from `make crossed` on 2026-12-20 and from diagnostic copies of its resonator and startup decks made the same day. The bank and the OTA are their extracted layouts (Magic, capacitance only), and every block around them is its schematic with estimated wire loads. The locked ss_hot and ff_hot trims used for comparison were run on the same circuit with `signoff sim signoff/dibra.toml resonator`. The record itself is doc/crossed-corners.md.
+
+To split the loss we took each corner's trim deck at the code that brackets 80 MHz, put a zero-volt source in series with every block on the two nodes and drove node 1 (then node 2) with an AC current at the pole frequency. Each block's real current over the node voltage, divided by the node's susceptance, gives its share of the lead in mrad. Summed over both nodes the shares come within 20% of 1/Q. Two drives also give the OTA's Gm, lag and output conductance as they are in the loop. Its Gm and lag agree with the ota_cell bench, its output conductance is about half of what an OTA alone with its outputs driven reads.
+
+| Corner | Code | Q | Loads (mrad) | Bank (mrad) | OTAs (mrad) | OTA lag (degrees) | OTA output conductance (uS) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 3 | 70.3 | 56.6 | 37.1 | -76.8 | 4.13 | 11.7 |
+| ff_hot | 17 | 43.7 | 47.6 | 52.1 | -73.6 | 3.43 | 9.5 |
+| ss_hv_hot | 4 | -62.9 | 46.6 | 40.4 | -105.5 | 3.89 | 6.7 |
+| ss_bcs_hot | 14 | 18.9 | 62.0 | 38.3 | -39.1 | 4.00 | 18.0 |
+| ff_lv_hot | 14 | 11.5 | 67.9 | 51.2 | -17.6 | 3.51 | 18.8 |
+| ff_wcs_cold | 12 | 23.9 | 50.2 | 54.0 | -56.8 | 2.36 | 5.6 |
+| ff_lv_cold | 27 | 24.2 | 48.9 | 48.3 | -50.8 | 2.50 | 8.3 |
+
+Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the DAC. The OTA column is the lag that both OTAs give back less their own output conductance, so it is negative. Q of 25 allows a net lead of 0 to 40 mrad over both nodes. The crossed corners need -16 mrad (ss_hv_hot) to 87 mrad (ff_lv_hot), so no bank resistor serves both ends, and the spread itself must shrink.
+
+**Q of 11.5 at ff_lv_hot and 18.9 at ss_bcs_hot.** At 1.08 V and 125 C with fast passives, the OTA's output conductance in the loop is 18 to 19 uS, twice the 9.5 to 11.7 uS of the locked hot corners, and it takes back most of the lag. The transconductor's output adds 18 to 20 mrad here against 4.7 to 12 elsewhere. The same decks at 1.2 V read 12.6 uS (ff_lv_hot) and 13.1 uS (ss_bcs_hot), while the bias current of wcs instead of bcs at 1.08 V read 16.8 uS at ss_bcs_hot, so the supply is the cause and the current only a small part. The PMOS output cascode has 0.27 V (ff_lv_hot) and 0.29 V (ss_bcs_hot) across it, and the sinks 0.15 V at ss_bcs_hot, against 0.33 V and 0.21 V at ff_hot. Which device of the output stack gives most of the conductance was not split. The proposed mend is more room for the output stack at 1.08 V, first the PMOS cascode, and the transconductor's output the same way.
+
+**Negative Q at ss_hv_hot.** At 1.32 V with slow transistors and slow passives, the pole at 80 MHz lies at codes 4 and 5, which read Q of -62.9 and -83.1, so the resonator would ring on its own there. Codes 0 to 8 are all negative. The OTA keeps a lag of 3.89 degrees, close to ss_hot's, but its output conductance falls to 6.7 uS with the extra supply, and the transconductor and OTA inputs lose about 9 mrad together. With few codes on, the bank's lead of 40 mrad cannot make up for that. A larger bank resistor would mend this corner and make ff_lv_hot worse, so the mend we propose is a smaller OTA lag at the slow hot corners (3.9 to 4.1 degrees, of which the drawn wiring adds about one degree over the schematic) together with the mend above.
+
+**Q of 23.9 at ff_wcs_cold and 24.2 at ff_lv_cold.** Cold OTAs have little lag (2.36 and 2.50 degrees), and at the high codes these corners need (12 and 27) the bank adds about 50 mrad. The shares are all ordinary, and the two corners miss by less than one Q. They follow from the same spread, and a smaller lag at the hot corners leaves them as they are, so they need either a smaller bank lead or a lag that does not fall with temperature. No single change was found here.
+
+**Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). The crossed record above was made with the old deck.
