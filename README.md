@@ -67,7 +67,7 @@ Every item still open stands in signoff/pending with its best figure, and doc/de
 
 - The DC operating point at ss_cold converges only through ngspice's transient fallback, which the trim then uses from its second code on.
 - Design targets still missed: loop distortion, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
-- At the crossed corners (doc/crossed-corners.md, `make crossed` on 2026-12-20 with the extracted bank and OTA) the resonator misses Q of 25 at five of eight corners, from -83.1 at ss_hv_hot to 24.2 at ff_lv_cold, and the startup bench probes bank plates that the slice bank no longer has. doc/design-notes.md gives the causes.
+- At the crossed corners (doc/crossed-corners.md, `make crossed` on 2026-12-20 with the extracted bank and OTA) the resonator misses Q of 25 at five of eight corners, from -83.1 at ss_hv_hot to 24.2 at ff_lv_cold. The spread of the net lead over these corners is wider than any bank resistor can serve, and doc/design-notes.md gives the causes and the mends proposed.
 
 ## Benches
 

@@ -223,4 +223,4 @@ Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the
 
 **Q of 23.9 at ff_wcs_cold and 24.2 at ff_lv_cold.** Cold OTAs have little lag (2.36 and 2.50 degrees), and at the high codes these corners need (12 and 27) the bank adds about 50 mrad. The shares are all ordinary, and the two corners miss by less than one Q. They follow from the same spread, and a smaller lag at the hot corners leaves them as they are, so they need either a smaller bank lead or a lag that does not fall with temperature. No single change was found here.
 
-**Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). The crossed record above was made with the old deck.
+**Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). The crossed record above was made with the old deck. The mended deck reads 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot) at the eight crossed corners (`signoff sim sweeps/crossed.toml startup --corner C`, 2026-12-20).
