@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Every transient ran twice.** A deck with both a .tran card and a control block that calls run executes the transient twice in batch mode. The modulator and start-up decks now start the transient from the control block only, which halved the modulator's CPU time to about 12 minutes a corner.
 
-**Operating point at ss_cold lost again.** With the bank drawn in slices (one floating bottom-plate pair for every unit pair, as LVS needs it) the whole modulator's operating point at ss_cold failed once more through gmin and source stepping, with 'trouble with node ibias'. Swapping the old bank back in converged in 944 iterations (operating-point-only copies of the deck, 2026-12-20). The 15-cell bank with shared plates failed as well with the first circuit's DAC, so the deck sits on the edge and small changes tip it. Larger itl1, gminsteps and srcsteps, gmin of 1e-10 and 1e-11, rshunt, a nodeset on ibias and the nodes, and KLU did not help. With the transconductor's wider start-up follower, ngspice falls back to its transient operating point and finishes it. The benches therefore simulate the bank with each bit's plates shared (circuits/cap_bank.sp), LVS matches the drawing against layout/cap_bank_lvs.sp, and a robust start for the operating point is still open. The same fallback at every one of the 32 codes makes the ss_cold trim the slowest run of the resonator bench, 12 minutes in the sign-off run against 1.5 to 2 minutes at the other corners.
+**Operating point at ss_cold lost again.** With the bank drawn in slices (one floating bottom-plate pair for every unit pair, as LVS needs it) the whole modulator's operating point at ss_cold failed once more through gmin and source stepping, with 'trouble with node ibias'. Swapping the old bank back in converged in 944 iterations (operating-point-only copies of the deck, 2026-12-20). The 15-cell bank with shared plates failed as well with the first circuit's DAC, so the deck sits on the edge and small changes tip it. Larger itl1, gminsteps and srcsteps, gmin of 1e-10 and 1e-11, rshunt, a nodeset on ibias and the nodes, and KLU did not help. With the transconductor's wider start-up follower, ngspice falls back to its transient operating point and finishes it. The benches therefore simulate the bank with each bit's plates shared (circuits/cap_bank.sp), LVS matches the drawing against layout/cap_bank_lvs.sp, and a robust start for the operating point is still open. The same fallback at every one of the 32 codes makes the ss_cold trim the slowest run of the resonator bench, 12 minutes in the sign-off run against 1.5 to 2 minutes at the other corners. The slice bank has since gone into the benches, and the whole modulator at ss_cold reaches its operating point through the same fallback (see both cells drawn in the loop, below).
 
 **Resonator bench passed with 80 MHz out of range.** With the drawn bank at ss_hot the trim stopped at code 0 (75.7 MHz), and the bench still printed Q of that code, which met the row. The bench now fails when no pair of codes brackets 80 MHz.
 
