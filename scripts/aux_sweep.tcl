@@ -149,8 +149,4 @@ if {$failures > 0 || $status_tt != 0 || $status_corners != 0} {
     lappend lines "$failures runs gave no figures. signoff's output is kept in build/sweeps/aux_sweep.log and build/sweeps/aux_corners.log." ""
 }
 
-set handle [open doc/aux-sweep.md w]
-puts -nonewline $handle [join $lines \n]
-close $handle
-puts "aux_sweep: wrote doc/aux-sweep.md, $failures runs without figures"
-exit [expr {$failures > 0}]
+sweep::finish doc/aux-sweep.md $lines aux_sweep $failures "runs without figures"

@@ -2,15 +2,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "code_scan: $name is not set"
-        exit 2
-    }
-}
-set dir [file join $env(SIGNOFF_DIR) scan]
-file mkdir $dir
-set prefix [trim::resonator_prefix $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+lassign [trim::bench_files code_scan scan] header netlist dir
+set prefix [trim::resonator_prefix $header $netlist]
 
 # code 0 first, so that its operating point decides how the others start
 set negative {}

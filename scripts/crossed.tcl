@@ -91,8 +91,4 @@ foreach {bench block names} $benches {
     }
 }
 
-set handle [open doc/crossed-corners.md w]
-puts -nonewline $handle [join $lines \n]
-close $handle
-puts "crossed: wrote doc/crossed-corners.md, $failures runs without a result"
-exit [expr {$failures > 0}]
+sweep::finish doc/crossed-corners.md $lines crossed $failures "runs without a result"

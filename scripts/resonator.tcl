@@ -2,16 +2,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "resonator: $name is not set"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-file mkdir $dir
-
-set prefix [trim::resonator_prefix $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+lassign [trim::bench_files resonator] header netlist dir
+set prefix [trim::resonator_prefix $header $netlist]
 
 if {[catch {trim::run $prefix $dir "v(n2p,n2n)" 13} poles]} {
     puts stderr "resonator: $poles"

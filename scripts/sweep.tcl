@@ -115,3 +115,12 @@ proc sweep::table {header rows} {
     }
     return [join $lines \n]
 }
+
+# Writes a record under doc/, says so, and exits 1 when any run gave no result
+proc sweep::finish {path lines name failures what} {
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    puts "$name: wrote $path, $failures $what"
+    exit [expr {$failures > 0}]
+}

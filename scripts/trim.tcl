@@ -253,6 +253,20 @@ proc trim::code {prefix dir probe} {
     return [trim::nearest [trim::run $prefix $dir $probe]]
 }
 
+# Header and netlist of a command bench, and the run folder below SIGNOFF_DIR; a bench
+# without them stops with exit code 2
+proc trim::bench_files {bench {below {}}} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 2
+        }
+    }
+    set dir [file join $::env(SIGNOFF_DIR) {*}$below]
+    file mkdir $dir
+    return [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $dir]
+}
+
 # Resonator deck for the trim, with every block that hangs on the two nodes: the
 # transconductor, the sum_amp and the DAC, all biased from the bias block. The
 # loads of these blocks moved the pole by 8% against estimates, so the trim is

@@ -84,4 +84,17 @@ test table-text {header, rule and rows} -body {
     sweep::table {a b} {{1 2}}
 } -result "| a | b |\n|---|---|\n| 1 | 2 |"
 
+test finish-writes {a record is written and a run without a result fails the sweep} -body {
+    set path [file join $root build tests finish.md]
+    file mkdir [file dirname $path]
+    set script "source [file join $root scripts sweep.tcl]; sweep::finish $path {{# Title} {} row} demo 2 {runs without a result}"
+    set status [catch {exec tclsh << $script} output]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    list $status [string match "demo: wrote $path, 2 runs without a result*" $output] $text
+} -result {1 1 {# Title
+
+row}}
+
 cleanupTests
