@@ -190,8 +190,9 @@ From here the benches of signoff/dibra.toml simulate the extracted bank and OTA 
 | ss_cold | 35.4 | 11 | 79.73 | 1.99 | 10 | 57.2 to 101.8 |
 | ss_hot | 70.3 | 3 | 79.72 | 2.27 | 2 | 49.1 to 85.5 |
 | ff_cold | 30.1 | 28 | 79.72 | 1.28 | 3 | 76.7 to 125.3 |
+| ff_hot | 43.7 | 17 | 79.67 | 1.52 | 14 | 66.1 to 106.8 |
 
-ff_hot read 43.5 at code 18 with a fixed pair of four and is expected a little lower with five. The bank alone now reads C31/C0 of 2.17 to 2.37 and an MSB step within 0.007 LSB over the corners (`signoff run signoff/resonator.toml`).
+The bank alone now reads C31/C0 of 2.17 to 2.37 and an MSB step within 0.007 LSB over the corners (`signoff run signoff/resonator.toml`).
 
 **Extracted netlists made the trim five times slower.** The bank's extraction holds 2230 coupling capacitors among its resistor bodies and slices, and the default sparse solver filled the matrix in (43086 fill-in entries for 3438 equations), so factoring took 13.5 of 18 s for one code at tt. ngspice's KLU solver takes 0.44 s for the same factoring, and the AC response agrees within 5e-6. KLU is now set in the configuration's options. KLU warns of a singular matrix on the first Newton step (the PSP noise node has no DC path), and the gmin stepping then converges, so the trim stops only on a singular matrix that is not such a warning.
 
