@@ -117,8 +117,8 @@ Second review
    * - 5
      - With loss in both integrators Q = 1/(2 x lead), so the plan's lead window of 0.010 to 0.025 rad gave Q of 50 down to 20, not 40 to 100.
      - serious
-     - Held. The Q budget uses Q = 1/(2 x net lead). The bank's series R*C (65 ps a cell) is set against the OTA excess lag and the losses of the blocks on the nodes, and Q at the codes that bracket 80 MHz is 27.5 (ss_cold) to 60 (tt). At codes far above 80 MHz (codes 0 to 6 at tt and ff_cold) the OTA lag outgrows the lead and Q is negative, which stays open.
-     - resonator bench (q with its sign, every code printed) at every corner; the negative-Q codes are listed as open in the sign-off pending list.
+     - Held. The Q budget uses Q = 1/(2 x net lead). The bank's series R*C (80 ps a cell, 5.0 kohm under 16 fF) is set against the OTA excess lag and the losses of the blocks on the nodes, on the extracted bank and OTA, and Q at the codes that bracket 80 MHz is 30.1 (ff_cold) to 76.5 (tt). At codes far above 80 MHz (codes 0 to 9 at tt, 0 to 6 at ff_cold) the OTA lag outgrows the lead of the few units switched on and Q is negative, which stays open.
+     - resonator bench q at every corner; make scan (doc/code-scan.md) for the signed Q of every code; the negative-Q codes are listed as open in the sign-off pending list.
 
 Review of the first circuit and second reading of the revised plan
 --------------------------------------------------------------------
@@ -144,7 +144,7 @@ yet and stand in the pending list.
    * - C1
      - Q at the codes that bracket 80 MHz was 27.5 at ss_cold against 25, and the parasitics of a drawn bank and OTA move the net lead either way.
      - serious
-     - The bank resistor went from 3.8 to 3.5 kohm a cell, so Q on the schematic is now 33.8 (ss_cold) to 95.3 (tt). The bank and the OTA are drawn. The drawn bank is not yet in the modulator's benches (pending resonator_layout), and the drawn OTA reads 3.56 to 4.94 degrees of lag against 2.46 to 3.85 on the schematic.
+     - Both cells are drawn and the modulator's benches simulate their extraction. With both extracted the lead fell, and the unit resistor went to 5.0 kohm with a fixed pair of 5 units, so Q at the bracketing codes is 30.1 (ff_cold) to 76.5 (tt) on the extracted cells (resonator bench, 2026-12-20). The drawn OTA reads 2.38 to 4.15 degrees of lag. At the crossed corners Q misses 25 at five of eight, which stays open (crossed_corners).
      - resonator bench q at every corner; signoff/resonator.toml (DRC, LVS, bank and OTA rows on each cell alone).
    * - C2
      - The auxiliary pair of the transconductor bought only 0.2 to 3 dB of IM3.
@@ -199,13 +199,13 @@ yet and stand in the pending list.
    * - D3
      - Half a bank step of 1.35% leaves no room in the 1.5% notch row.
      - serious
-     - A 16 fF unit and a fixed pair of 15 cells give steps of 1.38% to 2.09% at the calibrated codes and 2.39% at ss_hot, with two spare codes at ss_hot and ff_cold. The last two correlations over 2048 cycles come with the logic.
+     - A 16 fF unit and a fixed pair of 5 units give steps of 1.28% (ff_cold) to 1.99% at the calibrated codes and 2.27% at ss_hot on the extracted cells, with two spare codes at ss_hot and three at ff_cold. The last two correlations over 2048 cycles come with the logic.
      - resonator bench step_pct and spare_codes at every corner; pending (budget_bank_step, model).
    * - D4
      - About 1 fF between the OTA's two degeneration source nets would spend the Q margin.
      - serious
-     - Q of 30 or more on the schematic at every corner (33.8 and up). The drawn OTA routes each source net to its own half of the degeneration resistor and reads 0.08 fF between them.
-     - resonator bench q; the OTA's lag row in signoff/resonator.toml (pending until the drawn OTA is listed).
+     - Q of 30 or more on the extracted bank and OTA at every locked corner (30.1 and up). The drawn OTA routes each source net to its own half of the degeneration resistor and reads 0.08 fF between them.
+     - resonator bench q; the OTA's lag row in signoff/resonator.toml (2.38 to 4.15 degrees, met).
    * - D5
      - The plan's CPU table overran its own ceiling.
      - moderate
