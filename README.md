@@ -38,28 +38,29 @@ The resonator's two leaf cells are drawn in Magic Tcl from the kit's device gene
 
 ## Results
 
-Every figure below is from transistors (schematic, with junction areas and estimated wire loads), made by `signoff run` inside `.ci/run` on a clean clone on 2026-12-20, on the circuits of the commit that added this table. The drawn cells are judged on their own in signoff/resonator.toml, where the bank's figures come from its extracted layout. The model, the calibration logic and the drawn cells inside the modulator's benches are not there yet, so no figure of the modulator comes from the model or from an extracted layout.
+Every figure below is from transistors, made by `signoff run` inside `.ci/run` on a clean clone with an empty HOME on 2026-12-20 (commit 1cb2d0f). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every bench, and every other block from its schematic with junction areas and estimated wire loads. The model and the calibration logic are not built yet, so no figure comes from the model.
 
-| Row | Limit | Worst | Corner of the worst | Range over the runs | Status |
-|---|---|---|---|---|---|
-| Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.04 dB | tt | | met |
-| Tone amplitude at every corner | within 1.5 dB | -0.67 dB | ss_hot and ff_hot | -0.67 to +0.01 dB | met |
-| Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.29 dB | tt sample 1 | -0.29 to +0.27 dB | met |
-| Analog power after calibration, tones off | at most 5 mW | 4.05 mW | tt | | met |
-| Resonator Q at the codes that bracket 80 MHz, with every block on the nodes | at least 25 | 31.4 | ss_hot | 31.4 to 89.6 | met on the schematic, extraction pending |
-| Input transconductor IM3, 79 and 81 MHz at -12 dBFS each | at most -42 dBc | -74.1 dBc | ss_cold | -82.0 to -74.1 dBc | met (stretch -50 dBc met) |
-| Comparator decision at 5 mV overdrive | at most 0.7 ns | 0.513 ns | ss_hot | 0.263 to 0.513 ns | met |
-| CMFB phase margin, worst loop, with the transconductor, sum_amp and DAC on the nodes | at least 45 degrees | 68.6 degrees | ss_cold | 68.6 to 74.1 degrees | met |
-| Start-up, supply ramp to every common-mode node within 20 mV | at most 2 us | 1.20 us | ss_cold | 0.19 to 1.20 us | met |
-| DAC output conductance at node 1 over the node swing (the project's row) | at most 0.5 uS | 1.39 uS | ff_hot | 0.31 to 1.39 uS | missed at tt, ss_hot, ff_cold and ff_hot, open |
-| Bank C31/C0 alone, extracted (the project's row) | at least 1.9 | 1.76 | ff_hot | 1.76 to 1.86 | missed, open |
-| Bank DRC and LVS (signoff/resonator.toml) | zero errors, match | | | | met on the drawn bank |
-| Notch after calibration, calibration time, peak SNDR, model agreement | | | | | open, model and logic not built |
-| Logic bench, reset test, flow slack and violations | | | | | open, logic not built |
+| Row | Limit | Worst | Corner of the worst | Range over the runs | Source | Status |
+|---|---|---|---|---|---|---|
+| Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.05 dB | tt | | extracted bank and OTA | met |
+| Tone amplitude at every corner | within 1.5 dB | -0.74 dB | ff_hot | -0.74 to +0.03 dB | extracted bank and OTA | met |
+| Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.38 dB | tt sample 1 | -0.38 to +0.17 dB | extracted bank and OTA | met |
+| Analog power after calibration, tones off | at most 5 mW | 4.05 mW | tt | | extracted bank and OTA | met |
+| Resonator Q at the codes that bracket 80 MHz, with every block on the nodes | at least 25 | 30.1 | ff_cold | 30.1 to 76.5 | extracted bank and OTA | met |
+| Input transconductor IM3, 79 and 81 MHz at -12 dBFS each | at most -42 dBc | -74.1 dBc | ss_cold | -82.0 to -74.1 dBc | schematic | met (stretch -50 dBc met) |
+| Comparator decision at 5 mV overdrive | at most 0.7 ns | 0.516 ns | ss_hot | 0.263 to 0.516 ns | schematic | met |
+| CMFB phase margin, worst loop, with the transconductor, sum_amp and DAC on the nodes | at least 45 degrees | 63.1 degrees | ss_cold | 63.1 to 72.4 degrees | extracted bank and OTA | met |
+| Start-up, supply ramp to every common-mode node within 20 mV | at most 2 us | 1.21 us | ss_cold | 0.19 to 1.21 us | extracted bank and OTA | met |
+| DAC output conductance at node 1 over the node swing (the project's row) | at most 0.5 uS | 1.39 uS | ff_hot | 0.31 to 1.39 uS | schematic | missed at tt, ss_hot, ff_cold and ff_hot, open |
+| Bank C31/C0 alone (the project's row, signoff/resonator.toml) | at least 1.9 | 2.17 | ff_hot | 2.17 to 2.37 | extracted | met |
+| OTA Gm and lag at 80 MHz alone (the project's rows) | 290 to 418 uS, 2.2 to 4.3 degrees | 293 uS, 4.15 degrees | ss_hot | 293 to 402 uS, 2.38 to 4.15 degrees | extracted | met |
+| DRC and LVS of the bank and the OTA (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS |
+| Notch after calibration, calibration time, peak SNDR, model agreement | | | | | | open, model and logic not built |
+| Logic bench, reset test, flow slack and violations | | | | | | open, logic not built |
 
-The bank code of each transistor run comes from an AC trim of the resonator with the transconductor, sum_amp and DAC on its nodes, at the same corner: 15 at tt, 10 at ss_cold, 3 at ss_hot, 29 at ff_cold and 18 at ff_hot. The frequency step at those codes is 1.38% (ff_cold) to 2.38% (ss_hot), with two spare codes at ss_hot and ff_cold. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
+The bank code of each transistor run comes from an AC trim of the resonator with the transconductor, sum_amp and DAC on its nodes, at the same corner: 14 at tt, 11 at ss_cold, 3 at ss_hot, 28 at ff_cold and 17 at ff_hot. The frequency step at those codes is 1.28% (ff_cold) to 2.27% (ss_hot), with two spare codes at ss_hot and three at ff_cold. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
 
-The long transistor records of `make spectrum` (doc/spectrum.md) read an in-band SNDR of 44.7 dB at tt and 39.6 dB at ss_hot at -6 dBFS on the first circuit, limited by the aliased third and fifth harmonics. The main cause is the charge on the DAC switch nodes, which follow node 1 and move with every bit change. Three recorded attempts (doc/design-notes.md) reach 50.4 dB at tt and 49.5 dB at ss_hot at -2 dBFS over 1024 cycles, and the 50 dB target at both levels is still open.
+The long transistor records of `make spectrum` (doc/spectrum.md) on this circuit read an in-band SNDR of 48.7 dB at -6 dBFS and 47.6 dB at -2 dBFS at tt, and 41.0 dB and 45.1 dB at ss_hot, limited by the aliased third harmonic (-51.2 to -45.1 dBc) and at ss_hot also by noise. The main cause is the charge on the DAC switch nodes, which follow node 1 and move with every bit change. Three recorded attempts (doc/design-notes.md) have not reached the 50 dB target, which stays open.
 
 ## Open items
 
@@ -100,7 +101,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 and Python 3 with NumPy. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run, so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 33.5 minutes on 8 cores here, and its record summed to 207 minutes, 159 of them in the eight whole-modulator runs (the slowest 27.9 minutes at ss_cold, against the bench's 60-minute time-out). That is over the 190 CPU-minute budget, which stands in signoff/pending. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 and Python 3 with NumPy. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run, so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 18.8 minutes on 8 cores here, and its record summed to 130 minutes within the 190 CPU-minute budget, 105 of them in the eight whole-modulator runs (the slowest 14.3 minutes at ss_cold, against the bench's 60-minute time-out). The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
 ## Layout of the repository
 

@@ -122,6 +122,8 @@ The figures in this section and the two after it are from schematic runs made on
 
 **A faster OTA pair was not taken.** Tails of 150 uA instead of 105 uA, with the folding sources and the degeneration scaled to keep Gm, lowered the OTA's third harmonic by 5.8 dB at tt (-68.3 dBc at 140 mV). The lag fell from 3.0 to 2.6 degrees at tt, so with the new DAC and the old bank resistor Q at tt dropped from 60 to 26, and the Gm still fell 13.5% from ss_cold to ss_hot. With the ideal DAC the residual sits at -62 dBc, so the OTA stays as it was until the DAC's share is down.
 
+**Spectra with both cells drawn.** `make spectrum` on the circuit with the extracted bank and OTA (commit 4916bd9, 2048 points) reads 48.7 dB at -6 dBFS and 47.6 dB at -2 dBFS at tt, with the aliased third at -51.2 and -48.8 dBc, and 41.0 dB and 45.1 dB at ss_hot, with -45.1 and -48.3 dBc. At ss_hot and -6 dBFS the SNR without the harmonics is only 41.7 dB against 46.6 dB for the first circuit, so noise now limits that record as much as distortion. That corner calibrates at code 3, where f0 lies 0.35% below 80 MHz, and the cause of the higher floor is not found yet.
+
 ## DAC output conductance
 
 **6.1 uS at ss_hot at the bottom of the node swing.** The DAC bench (codes +3 and -3, each side of node 1 swept over its common mode +-125 mV) read 0.58 uS at tt, 0.38 uS at ss_cold, 6.11 uS at ss_hot, 0.54 uS at ff_cold and 2.31 uS at ff_hot. At 1.08 V the bottom of the swing is 0.415 V. The unit sink (W/L of 1) needs about 0.3 V, and the narrow cascode-gate diode put the sink drain at 0.35 V at ss_hot, which left the cascode 0.05 V. The PMOS return (W/L of 7.5) needed 0.38 V at ss_hot and pressed its cascode into triode at the top of the swing. At ff_hot the off switches leak, because their gates sit at vdd - 0.69 V, 0.1 V above the bottom of the swing.
@@ -225,3 +227,5 @@ Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the
 **Q of 23.9 at ff_wcs_cold and 24.2 at ff_lv_cold.** Cold OTAs have little lag (2.36 and 2.50 degrees), and at the high codes these corners need (12 and 27) the bank adds about 50 mrad. The shares are all ordinary, and the two corners miss by less than one Q. They follow from the same spread, and a smaller lag at the hot corners leaves them as they are, so they need either a smaller bank lead or a lag that does not fall with temperature. No single change was found here.
 
 **Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). The crossed record above was made with the old deck. The mended deck reads 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot) at the eight crossed corners (`signoff sim sweeps/crossed.toml startup --corner C`, 2026-12-20).
+
+**CPU of the sign-off run.** With both cells extracted, the whole-modulator transient at tt took 1696 s at the 20 ps step ceiling with KLU, against about 17 minutes for the schematic run of the previous sign-off, because each extracted finger and resistor segment is a device of its own (787 devices against about 400). The step was set by the ceiling there (61096 points for 1 us). With a 100 ps ceiling the same deck took 933 s in 28782 points and gave the same output codes, so the modulator deck uses 100 ps. The sign-off run then recorded 130 minutes of ngspice time, 105 of them in the eight modulator runs (slowest 14.3 minutes at ss_cold), and took 18.8 minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-20).
