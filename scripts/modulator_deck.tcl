@@ -99,8 +99,8 @@ cdout2 dout2 0 10f
 
 .save v(dout0) v(dout1) v(dout2) i(vsupply)
 * a .tran card beside a control block would run the transient twice in batch mode
-* The step is set by the truncation error at the edges; a 100 ps ceiling gave the same
-* output codes as 20 ps at tt in 55% of the time.
+* A 100 ps step ceiling took 55% of the time of 20 ps at tt with the same tone amplitude
+* (1.5443), although 40 of the 256 recorded codes differ as the loop's path diverges.
 .control
 tran 100p $stop 0 100p
 meas tran supply_current avg i(vsupply) from=$from to=$to
