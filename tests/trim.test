@@ -208,5 +208,42 @@ test search-extra {extra codes are run once, code 0 first} -body {
     list [lindex $::runs 0] [llength [lsearch -all $::runs 13]] [llength [lsearch -all $::runs 31]]
 } -result {0 1 1}
 
+test search-outside-low {a target below code 31 stops after the end codes} -body {
+    set ::runs {}
+    set poles [trim::search [list fake_bank 100e6 ::runs] {} 60e6]
+    list [lsort -integer [dict keys $poles]] [trim::bracket $poles 60e6]
+} -result {{0 31} 31}
+
+test search-failed-run {a code whose run fails stops the search} -body {
+    trim::search {apply {{code} {if {$code == 15} {error "trim: no resonance inside the sweep"}; list [expr {100e6 - 1e6 * $code}] 30.0}}} {} 80e6
+} -returnCodes error -match glob -result {*no resonance*}
+
+# the start of the other codes follows code 0's operating point; trim::probe is stubbed
+rename trim::probe trim::probe_real
+proc trim::probe {prefix dir probe code options} {
+    lappend ::probed [list $code $options]
+    set text [expr {$code == 0 ? $::first_log : "Note: Dynamic gmin stepping completed"}]
+    return [list [list 80e6 30.0] $text]
+}
+
+test measure-fallback {a transient start at code 0 carries over to the next codes} -body {
+    set ::probed {}
+    set ::first_log "Warning: source stepping failed\nNote: Transient op started"
+    trim::measure p d v 0
+    trim::measure p d v 7
+    set ::probed
+} -result {{0 {}} {7 {noopiter gminsteps=0 srcsteps=0}}}
+
+test measure-direct {a direct operating point at code 0 leaves the defaults} -body {
+    set ::probed {}
+    set ::first_log "Note: Dynamic gmin stepping completed"
+    trim::measure p d v 0
+    trim::measure p d v 7
+    set ::probed
+} -result {{0 {}} {7 {}}}
+
+rename trim::probe {}
+rename trim::probe_real trim::probe
+
 removeDirectory trim_cases
 cleanupTests
