@@ -101,7 +101,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 and Python 3 with NumPy. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run, so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 18.8 minutes on 8 cores here, and its record summed to 130 minutes within the 190 CPU-minute budget, 105 of them in the eight whole-modulator runs (the slowest 14.3 minutes at ss_cold, against the bench's 60-minute time-out). The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 and Python 3 with NumPy. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run, so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 18.8 minutes on 8 cores here, and its record summed to 130 minutes within the 190 CPU-minute budget, 105 of them in the eight whole-modulator runs (the slowest 14.3 minutes at ss_cold, against the bench's 60-minute time-out). A second whole run on commit ea1a3fb, which changed only documents, tests and a comment in the modulator deck, took 20.1 minutes and recorded 140 minutes (slowest modulator run 15.1 minutes), with the same verdicts. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
