@@ -1,4 +1,4 @@
-# CPU time of every bench run, from the ngspice logs under a sign-off output folder
+# CPU time of every bench run, from the tool logs under a sign-off output folder
 set top [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff"}]
 
 proc logs_below {folder} {
@@ -9,7 +9,8 @@ proc logs_below {folder} {
     return $found
 }
 
-# every ngspice run ends its log with its elapsed time; runs are single-threaded
+# Every ngspice run ends its log with its elapsed time, and runs are single-threaded.
+# Icarus and the flow are timed by the bench scripts, which log cpu_seconds = N.
 set totals [dict create]
 set runs [dict create]
 foreach path [logs_below $top] {
@@ -17,7 +18,11 @@ foreach path [logs_below $top] {
     set text [read $handle]
     close $handle
     set seconds 0.0
-    foreach {match value} [regexp -all -inline -line {^Total elapsed time \(seconds\) = +(\S+)} $text] {
+    foreach {match value} [regexp -all -inline -line {^(?:Total elapsed time \(seconds\)|cpu_seconds) = +(\S+)} $text] {
+        if {![string is double -strict $value]} {
+            puts stderr "cpu_time.tcl: unreadable time '$value' in $path"
+            exit 1
+        }
         set seconds [expr {$seconds + $value}]
     }
     if {$seconds == 0.0} continue
@@ -40,7 +45,7 @@ foreach path [logs_below $top] {
 }
 
 if {[dict size $runs] == 0} {
-    puts stderr "cpu_time.tcl: no ngspice log under $top"
+    puts stderr "cpu_time.tcl: no timed tool log under $top"
     exit 1
 }
 set sum 0.0

@@ -56,10 +56,32 @@ test no-logs {a folder without ngspice logs fails} -setup {
     file mkdir $top/d
 } -body {
     record $top/d
-} -returnCodes error -match glob -result {*no ngspice log*}
+} -returnCodes error -match glob -result {*no timed tool log*}
 
 test missing {a missing folder fails} -body {
     record $top/none
-} -returnCodes error -match glob -result {*no ngspice log*}
+} -returnCodes error -match glob -result {*no timed tool log*}
+
+
+test other-tools {time logged by a bench script for Icarus or the flow counts beside ngspice} -setup {
+    file delete -force $top/e
+    write_log $top/e/spec/model/tt/characterize/char.log 120
+    file mkdir $top/e/spec/model/tt
+    set handle [open $top/e/spec/model/tt/icarus.log w]
+    puts $handle "calibration done\ncpu_seconds = 60"
+    close $handle
+} -body {
+    row [record $top/e] model
+} -result {1 3.00 3.00 tt}
+
+test garbled-time {an unreadable time fails} -setup {
+    file delete -force $top/f
+    file mkdir $top/f/spec/flow/tt
+    set handle [open $top/f/spec/flow/tt/flow.log w]
+    puts $handle "cpu_seconds = fast"
+    close $handle
+} -body {
+    record $top/f
+} -returnCodes error -match glob -result {*unreadable time*}
 
 cleanupTests
