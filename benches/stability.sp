@@ -40,7 +40,7 @@ ipr2 0 cmo2 dc 0 ac 0
 * input transconductor on node 1, its input at rest through 50 ohm a side
 rsigp vinp 0 50
 rsign vinn 0 50
-xgm vinp vinn n1p n1n vdd 0 b_gm b_aux transconductor
+xgm vinp vinn n1p n1n vdd 0 b_gm b_aux 0 transconductor
 
 * sum_amp on both nodes, three comparator inputs on its outputs
 xsum n1p n1n n2p n2n sp sn vdd 0 b_sum sum_amp

@@ -25,7 +25,10 @@ vtone0 tone0 0 0
 vtone1 tone1 0 0
 vtone_en tone_en 0 0
 
-xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en dout0 dout1 dout2 vdd 0 dibra
+* mute high, as the calibration logic holds it from reset
+rmute mute vdd 500
+
+xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd 0 dibra
 cdout0 dout0 0 10f
 cdout1 dout1 0 10f
 cdout2 dout2 0 10f

@@ -1,11 +1,11 @@
 * DIBRA modulator top level
-.subckt dibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en dout0 dout1 dout2 vdd vss
+.subckt dibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd vss
 
 * bias distribution
 xbias ibias b_gm b_aux b_ota1 b_ota2 b_sum b_ref b_dac b_cmp0 b_cmp1 b_cmp2 vdd vss bias
 
 * loop filter
-xgm vinp vinn n1p n1n vdd vss b_gm b_aux transconductor
+xgm vinp vinn n1p n1n vdd vss b_gm b_aux mute transconductor
 xres n1p n1n n2p n2n code0 code1 code2 code3 code4 vdd vss b_ota1 b_ota2 resonator
 xsum n1p n1n n2p n2n sp sn vdd vss b_sum sum_amp
 

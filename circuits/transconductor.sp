@@ -1,5 +1,5 @@
 * input transconductor
-.subckt transconductor inp inn outp outn vdd vss bias bias_aux aux_scale=1
+.subckt transconductor inp inn outp outn vdd vss bias bias_aux mute aux_scale=1
 
 * reference diode
 * The diode is cascoded like the sinks, so the sinks copy it at the same drain voltage.
@@ -55,6 +55,17 @@ xmfn fn vp vdd vdd sg13_lv_pmos w=80u l=1u ng=10 m=1
 xmpcp outn vpc fp vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1
 xmpcn outp vpc fn vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1
 
+* mute
+* A crossed copy of each output cascode takes half of its fold node's current to the other
+* output while mute is high, so the differential output cancels and the common mode stays.
+* Both copies share one gate net, which sees only the common mode of fp and fn.
+xmxp outp gx fp vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1 $ copy of xmpcp, an equal split
+xmxn outn gx fn vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1 $ copy of xmpcn
+* vpc sits 0.25 V (ss_cold) to 0.45 V above vss, where a PMOS pass device would be off,
+* so an NMOS on the mute level alone passes it.
+xmsv gx mute vpc vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ gx to vpc while muted, no DC current to carry
+xmsd gx mute vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ gx to vdd, both copies off within 1 ns of release
+
 * output sinks
 xmocp outp gsc ocp vss sg13_lv_nmos w=16u l=1u ng=4 m=1
 xmocn outn gsc ocn vss sg13_lv_nmos w=16u l=1u ng=4 m=1
@@ -95,4 +106,5 @@ cwvp vp vss 10f
 cwvpc vpc vss 10f
 cwgsc gsc vss 10f
 cwgin gin vss 5f
+cwgx gx vss 5f
 .ends transconductor

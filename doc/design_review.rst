@@ -189,13 +189,13 @@ yet and stand in the pending list.
    * - D1
      - A mute across the transconductor gates gives 12.9 dB at 85 MHz where 37 dB is needed, because of the 9.5 pF couplers.
      - serious
-     - Not built yet. The mute acts at the transconductor output through a crossed cascode pair.
-     - Pending (review_input_during_calibration).
+     - The mute acts at the transconductor output. While mute is high, a crossed copy of each output cascode shares its fold node with the original, so each half's current splits equally between the two outputs and the common mode stays as it is. On the schematic the two halves match exactly, and the transconductor bench reads 81.3 dB (ff_hot) to 133.2 dB (ss_cold) at the five corners (signoff sim signoff/dibra.toml transconductor, 2026-12-20). With the kit's mismatch models, copies of the bench's AC part outside CI (seeds 1 to 30 at tt, ss_cold and ff_hot, 2026-12-20) read at least 42.6 dB at tt, 41.4 dB at ss_cold and 44.1 dB at ff_hot, with medians near 54 dB. One ss_cold seed found no operating point.
+     - mute_rejection row (transconductor bench at every corner); pending (review_input_during_calibration) for the calibration bench with a station at 85 MHz.
    * - D2
      - Releasing a gate mute steps the gates by up to the input peak and overloads the quantizer.
      - serious
-     - Not built yet. The output-side mute leaves the couplers alone, and the modulator bench will go through the release at cycle 32.
-     - Pending (review_input_during_calibration, calibration_logic).
+     - The output-side mute leaves the couplers alone. The modulator bench holds mute, tone_en and the logic's tone bits from the start and releases them at cycle 32, and at tt it reads an STF error of +0.034 dB and 4.05 mW (signoff sim signoff/dibra.toml modulator --corner tt --samples 0, schematic with the extracted bank and OTA, 2026-12-20).
+     - tone_amplitude rows and analog_power (modulator bench).
    * - D3
      - Half a bank step of 1.35% leaves no room in the 1.5% notch row.
      - serious

@@ -5,6 +5,9 @@ namespace eval modulator {
     variable period 3.125e-9
     variable first_edge 1.0e-9
     variable full_scale 0.4
+    variable release_cycle 32
+    variable register_delay 100e-12
+    variable register_edge 50e-12
 }
 
 proc modulator::require_env {name} {
@@ -43,12 +46,60 @@ proc modulator::trim_code {folder header netlist vdd ibias} {
     return $code
 }
 
+# Tone bit of the calibration logic at a table phase: the sign of sin(2 pi (m + 0.5) / 64),
+# 1 for the negative half
+proc modulator::tone_bit {phase} {
+    return [expr {($phase % 64) >= 32}]
+}
+
+# Levels of the logic's outputs for cycles 0 to release + 1, as a dict of lists. The tone
+# phases step by 15 and 17 each cycle while tone_en is high and return to 0 the cycle after
+# it falls; tone_en and mute fall at the edge that starts the release cycle.
+proc modulator::release_levels {release} {
+    set levels [dict create tone0 {} tone1 {} tone_en {} mute {}]
+    for {set cycle 0} {$cycle <= $release + 1} {incr cycle} {
+        if {$cycle <= $release} {
+            dict lappend levels tone0 [modulator::tone_bit [expr {15 * $cycle}]]
+            dict lappend levels tone1 [modulator::tone_bit [expr {17 * $cycle}]]
+        } else {
+            dict lappend levels tone0 0
+            dict lappend levels tone1 0
+        }
+        set on [expr {$cycle < $release}]
+        dict lappend levels tone_en $on
+        dict lappend levels mute $on
+    }
+    return $levels
+}
+
+# PWL of a register output that takes bits(n) at the rising edge that starts cycle n,
+# a clock-to-output delay after it, and holds the last bit
+proc modulator::register_pwl {bits high} {
+    variable period
+    variable first_edge
+    variable register_delay
+    variable register_edge
+    set level [lindex $bits 0]
+    set points [list 0 [expr {$level * $high}]]
+    for {set cycle 1} {$cycle < [llength $bits]} {incr cycle} {
+        set bit [lindex $bits $cycle]
+        if {$bit != $level} {
+            set start [expr {$first_edge + $cycle * $period + $register_delay}]
+            lappend points [format %.6e $start] [expr {$level * $high}] \
+                [format %.6e [expr {$start + $register_edge}]] [expr {$bit * $high}]
+            set level $bit
+        }
+    }
+    return "pwl([join $points])"
+}
+
 # Writes and runs the deck; returns the mean supply current over the record
 proc modulator::run {folder header netlist vdd ibias code level_dbfs frequency settle record} {
     variable root
     variable period
     variable first_edge
     variable full_scale
+    variable release_cycle
     set amplitude [expr {$full_scale * pow(10, $level_dbfs / 20.0)}]
     set stop [expr {$first_edge + ($settle + $record + 1.2) * $period}]
     set from [expr {$first_edge + $settle * $period}]
@@ -80,17 +131,18 @@ rsign sign vinn 50
 vclock clock_source 0 pulse(0 {vdd} $first_edge 50p 50p [expr {$period / 2 - 50e-12}] $period)
 rclock clock_source clk 50
 
-* holding-register drive of the code and the tone controls
+* holding-register drive of the code and the calibration outputs
 "
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
         puts $handle "vcode$bit code${bit}_drive 0 $level\nrcode$bit code${bit}_drive code$bit 500"
     }
-    puts $handle "vtone0 tone0 0 0
-vtone1 tone1 0 0
-vtone_en tone_en 0 0
-
-xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en dout0 dout1 dout2 vdd 0 dibra
+    puts $handle "\n* mute and tones on from reset, released at cycle $release_cycle as the calibration logic does it"
+    dict for {name bits} [modulator::release_levels $release_cycle] {
+        puts $handle "v$name ${name}_drive 0 [modulator::register_pwl $bits $vdd]\nr$name ${name}_drive $name 500"
+    }
+    puts $handle "
+xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd 0 dibra
 
 * logic inputs on dout
 cdout0 dout0 0 10f

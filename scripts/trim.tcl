@@ -288,12 +288,12 @@ vdd vdd 0 {vdd}
 ibench vdd ibias {ibias}
 xbias ibias b_gm b_aux b_ota1 b_ota2 b_sum b_ref b_dac b_cmp0 b_cmp1 b_cmp2 vdd 0 bias
 
-* test signal through the input transconductor, 50 ohm a side
+* test signal through the input transconductor, 50 ohm a side, mute low
 vsigp sigp 0 dc 0 ac 0.5
 vsign sign 0 dc 0 ac -0.5
 rsigp sigp vinp 50
 rsign sign vinn 50
-xgm vinp vinn n1p n1n vdd 0 b_gm b_aux transconductor
+xgm vinp vinn n1p n1n vdd 0 b_gm b_aux 0 transconductor
 
 * bank code at the rails
 vb0 b0s 0 {bit0*vdd}

@@ -2,7 +2,7 @@
 
 DIBRA is a continuous-time bandpass sigma-delta IF digitizer for an automotive radio tuner, on IHP SG13G2 at 1.2 V. It clocks at 320 MHz and digitizes a 2 MHz channel at an 80 MHz IF to a 4-level NRZ code. One Gm-C resonator places the noise notch at fs/4, a flash quantizer of three comparators makes the code, and a current-steering DAC feeds it back half a clock period after each decision. Every current in the block is a mirror of the bench's V/R bias current, so transconductances, DAC currents and thresholds scale together over corners. Only the capacitors and the part of each transconductance set by the transistors' own gm do not track, and a start-up calibration (not built yet) retunes the resonator's 5-bit capacitor bank to take that out.
 
-The input transconductor is a source-degenerated NMOS pair with an AC-coupled N-type auxiliary pair that works against its third-order term (High Performance Integrated Circuit Blocks for High-IF Wideband Receivers, section 4.4). Its residual third-order product lies about 45 degrees from a memoryless compressive term, because the main pair's source nodes carry capacitance that mixes the second-order common mode back in quadrature. The coupler of the auxiliary pair therefore leads by about 60 degrees, and with a 2.5 uA tail the pair improves IM3 by 1.9 dB (ff_hot) to 10.9 dB (ff_cold) over the corners (doc/aux-sweep.md). A larger tail does better at tt (27 dB at 8.75 uA) but worse at ss_cold, because the pair's own cubic term changes about tenfold over the corners.
+The input transconductor is a source-degenerated NMOS pair with an AC-coupled N-type auxiliary pair that works against its third-order term (High Performance Integrated Circuit Blocks for High-IF Wideband Receivers, section 4.4). Its residual third-order product lies about 45 degrees from a memoryless compressive term, because the main pair's source nodes carry capacitance that mixes the second-order common mode back in quadrature. The coupler of the auxiliary pair therefore leads by about 60 degrees, and with a 2.5 uA tail the pair improves IM3 by 1.9 dB (ff_hot) to 10.9 dB (ff_cold) over the corners (doc/aux-sweep.md). A larger tail does better at tt (27 dB at 8.75 uA) but worse at ss_cold, because the pair's own cubic term changes about tenfold over the corners. While the calibration runs, the mute input switches on a crossed copy of each output cascode, so each half's current splits equally between the two outputs and the input no longer reaches node 1.
 
 The resonator's two leaf cells are drawn in Magic Tcl from the kit's device generators (layout/cap_bank.tcl and layout/ota.tcl). Both pass DRC and LVS in their own configuration, signoff/resonator.toml. The benches of signoff/dibra.toml simulate both cells from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads.
 
@@ -76,13 +76,13 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 | Bench | What it runs | What comes from the bench instead of the IP |
 |---|---|---|
-| modulator | the whole dibra top level at the trimmed code, 64 + 256 cycles, tones off | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits through 500 ohm, 10 fF on each dout |
+| modulator | the whole dibra top level at the trimmed code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
 | resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, by binary search from the end codes; prints Q at the codes that bracket 80 MHz, the step there and the spare codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
-| transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
+| transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair, then the mute rejection at 85 MHz from two AC runs, mute low and high | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
 | comparator | clock driver, three comparators, the reference ladder, the DAC and three output drivers | the input through 3 kohm per side and node 1 held at vdd/2 |
 | stability | both CMFB loops of the resonator at code 14 with the transconductor, sum_amp and DAC on the nodes, Middlebrook injection at the CMFB ports | the DAC held at code +1 and the comparator inputs as in the resonator bench |
 | dac | output conductance of the main cells at node 1 at codes +3 and -3, each side swept over its common mode +-125 mV | the switch gates at CML levels through 5.4 kohm, the node held by sources |
-| startup | the whole dibra top level, clock held, supply and bias current ramped together over 0.5 us from all nodes at 0 V | supply ramp and bias current |
+| startup | the whole dibra top level, clock held, mute high as from reset, supply and bias current ramped together over 0.5 us from all nodes at 0 V | supply ramp and bias current |
 | bank_cells, ota_cell (signoff/resonator.toml) | the bank alone at codes 0, 15, 16 and 31, and the OTA alone at 80 MHz, each on its own extraction once drawn | 50 ohm drive about vdd/2, and for the OTA the V/R current into the bias block |
 
 ## Using it
