@@ -13,3 +13,13 @@ The SNR bound sets the full-scale sine (0.4 V differential peak) against this no
 | ss_hot | 3 | 93.647 | 69.60 |
 | ff_cold | 28 | 190.493 | 63.43 |
 | ff_hot | 17 | 144.259 | 65.85 |
+
+## 2026-12-20, commit ee4b377
+
+| Corner | Code | Input noise, 79 to 81 MHz (uV rms) | SNR bound at 0 dBFS (dB) |
+|---|---|---|---|
+| tt | 13 | 48.587 | 75.30 |
+| ss_cold | 10 | 152.569 | 65.36 |
+| ss_hot | 2 | 80.523 | 70.91 |
+| ff_cold | 27 | 183.738 | 63.75 |
+| ff_hot | 16 | 148.743 | 65.58 |
