@@ -6,6 +6,8 @@
 // while the 75 MHz power is the larger, and two longer measurements then keep whichever of
 // the found code and the next code up is the better balanced.
 
+`timescale 1ns / 1ps
+
 module calibration (
     input  logic       clk,
     input  logic       rst_n,
