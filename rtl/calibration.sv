@@ -25,11 +25,8 @@ module calibration (
     localparam int SEARCH_CYCLES = 1024;
     localparam int FINAL_CYCLES = 2048;
 
-    // A sum reaches at most 2048 x 3 x 7 = 43008, which fits 17 bits signed, and a power
-    // at most 2 x 65536^2 = 2^33, which fits 34 bits unsigned.
+    // A sum reaches at most 2048 x 3 x 7 = 43008, which fits 17 bits signed.
     localparam int SUM_WIDTH = 17;
-    localparam int POWER_WIDTH = 2 * SUM_WIDTH;
-    localparam int SQUARE_STEPS = SUM_WIDTH;
 
     typedef enum logic [1:0] {START, SETTLE, CORRELATE, FINISH} state_t;
 
@@ -136,51 +133,94 @@ module calibration (
     end
 
     // correlation control
-    // A sample is in the window while the state is CORRELATE, one cycle later its table
-    // values are read, the cycle after its products are formed, and then they are summed.
-    logic       sampled;
-    logic       multiplied;
-    logic       summed;
-    logic       load_squares;
-    logic [4:0] square_count;
-    logic       squared;
+    // A sample is in the window while the state is CORRELATE. One cycle later its table
+    // values are read, then its products are formed, then summed, and the cycle after that
+    // the last carry reaches the top of each sum.
+    logic sampled;
+    logic multiplied;
+    logic summed;
+    logic carried;
+    logic clear_sums;
+    logic load_squares;
 
-    assign load_squares = summed && !multiplied;
+    assign clear_sums = sampled && !multiplied;
+    assign load_squares = carried && !summed;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             sampled <= 1'b0;
             multiplied <= 1'b0;
             summed <= 1'b0;
-            square_count <= 5'd0;
-            squared <= 1'b0;
+            carried <= 1'b0;
         end else begin
             sampled <= state == CORRELATE;
             multiplied <= sampled;
             summed <= multiplied;
-            if (load_squares) square_count <= 5'(SQUARE_STEPS);
-            else if (square_count != 5'd0) square_count <= square_count - 5'd1;
-            squared <= square_count == 5'd1;
+            carried <= summed;
+        end
+    end
+
+    // serial control
+    // After the sums are complete, each lane sends its magnitude out LSB first (counts 0 to
+    // 16), squares it in a serial-parallel multiplier (counts 1 to 36, one product bit each),
+    // the four squares are combined into P75 - P85 (counts 2 to 37), and that difference
+    // is judged one bit a cycle (counts 3 to 38). The decision follows at count 39.
+    logic [5:0] serial_count;
+    logic       serial_active;
+    logic       reading;
+    logic       emitting;
+    logic       differencing;
+    logic       judging;
+    logic       decide;
+
+    assign reading = serial_active && serial_count < 6'd17;
+    assign emitting = serial_active && serial_count >= 6'd1 && serial_count <= 6'd36;
+    assign differencing = serial_active && serial_count >= 6'd2 && serial_count <= 6'd37;
+    assign judging = serial_active && serial_count >= 6'd3 && serial_count <= 6'd38;
+    assign decide = serial_active && serial_count == 6'd39;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            serial_count <= 6'd0;
+            serial_active <= 1'b0;
+        end else if (load_squares) begin
+            serial_count <= 6'd0;
+            serial_active <= 1'b1;
+        end else if (serial_active) begin
+            serial_count <= serial_count + 6'd1;
+            if (decide) serial_active <= 1'b0;
         end
     end
 
     // correlators: sine and cosine at 75 MHz, sine and cosine at 85 MHz
-    logic [POWER_WIDTH-1:0] square[4];
+    logic [3:0] square_bit;
 
     for (genvar lane = 0; lane < 4; lane++) begin : correlator
-        logic [5:0]             phase;
-        logic [3:0]             reference;
-        logic                   negative;
-        logic [4:0]             magnitude;
-        logic [SUM_WIDTH-1:0]   sum;
-        logic [SUM_WIDTH-1:0]   multiplicand;
-        logic [POWER_WIDTH-1:0] product;
+        logic [5:0]           phase;
+        logic [3:0]           reference;
+        logic                 negative;
+        logic [4:0]           magnitude;
+        logic [7:0]           total;
+        logic [5:0]           low;
+        logic [1:0]           carry;
+        logic [10:0]          high;
+        logic [SUM_WIDTH-1:0] sum;
+        logic                 sign;
+        logic [SUM_WIDTH-1:0] ones;
+        logic                 bit_out;
+        logic                 increment;
+        logic [SUM_WIDTH-1:0] partial_sum;
+        logic [SUM_WIDTH-1:0] partial_carry;
+        logic [SUM_WIDTH-1:0] column_sum;
+        logic [SUM_WIDTH-1:0] column_carry;
+        logic                 square_carry;
 
         // the cosine is read 16 entries on
         assign phase = (lane < 2 ? phase75 : phase85) + (lane % 2 == 1 ? 6'd16 : 6'd0);
 
         // table read, then the product in sign and magnitude
         // The output code is 2 y - 3, whose magnitude is 3 where both bits of y are equal.
+        // Outside the window the product is zero, so the sum holds without an enable.
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
                 reference <= 4'd0;
@@ -188,87 +228,171 @@ module calibration (
                 magnitude <= 5'd0;
             end else begin
                 reference <= sine(phase);
-                negative <= reference[3] ^ ~y[1];
-                magnitude <= y[1] == y[0]
-                    ? {1'b0, reference[2:0], 1'b0} + {2'b00, reference[2:0]}
-                    : {2'b00, reference[2:0]};
+                negative <= sampled && (reference[3] ^ ~y[1]);
+                if (!sampled) magnitude <= 5'd0;
+                else if (y[1] == y[0])
+                    magnitude <= {1'b0, reference[2:0], 1'b0} + {2'b00, reference[2:0]};
+                else magnitude <= {2'b00, reference[2:0]};
             end
         end
 
         // correlation sum
+        // The low six bits take each product and pass their carry (-1, 0 or +1) to the
+        // upper bits a cycle later, which keeps the adders short at the slow corner.
+        assign total = {2'b00, low} + ({3'b000, magnitude} ^ {8{negative}}) + {7'd0, negative};
+        assign sum = {high, low};
+
         always_ff @(posedge clk or negedge reset_n) begin
-            if (!reset_n) sum <= '0;
-            else if (load_squares) sum <= '0;
-            else if (multiplied)
-                sum <= negative ? sum - SUM_WIDTH'(magnitude) : sum + SUM_WIDTH'(magnitude);
+            if (!reset_n) begin
+                low <= 6'd0;
+                carry <= 2'd0;
+                high <= 11'd0;
+            end else if (clear_sums) begin
+                low <= 6'd0;
+                carry <= 2'd0;
+                high <= 11'd0;
+            end else begin
+                low <= total[5:0];
+                carry <= total[7:6];
+                high <= high + {{9{carry[1]}}, carry};
+            end
         end
 
         // serial square
-        // The sum's magnitude is multiplied by itself by shifting and adding, one bit a
-        // cycle, with the multiplier in the low half of the product register.
+        // With s the sign and M = sum ^ s (the magnitude minus s), the square is
+        // M |sum| + s |sum|. The magnitude |sum| = M + s leaves LSB first through a serial
+        // incrementer into a serial-parallel multiplier by M, whose carry-save state keeps
+        // every step to one full adder, and s |sum| is added to the product bit by bit.
+        // The multiplier steps every cycle. Outside a square its multiplier bit is zero, and
+        // the 19 zero bits that end each square flush its state to zero, so it needs no
+        // enable and no clear.
+        assign sign = sum[SUM_WIDTH-1];
+        assign ones = sum ^ {SUM_WIDTH{sign}};
+        assign column_sum = partial_sum ^ partial_carry ^ (ones & {SUM_WIDTH{bit_out}});
+        assign column_carry = (partial_sum & partial_carry)
+            | ((partial_sum ^ partial_carry) & ones & {SUM_WIDTH{bit_out}});
+
         always_ff @(posedge clk or negedge reset_n) begin
             if (!reset_n) begin
-                multiplicand <= '0;
-                product <= '0;
-            end else if (load_squares) begin
-                multiplicand <= sum[SUM_WIDTH-1] ? -sum : sum;
-                product <= {{SUM_WIDTH{1'b0}}, sum[SUM_WIDTH-1] ? -sum : sum};
-            end else if (square_count != 5'd0) begin
-                product <= {{1'b0, product[POWER_WIDTH-1:SUM_WIDTH]}
-                                + (product[0] ? {1'b0, multiplicand} : {(SUM_WIDTH + 1){1'b0}}),
-                            product[SUM_WIDTH-1:1]};
+                partial_sum <= '0;
+                partial_carry <= '0;
+            end else begin
+                partial_sum <= {1'b0, column_sum[SUM_WIDTH-1:1]};
+                partial_carry <= column_carry;
             end
         end
 
-        assign square[lane] = product;
+        always_ff @(posedge clk or negedge reset_n) begin
+            if (!reset_n) begin
+                bit_out <= 1'b0;
+                increment <= 1'b0;
+                square_carry <= 1'b0;
+                square_bit[lane] <= 1'b0;
+            end else if (load_squares) begin
+                bit_out <= 1'b0;
+                increment <= sign;
+                square_carry <= 1'b0;
+            end else begin
+                if (reading) begin
+                    bit_out <= ones[serial_count[4:0]] ^ increment;
+                    increment <= ones[serial_count[4:0]] & increment;
+                end else begin
+                    bit_out <= 1'b0;
+                end
+                if (emitting)
+                    {square_carry, square_bit[lane]} <= column_sum[0] + (sign & bit_out)
+                        + square_carry;
+            end
+        end
     end
 
-    // powers and their balance
-    logic [POWER_WIDTH-1:0] power75;
-    logic [POWER_WIDTH-1:0] power85;
-    logic                   powered;
-    logic [POWER_WIDTH:0]   excess75;
-    logic [POWER_WIDTH:0]   excess85;
-    logic                   above;
-    logic [POWER_WIDTH-1:0] imbalance;
-    logic                   decide;
+    // P75 - P85, one bit a cycle
+    // The two 85 MHz squares are subtracted as their complements plus two, carried in at
+    // the start. Every serial word is 36 bits, wide enough for any sum or difference here.
+    logic [2:0] difference_total;
+    logic [1:0] difference_carry;
+    logic       difference_bit;
 
-    assign excess75 = {1'b0, power75} - {1'b0, power85};
-    assign excess85 = {1'b0, power85} - {1'b0, power75};
+    assign difference_total = {2'b00, square_bit[0]} + {2'b00, square_bit[1]}
+        + {2'b00, ~square_bit[2]} + {2'b00, ~square_bit[3]} + {1'b0, difference_carry};
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            power75 <= '0;
-            power85 <= '0;
-            powered <= 1'b0;
-            above <= 1'b0;
-            imbalance <= '0;
-            decide <= 1'b0;
-        end else begin
-            if (squared) begin
-                power75 <= square[0] + square[1];
-                power85 <= square[2] + square[3];
-            end
-            powered <= squared;
-            if (powered) begin
-                above <= excess85[POWER_WIDTH];
-                imbalance <= excess85[POWER_WIDTH] ? excess75[POWER_WIDTH-1:0]
-                                                   : excess85[POWER_WIDTH-1:0];
-            end
-            decide <= powered;
+            difference_carry <= 2'd0;
+            difference_bit <= 1'b0;
+        end else if (load_squares) begin
+            difference_carry <= 2'd2;
+        end else if (differencing) begin
+            difference_carry <= difference_total[2:1];
+            difference_bit <= difference_total[0];
+        end
+    end
+
+    // judging the difference
+    // The found code's difference D0 is kept. The next code's D1 is the closer to balance
+    // exactly when D1 - D0 and D1 + D0 are both nonzero and of opposite signs, so both are
+    // formed serially and only their signs and zero flags are kept.
+    logic [2:0]  measured;
+    logic [35:0] found_difference;
+    logic        difference_sign;
+    logic        difference_nonzero;
+    logic        below_sign;
+    logic        below_nonzero;
+    logic        below_carry;
+    logic        beyond_sign;
+    logic        beyond_nonzero;
+    logic        beyond_carry;
+    logic        below_bit;
+    logic        beyond_bit;
+
+    assign measured = step - 3'd1;
+    assign below_bit = difference_bit ^ ~found_difference[0] ^ below_carry;
+    assign beyond_bit = difference_bit ^ found_difference[0] ^ beyond_carry;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            found_difference <= '0;
+            difference_sign <= 1'b0;
+            difference_nonzero <= 1'b0;
+            below_sign <= 1'b0;
+            below_nonzero <= 1'b0;
+            below_carry <= 1'b0;
+            beyond_sign <= 1'b0;
+            beyond_nonzero <= 1'b0;
+            beyond_carry <= 1'b0;
+        end else if (load_squares) begin
+            difference_nonzero <= 1'b0;
+            below_nonzero <= 1'b0;
+            below_carry <= 1'b1;
+            beyond_nonzero <= 1'b0;
+            beyond_carry <= 1'b0;
+        end else if (judging) begin
+            found_difference <= {measured == 3'd6 ? found_difference[0] : difference_bit,
+                                 found_difference[35:1]};
+            difference_sign <= difference_bit;
+            difference_nonzero <= difference_nonzero | difference_bit;
+            below_sign <= below_bit;
+            below_nonzero <= below_nonzero | below_bit;
+            below_carry <= (difference_bit & ~found_difference[0])
+                | ((difference_bit ^ ~found_difference[0]) & below_carry);
+            beyond_sign <= beyond_bit;
+            beyond_nonzero <= beyond_nonzero | beyond_bit;
+            beyond_carry <= (difference_bit & found_difference[0])
+                | ((difference_bit ^ found_difference[0]) & beyond_carry);
         end
     end
 
     // search
     // The reset code 16 is already the first trial, so setting bit 4 changes nothing and the
     // first settling wait follows the start-up wait on the same code.
-    logic [2:0]             measured;
-    logic [4:0]             trial_bit;
-    logic [4:0]             kept;
-    logic [4:0]             found;
-    logic [POWER_WIDTH-1:0] found_imbalance;
+    logic       above;
+    logic       closer;
+    logic [4:0] trial_bit;
+    logic [4:0] kept;
+    logic [4:0] found;
 
-    assign measured = step - 3'd1;
+    assign above = !difference_sign && difference_nonzero;
+    assign closer = below_nonzero && beyond_nonzero && (below_sign ^ beyond_sign);
     assign trial_bit = 5'b10000 >> measured;
     assign kept = (above ? code : code & ~trial_bit) | (trial_bit >> 1);
 
@@ -276,7 +400,6 @@ module calibration (
         if (!reset_n) begin
             code <= 5'd16;
             found <= 5'd16;
-            found_imbalance <= '0;
             tone_en <= 1'b1;
             mute <= 1'b1;
             done <= 1'b0;
@@ -285,10 +408,9 @@ module calibration (
                 code <= kept;
                 if (measured == 3'd4) found <= kept;
             end else if (measured == 3'd5) begin
-                found_imbalance <= imbalance;
                 code <= found == 5'd31 ? 5'd31 : found + 5'd1;
             end else begin
-                if (imbalance >= found_imbalance) code <= found;
+                if (!closer) code <= found;
                 tone_en <= 1'b0;
                 mute <= 1'b0;
                 done <= 1'b1;
