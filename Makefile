@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build modulator bench spectrum unit signoff pending cpu test clean
+.PHONY: all build modulator bench spectrum unit reset flow signoff pending cpu test clean
 
 all: build
 
@@ -32,6 +32,13 @@ spectrum:
 
 unit:
 	tclsh tests/all.tcl
+
+# the calibration logic's reset test in Icarus and its OpenROAD flow into build/flow/
+reset:
+	tclsh scripts/rtl_reset.tcl
+
+flow:
+	tclsh flow/flow.tcl
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -229,3 +229,16 @@ Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the
 **Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). Those plates are clamped to vss, so they settle at once. Switched off, at code 14, bit 0's plates took 2.30 us at ff_hot and 0.17 to 0.49 us at the other locked corners in a copy of the bench, over the row's 2 us at ff_hot. The deck does not watch an off plate, and this stays open in the pending list. The crossed record above was made with the old deck. The mended deck reads 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot) at the eight crossed corners (`signoff sim sweeps/crossed.toml startup --corner C`, 2026-12-20).
 
 **CPU of the sign-off run.** With both cells extracted, the whole-modulator transient at tt took 1696 s at the 20 ps step ceiling with KLU, against about 17 minutes for the schematic run of the previous sign-off, because each extracted finger and resistor segment is a device of its own (787 devices against about 400). The step was set by the ceiling there (61096 points for 1 us). With a 100 ps ceiling the same deck took 933 s in 28782 points. It read the same tone amplitude (1.5443) and STF error (0.2325 dB), but 40 of the 256 recorded codes differ from the 20 ps run, because a small numerical change sends the loop down another path, so the two runs agree on the tone and not code by code. The modulator deck uses 100 ps. The long spectra of `make spectrum` were made at 100 ps too, and their harmonics have not been checked against a 20 ps run. An earlier version of this note and of the deck's comment said the codes were the same; that was wrong, because only the tone amplitude and the mean code had been compared. The sign-off run then recorded 130 minutes of ngspice time, 105 of them in the eight modulator runs (slowest 14.3 minutes at ss_cold), and took 18.8 minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-20).
+
+## Calibration logic
+
+Every figure here is from flow/flow.tcl (the stock ORFS flow at the slow and fast corners with a 5% derate) on 2026-12-20, run on the RTL as it stood at the time.
+
+**Parallel arithmetic missed the slow corner by 1.04 ns.** The first cut added each product into a 17-bit sum in one cycle, squared the four sums with 18-bit shift-and-add steps, and added, subtracted and compared 34-bit powers in single cycles. At the slow corner (1.08 V, 125 C) a gate takes 0.15 to 0.3 ns, so the 18-bit step alone took 3.6 ns, and the flow closed at -1.04 ns with 189 endpoints failing and 505 flip-flops. The sums now pass the carry of their low six bits to the upper bits a cycle later, each square is a serial-parallel multiplication whose carry-save state needs one full adder a step, and P75 - P85 is formed and judged one bit a cycle. The logic is now 2164 cells after synthesis, 359 of them flip-flops, and meets setup with 0.13 ns at the slow corner. The decision now comes 44 cycles into each wait instead of about 20.
+
+**Detailed routing took 12 CPU-minutes.** The first cut's routing started with 1475 violations, mostly Metal2 spacing and shorts, and took 722 CPU-seconds. With the smaller logic, a core utilization of 30% and a placement density of 0.5 it starts with 610 and takes 203, which is still most of the flow's 377 CPU-seconds.
+
+**Global density rules on the bare block.** The kit's minimal KLayout deck, which the flow's DRC runs, checks the global density of Activ, Metal1 to Metal5 and both top metals. Without fill the block failed all 14 of them. With the flow's metal fill (USE_FILL) 9 remain: Activ's global density and coverage, Metal1 to Metal4's global density and Metal1 to Metal3's coverage. ORFS has no Activ fill, so these stay until the chip's fill is settled.
+
+**No slack of one corner from report_worst_slack.** This OpenROAD's report_worst_slack takes no -corner, and the final report stopped with STA-0562. flow/corner_report.tcl reads sta::worst_slack -corner instead.
+
