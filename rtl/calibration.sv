@@ -1,7 +1,7 @@
 // Start-up calibration of the resonator's capacitor bank. The logic drives the signs of a
 // 75 MHz and an 85 MHz test tone into the loop and correlates the output code with each
 // tone's sine and cosine over whole table periods, which gives the power of each tone left
-// in the output; the two are equal when the noise notch sits midway, at 80 MHz. A
+// in the output, and the two are equal when the noise notch sits midway at 80 MHz. A
 // successive-approximation search sets the bank bits from the MSB down and keeps each bit
 // while the 75 MHz power is the larger, and two longer measurements then keep whichever of
 // the found code and the next code up is the better balanced.
