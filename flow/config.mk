@@ -27,9 +27,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(LOGIC_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(LOGIC_FLOW_DIR)/fastroute.tcl
 
-# fill without decaps, and metal fill for the density rules
+# fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL = 1
 
 # worst slack of each corner, after extraction
 export POST_FINAL_REPORT_TCL = $(LOGIC_FLOW_DIR)/corner_report.tcl

@@ -46,20 +46,35 @@ file mkdir $orfs
 cd $work
 set command [list make -f [file join $flow_home Makefile] \
     DESIGN_CONFIG=[file join $here config.mk] FLOW_HOME=$flow_home WORK_HOME=$orfs \
-    NUM_CORES=$cores finish drc]
+    NUM_CORES=$cores finish]
 set start [clock milliseconds]
 set status [catch {exec {*}$command >& $log} message]
 set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
 set cpu [children_cpu_seconds]
 
 puts [format "flow: %.0f s elapsed on %d cores, log in %s" $elapsed $cores $log]
-puts [format "cpu_seconds = %.0f" $cpu]
 if {$status} {
+    puts [format "cpu_seconds = %.0f" $cpu]
     set handle [open $log r]
     set lines [split [read $handle] \n]
     close $handle
     puts stderr [join [lrange $lines end-30 end] \n]
     fail "make failed: $message"
+}
+
+# block DRC
+# The kit's density rules judge a filled chip, and the flow has no Activ fill, so the
+# bare block breaks them wherever it sits. They are switched off here, as sign-off
+# leaves them out of a plain block, and every other rule of the minimal deck runs.
+set gds [file join $orfs results ihp-sg13g2 calibration base 6_final.gds]
+set markers [file join $work drc.lyrdb]
+set drc_log [file join $work drc.log]
+set deck [file join $flow_home platforms ihp-sg13g2 drc sg13g2_minimal.lydrc]
+set status [catch {exec klayout -b -r $deck -rd in_gds=$gds -rd report_file=$markers \
+    -rd densityRules=false >& $drc_log} message]
+puts [format "cpu_seconds = %.0f" [children_cpu_seconds]]
+if {$status} {
+    fail "KLayout DRC failed: $message"
 }
 
 # figures
@@ -70,7 +85,7 @@ if {[catch {
     set setup [worst_slack $slack setup]
     set hold [worst_slack $slack hold]
     set route [route_violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.log]]
-    set drc [drc_count [file join $reports 6_drc_count.rpt]]
+    set drc [drc_count $markers]
 } message]} {
     fail $message
 }

@@ -97,14 +97,9 @@ proc route_violations {report log} {
 
 # Errors of the KLayout DRC, which the flow counts into a file of one number
 proc drc_count {path} {
-    set lines {}
-    foreach line [split [read_text $path "DRC count"] \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines [string trim $line]
-        }
+    set text [read_text $path "DRC marker database"]
+    if {![regexp {<report-database>} $text] || ![regexp {</report-database>} $text]} {
+        error "$path is not a whole KLayout marker database"
     }
-    if {[llength $lines] != 1 || ![string is digit -strict [lindex $lines 0]]} {
-        error "$path does not hold a single count"
-    }
-    return [lindex $lines 0]
+    return [regexp -all {<item>} $text]
 }

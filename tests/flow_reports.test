@@ -66,25 +66,25 @@ test route-missing {a missing report fails} -body {
     route_violations [case no_such_report.rpt] [case route_none.log]
 } -returnCodes error -match glob -result {no detailed-route report*}
 
-# DRC count
-test drc-zero {a count of zero} -body {
-    drc_count [case drc_count_zero.rpt]
+# DRC markers
+test drc-none {a database without markers} -body {
+    drc_count [case drc_markers_none.lyrdb]
 } -result 0
 
-test drc-three {a count of three} -body {
-    drc_count [case drc_count_three.rpt]
-} -result 3
+test drc-two {a database with two markers} -body {
+    drc_count [case drc_markers_two.lyrdb]
+} -result 2
 
-test drc-garbled {a message in place of the count fails} -body {
-    drc_count [case drc_count_garbled.rpt]
-} -returnCodes error -match glob -result {*does not hold a single count}
+test drc-cut {a database cut short fails} -body {
+    drc_count [case drc_markers_cut.lyrdb]
+} -returnCodes error -match glob -result {*not a whole KLayout marker database}
 
-test drc-empty {an empty count fails} -body {
+test drc-empty {an empty file fails} -body {
     drc_count [case route_drc_empty.rpt]
-} -returnCodes error -match glob -result {*does not hold a single count}
+} -returnCodes error -match glob -result {*not a whole KLayout marker database}
 
-test drc-missing {a missing count fails} -body {
+test drc-missing {a missing database fails} -body {
     drc_count [case no_such_report.rpt]
-} -returnCodes error -match glob -result {no DRC count*}
+} -returnCodes error -match glob -result {no DRC marker database*}
 
 cleanupTests

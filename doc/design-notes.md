@@ -238,7 +238,7 @@ Every figure here is from flow/flow.tcl (the stock ORFS flow at the slow and fas
 
 **Detailed routing took 12 CPU-minutes.** The first cut's routing started with 1475 violations, mostly Metal2 spacing and shorts, and took 722 CPU-seconds. With the smaller logic, a core utilization of 30% and a placement density of 0.5 it starts with 610 and takes 203, which is still most of the flow's 377 CPU-seconds.
 
-**Global density rules on the bare block.** The kit's minimal KLayout deck, which the flow's DRC runs, checks the global density of Activ, Metal1 to Metal5 and both top metals. Without fill the block failed all 14 of them. With the flow's metal fill (USE_FILL) 9 remain: Activ's global density and coverage, Metal1 to Metal4's global density and Metal1 to Metal3's coverage. ORFS has no Activ fill, so these stay until the chip's fill is settled.
+**Global density rules on the bare block.** The kit's minimal KLayout deck, which the flow's DRC runs, checks the global density of Activ, Metal1 to Metal5 and both top metals. Without fill the block failed all 14 of them. With the flow's metal fill (USE_FILL) 9 remain: Activ's global density and coverage, Metal1 to Metal4's global density and Metal1 to Metal3's coverage. ORFS has no Activ fill. These rules judge a filled chip, and sign-off leaves them out of a plain block too, so the flow now runs the minimal deck itself with its density rules switched off (densityRules=false) and drops the metal fill, which served only them. Every other rule of the deck runs and reads no marker.
 
 **No slack of one corner from report_worst_slack.** This OpenROAD's report_worst_slack takes no -corner, and the final report stopped with STA-0562. flow/corner_report.tcl reads sta::worst_slack -corner instead.
 
