@@ -14,7 +14,7 @@ module dac (
   real unit_a[3], direct_v[3], tone_v[2];
   real delay_ps, step_ps;
 
-  // levels step_start and after the pending switch
+  // levels now and after the pending switch
   real main_now = 0.0, cells_now = 0.0;
   real main_next = 0.0, cells_next = 0.0;
   realtime switch_at = -1.0;

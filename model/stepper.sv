@@ -33,10 +33,15 @@ module stepper (
     running = 1;
   endtask
 
+  // Step ends are timed from the edge, so that rounding to 1 fs does not add up and the
+  // falling edge falls on step end 16.
+  realtime edge_time;
+
   always @(posedge clk) begin
+    edge_time = $realtime;
     step_end(0);
     for (int k = 1; k < dibra_params::STEPS; k++) begin
-      #(step_ps);
+      #(edge_time + k * step_ps - $realtime);
       step_end(k);
     end
   end

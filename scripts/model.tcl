@@ -68,5 +68,9 @@ if {[catch {
 
 model::write_cpu_log $folder icarus.log
 dict for {name value} $figures {
-    puts "$name = $value"
+    if {[string is integer -strict $value]} {
+        puts "$name = $value"
+    } else {
+        puts [format "%s = %.4f" $name $value]
+    }
 }

@@ -50,6 +50,9 @@ module calibration_tb;
     end
   end
 
+  // done rises on an edge, which the block below sees one edge later
+  always @(posedge done) done_time = $realtime;
+
   // Code steps are listed as they happen; after done, the output code is averaged.
   always @(posedge clk) begin
     cycle <= cycle + 1;
@@ -58,9 +61,8 @@ module calibration_tb;
     previous_code = code;
     if (done_cycle < 0 && done === 1'b1) begin
       done_cycle = cycle;
-      done_time = $realtime;
       $display("final_code = %0d", code);
-      $display("done_cycle = %0d", cycle - RESET_CYCLES);
+      $display("done_cycle = %0d", $rtoi((done_time - release_time) / (2 * half_ps) + 0.5));
       $display("settle_us = %.4f", (done_time - release_time) * 1e-6);
     end else if (done_cycle >= 0) begin
       // y of this edge is the code decided two edges back; 2 y - 3 runs from -3 to +3

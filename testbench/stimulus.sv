@@ -20,10 +20,13 @@ module stimulus (
   end
 
   // same step ends as the model's time base, so each value is held over exactly one step
+  realtime edge_time;
+
   always @(posedge clk) begin
+    edge_time = $realtime;
     for (int k = 0; k < dibra_params::STEPS; k++) begin
-      if (k > 0) #(step_ps);
-      vin = amplitude * $sin(2.0 * PI * frequency * ($realtime + step_ps / 2.0) * 1e-12 + phase);
+      if (k > 0) #(edge_time + k * step_ps - $realtime);
+      vin = amplitude * $sin(2.0 * PI * frequency * (edge_time + (k + 0.5) * step_ps) * 1e-12 + phase);
     end
   end
 
