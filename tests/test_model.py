@@ -181,5 +181,54 @@ class FreeRinging(unittest.TestCase):
         self.assertIn("no +params=PATH", result.stdout + result.stderr)
 
 
+class PulseResponse(unittest.TestCase):
+    """From a code step to the quantizer the loop filter reads z^-2 / (1 + z^-2) in steps of
+    delta / 2, with a lossless pole at 80 MHz and linear transfers."""
+
+    @classmethod
+    def setUpClass(cls):
+        os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+        cls.folder = tempfile.mkdtemp(prefix="pulse_", dir=os.path.join(ROOT, "build"))
+        cls.image = compile_bench(cls.folder, "pulse_tb")
+
+    def response(self, edit=lambda words: words):
+        gm = {"gm_in_transfer": 1.043e-4, "ota1_transfer": 3.5e-4, "ota2_transfer": -3.5e-4}
+        lines = []
+        with open(PARAMS) as handle:
+            for line in handle:
+                words = line.split()
+                if words and words[0] in gm:
+                    volts = [float(v) for v in words[1::2]]
+                    words = [words[0]] + [f"{v:g} {gm[words[0]] * v:.9e}" for v in volts]
+                elif words[:2] == ["code", "14"]:
+                    words = ["code", "14", "8.0e7", "1e9"]
+                lines.append(" ".join(edit(words)))
+        path = os.path.join(self.folder, "pulse.txt")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        result = subprocess.run(["vvp", "-n", self.image, f"+params={path}"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        samples = {}
+        for line in result.stdout.splitlines():
+            words = line.split()
+            if words[:1] == ["sample"]:
+                samples[int(words[1])] = float(words[2])
+        # decided at edge 3, a step of 6 codes, delta / 2 = 75 mV a code
+        return np.array([samples[n] for n in range(4, 12)]) / (6 * 0.075)
+
+    def test_ideal_response(self):
+        expected = np.array([0, 1, 0, -1, 0, 1, 0, -1])
+        response = self.response()
+        self.assertLess(np.max(np.abs(response - expected)), 0.05, response)
+
+    def test_swapped_direct_cells_are_seen(self):
+        def swap(words):
+            if words[:1] == ["direct_unit_v"]:
+                return [words[0]] + [str(-float(v)) for v in words[1:]]
+            return words
+        response = self.response(swap)
+        self.assertGreater(abs(response[0]), 0.1, response)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -229,3 +229,9 @@ Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the
 **Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). Those plates are clamped to vss, so they settle at once. Switched off, at code 14, bit 0's plates took 2.30 us at ff_hot and 0.17 to 0.49 us at the other locked corners in a copy of the bench, over the row's 2 us at ff_hot. The deck does not watch an off plate, and this stays open in the pending list. The crossed record above was made with the old deck. The mended deck reads 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot) at the eight crossed corners (`signoff sim sweeps/crossed.toml startup --corner C`, 2026-12-20).
 
 **CPU of the sign-off run.** With both cells extracted, the whole-modulator transient at tt took 1696 s at the 20 ps step ceiling with KLU, against about 17 minutes for the schematic run of the previous sign-off, because each extracted finger and resistor segment is a device of its own (787 devices against about 400). The step was set by the ceiling there (61096 points for 1 us). With a 100 ps ceiling the same deck took 933 s in 28782 points. It read the same tone amplitude (1.5443) and STF error (0.2325 dB), but 40 of the 256 recorded codes differ from the 20 ps run, because a small numerical change sends the loop down another path, so the two runs agree on the tone and not code by code. The modulator deck uses 100 ps. The long spectra of `make spectrum` were made at 100 ps too, and their harmonics have not been checked against a 20 ps run. An earlier version of this note and of the deck's comment said the codes were the same; that was wrong, because only the tone amplitude and the mean code had been compared. The sign-off run then recorded 130 minutes of ngspice time, 105 of them in the eight modulator runs (slowest 14.3 minutes at ss_cold), and took 18.8 minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-20).
+
+## Calibration on the model
+
+The figures of this section come from the real-number model with the hand-made tt parameter file (tests/cases/params_tt_design.txt), not from transistors, in runs of testbench/calibration_tb.sv and testbench/record_tb.sv on 2026-12-20.
+
+**The test tones lock the loop.** With the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. A fix must decorrelate the loop from the tone table during the search, for example a pseudo-random dither of the tone cells' sum or a longer correlation over a table whose period the loop cannot follow. Neither is built.
