@@ -101,4 +101,36 @@ test record-missing-params {a missing parameter file fails the record} -constrai
     model::record $image $dir/none.txt $dir/record 14 0.2 80e6 32 64
 } -returnCodes error -match glob -result {record at code 14 failed:*cannot open*}
 
+# the bench scripts on a copy of the project with one file broken
+proc broken_copy {name file} {
+    global root dir
+    set copy [file join $dir $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {model testbench scripts rtl tests} {
+        file copy [file join $root $folder] $copy
+    }
+    set handle [open [file join $copy $file] a]
+    puts $handle "module broken ("
+    close $handle
+    return $copy
+}
+
+proc run_bench {copy script} {
+    set failed [catch {exec env SIGNOFF_DIR=[file join $copy out] tclsh [file join $copy scripts $script] 2>@1} output]
+    return [list $failed [regexp -line {^\w+ = } $output]]
+}
+
+test rtl-bench-compile {rtl_bench fails with no figures when the logic does not compile} -constraints icarus -body {
+    run_bench [broken_copy rtl_broken rtl/calibration.sv] rtl_bench.tcl
+} -result {1 0}
+
+test model-bench-compile {the model bench fails with no figures when the model does not compile} -constraints icarus -body {
+    run_bench [broken_copy model_broken model/sum_amp.sv] model.tcl
+} -result {1 0}
+
+test model-bench-no-folder {the model bench needs its run folder} -body {
+    catch {exec env -u SIGNOFF_DIR tclsh [file join $root scripts model.tcl] 2>@1} output
+} -result 1
+
 cleanupTests
