@@ -9,8 +9,7 @@ proc logs_below {folder} {
     return $found
 }
 
-# every ngspice run ends its log with its elapsed time, and the model benches write the
-# elapsed time of their Icarus runs as cpu_seconds; runs are single-threaded
+# every ngspice run ends its log with its elapsed time; runs are single-threaded
 set totals [dict create]
 set runs [dict create]
 foreach path [logs_below $top] {
@@ -19,13 +18,6 @@ foreach path [logs_below $top] {
     close $handle
     set seconds 0.0
     foreach {match value} [regexp -all -inline -line {^Total elapsed time \(seconds\) = +(\S+)} $text] {
-        set seconds [expr {$seconds + $value}]
-    }
-    foreach {match value} [regexp -all -inline -line {^cpu_seconds = (\S+)$} $text] {
-        if {![string is double -strict $value]} {
-            puts stderr "cpu_time.tcl: $path: cpu_seconds '$value' is not a number"
-            exit 1
-        }
         set seconds [expr {$seconds + $value}]
     }
     if {$seconds == 0.0} continue

@@ -51,27 +51,6 @@ test total {benches add up to the total} -setup {
     row [record $top/c] total
 } -result {2.00}
 
-test icarus {the Icarus time of a model bench adds to its characterization}  -setup {
-    file delete -force $top/e
-    write_log $top/e/spec/model/tt/characterize/ota.log 30
-    file mkdir $top/e/spec/model/tt
-    set handle [open $top/e/spec/model/tt/icarus.log w]
-    puts $handle "cpu_seconds = 90.00"
-    close $handle
-} -body {
-    row [record $top/e] model
-} -result {1 2.00 2.00 tt}
-
-test icarus-garbled {a cpu_seconds that is not a number fails} -setup {
-    file delete -force $top/f
-    file mkdir $top/f/spec/model/tt
-    set handle [open $top/f/spec/model/tt/icarus.log w]
-    puts $handle "cpu_seconds = 9O"
-    close $handle
-} -body {
-    record $top/f
-} -returnCodes error -match glob -result {*not a number*}
-
 test no-logs {a folder without ngspice logs fails} -setup {
     file delete -force $top/d
     file mkdir $top/d
