@@ -1,23 +1,24 @@
 # Model bench: characterize, calibrate three times with the logic, then the SNDR sweep
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_run.tcl]
+source [file join $root scripts characterize.tcl]
 
 proc fail {message} {
     puts stderr "model.tcl: $message"
     exit 1
 }
 
-if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-    fail "SIGNOFF_DIR is not set"
+foreach {key name} {folder SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST vdd SIGNOFF_VDD ibias SIGNOFF_IBIAS} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+    set $key $env($name)
 }
-set folder $env(SIGNOFF_DIR)
 file mkdir $folder
 
-# parameters
-# The block characterization is not merged yet, so this reads the hand-made tt file.
-set params [file join $root tests cases params_tt_design.txt]
 set figures [dict create]
 if {[catch {
+    set params [characterize::run $folder $header $netlist $vdd $ibias]
     dict set figures notch_before_pct [model::notch_pct $params 16]
 
     # calibration with the logic: no input, a station at 85 MHz, a tone inside the channel

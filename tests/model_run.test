@@ -125,12 +125,19 @@ test rtl-bench-compile {rtl_bench fails with no figures when the logic does not 
     run_bench [broken_copy rtl_broken rtl/calibration.sv] rtl_bench.tcl
 } -result {1 0}
 
-test model-bench-compile {the model bench fails with no figures when the model does not compile} -constraints icarus -body {
-    run_bench [broken_copy model_broken model/sum_amp.sv] model.tcl
-} -result {1 0}
+test model-compile {a model that does not compile fails the compile step} -constraints icarus -setup {
+    set kept $model::root
+    set model::root [broken_copy model_broken model/sum_amp.sv]
+} -body {
+    model::compile [file join $dir model_broken out] record_tb
+} -cleanup {
+    set model::root $kept
+} -returnCodes error -match glob -result {iverilog of record_tb failed:*}
 
-test model-bench-no-folder {the model bench needs its run folder} -body {
-    catch {exec env -u SIGNOFF_DIR tclsh [file join $root scripts model.tcl] 2>@1} output
-} -result 1
+test model-bench-no-corner {the model bench fails with no figures without the corner's files} -body {
+    set failed [catch {exec env -u SIGNOFF_HEADER SIGNOFF_DIR=[file join $dir model_out] \
+        tclsh [file join $root scripts model.tcl] 2>@1} output]
+    list $failed [regexp -line {^\w+ = } $output] [string match *SIGNOFF_HEADER* $output]
+} -result {1 0 1}
 
 cleanupTests
