@@ -244,6 +244,8 @@ Every figure here is from flow/flow.tcl (the stock ORFS flow at the slow and fas
 
 ## Calibration on the model
 
-The figures of this section come from the real-number model with the hand-made tt parameter file (tests/cases/params_tt_design.txt), not from transistors, in runs of testbench/calibration_tb.sv and testbench/record_tb.sv on 2026-12-20.
+The figures of this section come from the real-number model, not from transistors, in runs of testbench/calibration_tb.sv and testbench/record_tb.sv on 2026-12-20. The parameter file is either the hand-made tt file (tests/cases/params_tt_design.txt) or the one that the model bench characterized at tt (`signoff sim signoff/dibra.toml model --corner tt`, commit 0b7984f), as each entry says.
 
-**The test tones lock the loop.** With the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. A fix must decorrelate the loop from the tone table during the search, for example a pseudo-random dither of the tone cells' sum or a longer correlation over a table whose period the loop cannot follow. Neither is built.
+**The test tones lock the loop.** With the hand-made file, the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. A fix must decorrelate the loop from the tone table during the search, for example a pseudo-random dither of the tone cells' sum or a longer correlation over a table whose period the loop cannot follow. Neither is built.
+
+**Calibration 2.5% high at tt.** With the characterized tt file the search ends on code 12 (82.0 MHz) in all three runs, against the 1.5% row. The locking above is worse there: codes 12 and 13 give the same output, with the 85 MHz tone 0.32 dB above the 75 MHz tone at both, so the search drops bit 1 at code 12. The file's loop delay, 0.290 ns, is timed from the falling edge at the clock pin, while the comparators sample on the internal clock, which rises 62.5 ps after the pin (a copy of the characterization's clocked deck with ck saved). The model samples at the pin's edge, so it runs with 62.5 ps more excess delay than the circuit. With loop_delay_s set to 0.227 ns in a copy of the file, all three calibrations end on code 14 (79.2 MHz, -1.0%). The characterization should time the loop delay from the comparators' clock. The locking itself remains, so that result still hangs on the pattern the loop falls into.

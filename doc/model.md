@@ -102,29 +102,30 @@ The procedures of scripts/model_run.tcl serve other benches as well. `model::cal
 | tone_en and mute low | every cycle after done |
 | code held | 2048 cycles after done |
 
-In a copy of the logic whose search keeps a bit while P75 < P85, every resonator missed its code and the bench read 3 failures (2026-12-20).
-
 **Free ringing** (tests/test_model.py) gives the resonator one step of current and fits the next 512 steps to a two-pole ringing. At codes 0 (Q = -31.2), 9 (Q = -3911.5), 14 and 31 of the tt file it reads f0 within 0.1% and Q within 2%, and a forward-Euler update fails at all four codes.
 
 ## Results
 
-These figures come from the model with the hand-made tt parameter file, not from transistors. `SIGNOFF_DIR=build/h_model/hand tclsh scripts/model.tcl` and `SIGNOFF_DIR=build/h_rtl tclsh scripts/rtl_bench.tcl` made them on 2026-12-20 at commit bce2dfe.
+These figures come from the model, not from transistors. The first table is the model bench at tt, run by `signoff sim signoff/dibra.toml model --corner tt --samples 0 --out build/h_model/tt` on 2026-12-20 at commit 0b7984f. Its parameter file was characterized from the extracted bank and OTA and the schematics of the other blocks.
 
 | Figure | Value |
 |---|---|
-| notch_before_pct (code 16, 77.660 MHz) | -2.925% |
-| final code without input, with the 85 MHz station, with the 80.37 MHz tone | 14, 15, 14 |
-| notch_after_pct | -1.31% (code 15, with the station) |
-| settle_us | 33.68 us (10777 cycles) in all three runs |
-| mean_code_after_done | 0.0019 |
-| peak_sndr_db | 58.39 dB at -4 and -2 dBFS |
-| CPU, Icarus | 63 s for the model bench, 24 s for rtl_bench |
-| rtl_bench | 0 failures of 116001 checks |
+| notch_before_pct (code 16, 76.617 MHz) | -4.23% |
+| final code without input, with the 85 MHz station, with the 80.37 MHz tone | 12, 12, 12 |
+| notch_after_pct (code 12, 81.998 MHz) | +2.50%, which misses the 1.5% row |
+| settle_us | 33.74 us |
+| mean_code_after_done | -0.0039 |
+| peak_sndr_db | 54.04 dB at -2 dBFS, at code 12 |
+| CPU | 76.5 s of ngspice in the characterization and 68.1 s of Icarus |
 
 | Level (dBFS) | -12 | -10 | -8 | -6 | -4 | -2 | 0 |
 |---|---|---|---|---|---|---|---|
-| SNDR (dB) | 55.67 | 53.68 | 50.01 | 53.89 | 58.39 | 58.39 | 56.44 |
+| SNDR at code 12 (dB) | 45.84 | 41.69 | 45.07 | 46.17 | 50.68 | 54.04 | 52.21 |
 
-The SNDR does not rise smoothly with the level. The loop without noise behaves like a first-order modulator around 80 MHz, and its in-band noise changes by a few dB from level to level as the limit-cycle pattern changes.
+The characterized file puts 80 MHz between codes 13 (80.566 MHz) and 14 (79.195 MHz). The search ends on 12 because the test tones lock the loop, and a loop delay measured from the clock pin makes that worse (see the design notes). With the loop delay 62.5 ps shorter, as it stands from the comparators' own clock, all three calibrations end on code 14 (-1.01%), and the sweep at code 14 peaks at 53.93 dB at -4 dBFS (runs of testbench/calibration_tb.sv and testbench/record_tb.sv on a copy of the file with only loop_delay_s changed, 2026-12-20).
 
-With tones on and no input, the model's output settles into a pattern that repeats every 64 cycles, and at codes 14 and 15 of the tt file both test tones come out with the same amplitude (0.1256 of a code step each). The last comparison of the search then ties, and the logic keeps the first code. Any input of 0.1 mV or more at 85 MHz during the search moves the pattern, and the search ends on code 15. The design notes give the cause and a proposed fix.
+With the hand-made tt file, `SIGNOFF_DIR=build/h_model/hand tclsh scripts/model.tcl` at commit bce2dfe (before the characterization was merged, with the first version of the logic) read notch_before_pct -2.93%, final codes 14, 15 and 14, notch_after_pct -1.31%, settle_us 33.68 us, mean_code_after_done 0.0019 and peak_sndr_db 58.39 dB, with 63 s of Icarus.
+
+rtl_bench (`signoff sim signoff/dibra.toml rtl_bench --corner tt` and `tclsh scripts/rtl_bench.tcl`, 2026-12-20, commit 0b7984f) reads 0 failures of 116190 checks, and done rises 10798 cycles after reset on each resonator. With the planted fault tests/faults/keep_bit_on_low.patch applied to a copy, it reads 3 failures: the search ends on 31, 31 and 1 for resonators right at 0, 13 and 31. It takes 24 s of Icarus.
+
+The SNDR does not rise smoothly with the level. The loop without noise behaves like a first-order modulator around 80 MHz, and its in-band noise changes by a few dB from level to level as its limit-cycle pattern changes.
