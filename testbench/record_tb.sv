@@ -29,6 +29,9 @@ module record_tb;
     void'($value$plusargs("from=%d", from));
     void'($value$plusargs("release=%d", release_cycle));
     code = bank_code[4:0];
+    mute = (release_cycle > 0);
+    tone_en = (release_cycle > 0);
+    tone = {tone_sign(0, 17), tone_sign(0, 15)};
     out = $fopen(out_path, "w");
     if (out == 0) $fatal(1, "record_tb: cannot write %s", out_path);
     half_ps = dibra_params::value("period_s") * 1e12 / 2.0;
@@ -41,13 +44,14 @@ module record_tb;
     end
   end
 
-  // sign of the 75 and 85 MHz tones: sin(2 pi (m + 0.5)/64) at m = 15 n and 17 n mod 64
+  // tone bits as the logic drives them: the sign of sin(2 pi (m + 0.5)/64) at m = 15 n and
+  // 17 n mod 64, 1 for the negative half, and 0 once the tones are released
   function automatic logic tone_sign(input int cycle_number, input int step);
-    return ((step * cycle_number) % 64) < 32;
+    return cycle_number <= release_cycle && ((step * cycle_number) % 64) >= 32;
   endfunction
 
-  // Mute and tones from the start until release, driven on rising edges as the logic does.
-  // The code read at edge n is the decision of edge n - 1.
+  // Mute and tones from the start until release, each edge n driving the levels of cycle n
+  // as the logic's registers do. The code read at edge n is the decision of edge n - 1.
   always @(posedge clk) begin
     if (cycle > from && cycle <= from + points)
       $fdisplay(out, "%0d", 2 * ($countones(dout)) - 3);
@@ -55,16 +59,10 @@ module record_tb;
       $fclose(out);
       $finish;
     end
-    mute <= (cycle + 1 < release_cycle);
-    tone_en <= (cycle + 1 < release_cycle);
-    tone <= {tone_sign(cycle + 1, 17), tone_sign(cycle + 1, 15)};
+    mute <= (cycle < release_cycle);
+    tone_en <= (cycle < release_cycle);
+    tone <= {tone_sign(cycle, 17), tone_sign(cycle, 15)};
     cycle <= cycle + 1;
-  end
-
-  initial begin
-    mute = (release_cycle > 0);
-    tone_en = (release_cycle > 0);
-    tone = {tone_sign(0, 17), tone_sign(0, 15)};
   end
 
 endmodule
