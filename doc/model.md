@@ -124,6 +124,8 @@ These figures come from the model, not from transistors. The first table is the 
 
 The characterized file puts 80 MHz between codes 13 (80.566 MHz) and 14 (79.195 MHz). The search ends on 12 because the test tones lock the loop, and a loop delay measured from the clock pin makes that worse (see the design notes). With the loop delay 62.5 ps shorter, as it stands from the comparators' own clock, all three calibrations end on code 14 (-1.01%), and the sweep at code 14 peaks at 53.93 dB at -4 dBFS (runs of testbench/calibration_tb.sv and testbench/record_tb.sv on a copy of the file with only loop_delay_s changed, 2026-12-20).
 
+The transistor bench's tone (-6 dBFS at 80 MHz, mute and tones released at cycle 32, 256 codes from cycle 64) through the model at code 14, the code of the transistor run at tt, reads an amplitude of 1.4913, or -0.07 dB against the ideal STF, with the characterized tt file (`model::tone_record` with tone.py's single-bin DFT, 2026-12-20, commit 239a5f1).
+
 With the hand-made tt file, `SIGNOFF_DIR=build/h_model/hand tclsh scripts/model.tcl` at commit bce2dfe (before the characterization was merged, with the first version of the logic) read notch_before_pct -2.93%, final codes 14, 15 and 14, notch_after_pct -1.31%, settle_us 33.68 us, mean_code_after_done 0.0019 and peak_sndr_db 58.39 dB, with 63 s of Icarus.
 
 rtl_bench (`signoff sim signoff/dibra.toml rtl_bench --corner tt` and `tclsh scripts/rtl_bench.tcl`, 2026-12-20, commit 0b7984f) reads 0 failures of 116190 checks, and done rises 10798 cycles after reset on each resonator. With the planted fault tests/faults/keep_bit_on_low.patch applied to a copy, it reads 3 failures: the search ends on 31, 31 and 1 for resonators right at 0, 13 and 31. It takes 24 s of Icarus.
