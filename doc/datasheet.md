@@ -1,0 +1,96 @@
+# DIBRA datasheet
+
+DIBRA is a continuous-time bandpass sigma-delta modulator that digitizes a 2 MHz channel at an 80 MHz IF. It runs from a single 1.2 V supply on IHP SG13G2, clocks at 320 MHz and delivers a 4-level NRZ code (2 bits, offset binary) on every clock edge. The loop is second order, with one Gm-C resonator placing the noise notch at fs/4. After reset, the block calibrates itself: logic on the same clock retunes the resonator's 5-bit capacitor bank until the notch sits between two test tones at 75 and 85 MHz, and then releases the input. The whole sequence takes 33.7 us.
+
+The IP is two parts that are placed side by side. The analog macro `dibra` holds the transconductor, resonator, summing amplifier, quantizer, DAC, bias and clock driver (circuits/). The calibration logic `calibration` (rtl/calibration.sv) is standard cells and goes through the kit's stock OpenROAD flow.
+
+## Block diagram
+
+```
+                     mute                                          code[4:0]
+                      |                                               |
+ vinp --->+----------------+  n1   +-----------------------+  n2     |
+ vinn --->| transconductor |------>| resonator: 2 OTAs,    |------+  |
+          +----------------+   +-->| cap_bank on n1 and n2 |<-----|--+
+                               |   +-----------------------+      |
+                               |        | n1                      |
+                               |        v                         v
+                               |   +--------------------------------+
+                               |   | sum_amp: k1 n1 + k2 n2          |<-- direct and tone cells
+                               |   +--------------------------------+
+                               |        | sp, sn
+                               |        v
+                               |   +--------------------------------+     +-------------+
+                               |   | 3 comparators, 2-bit flash      |---->| calibration |---> y[1:0], done
+                               |   +--------------------------------+ dout | logic       |---> code, tone, tone_en, mute
+                               |        |                                  +-------------+
+                               +--------+ dac (NRZ, half-cycle delay)
+```
+
+## Pins
+
+| Pin | Dir | Part | Meaning |
+|---|---|---|---|
+| vinp, vinn | in | dibra | differential input, AC-coupled on chip (9.5 pF a side), 0.4 V differential peak at 0 dBFS |
+| clk | in | both | 320 MHz clock, CMOS levels |
+| ibias | in | dibra | 20 uA bias current at tt from the chip's V/R reference, sunk into the pin |
+| rst_n | in | calibration | asynchronous active-low reset, released through two flip-flops |
+| y[1:0] | out | calibration | output code in offset binary: 0, 1, 2, 3 for -3, -1, +1, +3, registered on the rising edge |
+| done | out | calibration | high once the bank code is held and the input released |
+| vdd, vss | supply | both | 1.2 V supply and ground |
+
+Between the two parts run dout[2:0] (the quantizer's thermometer code) and the logic's code[4:0], tone[1:0], tone_en and mute. Code 0 of y is the most negative output.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Clock | | 320 | | MHz |
+| Bias current (tracks the rppd sheet resistance) | 17.8 | 20.0 | 22.4 | uA |
+| Source impedance | | 50 | | ohm a side |
+| Full-scale input | | 0.4 | | V differential peak |
+| Channel | 79 | | 81 | MHz |
+
+The bias current must follow the chip's V/R reference, which is a bandgap voltage over an rppd resistor. Every transconductance, DAC current and threshold in the macro is a mirror of it, so their ratios hold over corners. Only the capacitors do not track, and the calibration takes that out.
+
+## Calibration
+
+The calibration starts when rst_n is released and needs nothing from the user except a running clock. During calibration the input transconductor is muted at its output, so a station at the pins cannot pull the search. The rejection is at least 37 dB at 85 MHz.
+
+| Step | Cycles | Bank code |
+|---|---|---|
+| reset release, two flip-flops | 2 | 16 |
+| start-up wait | 640 | 16 |
+| bits 4 to 0, each a wait and a correlation | 128 + 1024 | the code so far with the bit under trial set |
+| found code | 128 + 2048 | the search result |
+| next code up | 128 + 2048 | the search result + 1, at most 31 |
+| powers and the last decision | 44 | |
+| done | 10798 in all, 33.7 us | held |
+
+The two test tones are the sign bits of a 64-entry sine table read at steps of 15 and 17, so they fall at 75 and 85 MHz. Each tone enters the summing amplifier at about a quarter of the threshold spacing and is shaped by the loop's noise transfer, so the power of each tone left in the output code tells on which side of 80 MHz the notch lies. A set bank bit adds capacitance and lowers the notch, so the search keeps a bit while the 75 MHz power is the larger. Once done rises the tones are off, the code is held and y carries the converted input. An 80 MHz input (and DC) cancels exactly in every 64-cycle window of the correlators, so an input applied early does no harm, but the mute makes that case moot.
+
+The output y follows dout from the first cycle after reset. It carries the tones and no input until done rises, so a user should discard it until then.
+
+## Performance
+
+<!-- figures: generated by scripts/datasheet_table.tcl from a sign-off run; do not edit by hand -->
+<!-- end of figures -->
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal noise is an estimate from .noise of the front end with the DAC held, integrated over 79 to 81 MHz and referred to the input (doc/noise.md, `make noise`). On the circuit with the mute, the bank and OTA extracted, it reads 48.6 uV rms at tt and up to 184 uV rms at ff_cold, which bounds the SNR at full scale to 75.3 dB at tt and 63.8 dB at ff_cold. The SNDR figures of the model carry no thermal noise, so they stand above what silicon would show where the noise bound is close to them.
+
+## Curves
+
+The curves are drawn by doc/plots.py (`make plots`) from the model's long records (`make records`, doc/model-records.md) and the transistor spectra of `make spectrum` (doc/spectrum.md). doc/plots.txt names the run of each.
+
+## Layout
+
+The resonator's two leaf cells are drawn in Magic from the kit's device generators, and every bench simulates them from their extracted layouts (capacitance only).
+
+| Cell | Picture |
+|---|---|
+| cap_bank, common-centroid 5-bit cap_cmim bank with its switches | ![cap_bank](cap_bank.png) |
+| ota, folded cascode with continuous-time CMFB | ![ota](ota.png) |
