@@ -1,5 +1,8 @@
 # Whole modulator on transistors with one input tone, for the modulator and spectrum benches
 
+source [file join [file dirname [info script]] model_run.tcl]
+source [file join [file dirname [info script]] characterize.tcl]
+
 namespace eval modulator {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 3.125e-9
@@ -37,13 +40,19 @@ proc modulator::corner {name} {
     return $corner
 }
 
-# Bank code from an AC trim of the resonator at this corner
-proc modulator::trim_code {folder header netlist vdd ibias} {
-    if {[catch {trim::nearest_code $folder $header $netlist $vdd $ibias} code]} {
-        modulator::fail "trim failed: $code"
+# Parameters of this corner and the bank code that the model's calibration finds with no
+# input, from reset to done as the logic runs it
+proc modulator::model_code {folder header netlist vdd ibias} {
+    if {[catch {
+        set params [characterize::run $folder $header $netlist $vdd $ibias]
+        set image [model::compile [file join $folder calibration] calibration_tb 1]
+        set code [dict get [model::calibrate $image $params] final_code]
+    } message]} {
+        model::write_cpu_log $folder icarus.log
+        modulator::fail "calibration on the model failed: $message"
     }
-    puts "trim_code = $code"
-    return $code
+    puts "model_code = $code"
+    return [list $params $code]
 }
 
 # Tone bit of the calibration logic at a table phase: the sign of sin(2 pi (m + 0.5) / 64),

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tone import MeasureError, decode_codes, read_columns
+from tone import MeasureError, decode_codes, read_codes, read_columns
 
 BAND = (79e6, 81e6)
 HARMONICS = range(2, 10)
@@ -82,16 +82,6 @@ def worst_harmonic(harmonics):
     if not harmonics:
         return None
     return max(harmonics, key=lambda order: harmonics[order]["dbc"])
-
-
-def read_codes(path):
-    try:
-        data = np.loadtxt(path, ndmin=1)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if data.ndim != 1:
-        raise MeasureError(f"{path} must hold one code a line")
-    return data
 
 
 def main(argv=None):

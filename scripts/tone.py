@@ -23,6 +23,18 @@ def read_columns(path, columns):
     return data
 
 
+def read_codes(path):
+    try:
+        data = np.loadtxt(path, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if data.ndim != 1:
+        raise MeasureError(f"{path} must hold one code a line")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds non-numeric values")
+    return data
+
+
 def decode_codes(data, period, first_edge, cycles, vdd):
     # ngspice wrdata writes a time and a value column for every vector
     time = data[:, 0]
@@ -52,22 +64,30 @@ def tone_amplitude(codes, frequency, period):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("wave", help="wrdata file of dout0, dout1, dout2")
+    parser.add_argument("wave", help="wrdata file of dout0, dout1, dout2, or with --codes the record's codes")
+    parser.add_argument("--codes", action="store_true", help="the file holds the record's codes, one a line")
     parser.add_argument("--period", type=float, default=3.125e-9)
-    parser.add_argument("--first-edge", type=float, required=True, help="time of the first rising clock edge")
+    parser.add_argument("--first-edge", type=float, help="time of the first rising clock edge")
     parser.add_argument("--settle", type=int, default=64)
     parser.add_argument("--record", type=int, default=256)
     parser.add_argument("--frequency", type=float, default=80e6)
     parser.add_argument("--level-dbfs", type=float, default=-6.0)
     parser.add_argument("--full-scale", type=float, default=3.0, help="code amplitude at 0 dBFS")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vdd", type=float)
     parser.add_argument("--bits", type=int, default=3)
     args = parser.parse_args(argv)
 
     try:
-        data = read_columns(args.wave, args.bits)
-        codes = decode_codes(data, args.period, args.first_edge, args.settle + args.record, args.vdd)
-        record = codes[args.settle:]
+        if args.codes:
+            record = read_codes(args.wave)
+            if len(record) != args.record:
+                raise MeasureError(f"{len(record)} codes, expected {args.record}")
+        else:
+            if args.first_edge is None or args.vdd is None:
+                raise MeasureError("--first-edge and --vdd are needed to read dout")
+            data = read_columns(args.wave, args.bits)
+            codes = decode_codes(data, args.period, args.first_edge, args.settle + args.record, args.vdd)
+            record = codes[args.settle:]
         cycles_in_record = args.frequency * args.period * args.record
         if abs(cycles_in_record - round(cycles_in_record)) > 1e-9:
             raise MeasureError("tone is not coherent with the record")

@@ -109,5 +109,55 @@ class ToneAmplitude(unittest.TestCase):
         self.assertNotIn("stf_error_db", result.stdout)
 
 
+class ToneOfCodes(unittest.TestCase):
+    """The model's records: the codes of the record, one a line."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "codes.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, codes):
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(str(code) for code in codes) + "\n")
+
+    def measure(self, *extra):
+        return subprocess.run(
+            [sys.executable, os.path.join(ROOT, "scripts", "tone.py"), self.path, "--codes",
+             "--record", "64", *extra], capture_output=True, text=True)
+
+    def test_known_amplitude(self):
+        self.write([3, -1, -3, 1] * 16)
+        result = self.measure()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        expected = 20 * math.log10(math.sqrt(10) / (3 * 10 ** (-6 / 20)))
+        self.assertAlmostEqual(figure(result.stdout, "stf_error_db"), expected, places=3)
+
+    def test_half_amplitude_is_seen(self):
+        self.write([1, 1, -1, -1] * 16)
+        result = self.measure()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "tone_amplitude"), math.sqrt(2), places=5)
+
+    def test_wrong_length_fails(self):
+        self.write([1, 1, -1, -1] * 15)
+        result = self.measure()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("stf_error_db", result.stdout)
+
+    def test_garbled_code_fails(self):
+        self.write([1, 1, -1, "x"] * 16)
+        result = self.measure()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("stf_error_db", result.stdout)
+
+    def test_missing_file_fails(self):
+        result = self.measure()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("stf_error_db", result.stdout)
+
+
 if __name__ == "__main__":
     unittest.main()
