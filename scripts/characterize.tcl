@@ -17,25 +17,28 @@ namespace eval characterize {
     variable search_steps 9
 
     # cycles of the clocked deck: levels of the three comparators (+1 above the nominal
-    # threshold, -1 below) and the two tone bits; the search follows. The first decision
-    # after the operating point is not trusted.
+    # threshold, -1 below), the two tone bits and tone_en; the search follows. The first
+    # decision after the operating point is not trusted. tone_en falls before the direct
+    # cells and the search, because the tone cells move the summing common mode.
     variable pattern {
-        {warm_up    1  1  1  0 0}
-        {base       1  1  1  0 0}
-        {direct0   -1  1  1  0 0}
-        {direct1    1 -1  1  0 0}
-        {direct2    1  1 -1  0 0}
-        {tone0      1  1  1  1 0}
-        {tone1      1  1  1  0 1}
+        {warm_up    -1 -1 -1  0 0 1}
+        {base_tones -1 -1 -1  0 0 1}
+        {tone0      -1 -1 -1  1 0 1}
+        {tone1      -1 -1 -1  0 1 1}
+        {base        1  1  1  0 0 0}
+        {direct0    -1  1  1  0 0 0}
+        {direct1     1 -1  1  0 0 0}
+        {direct2     1  1 -1  0 0 0}
     }
 
-    # The clocked deck runs at ngspice's default reltol, which took a third off its time
-    # against 1e-4 at tt.
-    variable clocked_options "reltol=1e-3"
+    # With the header's tolerances the clocked deck took 14 Newton iterations a time point
+    # at tt over the pattern cycles. These looser ones halve that and move the DAC units
+    # by less than 0.1% and the loop delay by less than 1 ps.
+    variable clocked_options "reltol=1e-3 abstol=1e-10 vntol=1e-5"
     variable clocked_step 100p
 
-    # single-unit steps of the DAC current that time the loop delay, one each way
-    variable delay_steps {direct0 tone0}
+    # steps of the DAC current that time the loop delay, one each way
+    variable delay_steps {base direct0}
 }
 
 # Reading
@@ -224,9 +227,44 @@ proc characterize::thresholds {text count span steps nominal} {
                 set low $level
             }
         }
+        # a search that never turned at one end has run out of its span
+        if {$low == [lindex $nominal $k] - $span || $high == [lindex $nominal $k] + $span} {
+            error "characterize: comparator $k flips outside [lindex $nominal $k] +- $span V"
+        }
         lappend result [expr {($low + $high) / 2.0}]
     }
     return $result
+}
+
+# DAC units, direct cells and tone cells from the settled levels of the pattern cycles,
+# a dict of cycle name -> {current I summing V}. Each value is half the change from the
+# base cycle, signed as bit 1 against bit 0.
+proc characterize::unit_values {settled} {
+    set base_current [dict get $settled base current]
+    set base_summing [dict get $settled base summing]
+    set units {}
+    set direct {}
+    foreach k {0 1 2} {
+        lappend units [expr {($base_current - [dict get $settled direct$k current]) / 2.0}]
+        lappend direct [expr {($base_summing - [dict get $settled direct$k summing]) / 2.0}]
+    }
+    set tones {}
+    foreach j {0 1} {
+        lappend tones [expr {([dict get $settled tone$j summing] - [dict get $settled base_tones summing]) / 2.0}]
+    }
+    return [list $units $direct $tones]
+}
+
+# Time from the clock pin's first falling edge after from to the midpoint of the DAC
+# current's step from before to after
+proc characterize::loop_delay {times clk current vdd from before after} {
+    if {abs($after - $before) < 1e-7} {
+        error "characterize: the DAC current does not step after $from s"
+    }
+    set falling [characterize::crossing $times $clk [expr {$vdd / 2.0}] fall $from]
+    set direction [expr {$after > $before ? "rise" : "fall"}]
+    return [expr {[characterize::crossing $times $current [expr {($before + $after) / 2.0}] \
+        $direction $falling] - $falling}]
 }
 
 # Running ngspice
@@ -241,8 +279,24 @@ proc characterize::run_deck {dir name text} {
         error "characterize: ngspice failed on $deck: $message"
     }
     set result [characterize::read_text $log]
-    trim::check_log $result $log
+    if {[catch {trim::check_log $result $log} message]} {
+        error "characterize: [string map {{trim: } {}} $message]"
+    }
+    if {[regexp -line {^.*(out of memory|simulation\(s\) aborted|op failed).*$} $result line]} {
+        error "characterize: ngspice reported '$line' in $log"
+    }
     return $result
+}
+
+# Operating point of a deck's netlist as .nodeset lines. ngspice starts every analysis
+# from scratch, and at ss_cold only its transient fallback finds the point, so the decks
+# with several analyses find it once here and start every analysis from it.
+proc characterize::operating_point {dir name netlist} {
+    set print [file join $dir $name.txt]
+    file delete $print
+    characterize::run_deck $dir $name [join [list $netlist ".control" "op" "print all > $print" \
+        "quit" ".endc" ".end"] \n]
+    return [characterize::nodesets [characterize::read_text $print]]
 }
 
 # Decks
@@ -256,18 +310,11 @@ proc characterize::code_lines {code vdd} {
     return $lines
 }
 
-# Pole and Q of every code on the trim deck. The first run only finds the operating
-# point (at ss_cold through the transient fallback), and the second starts every code
-# from it, because a cold start at each code costs most of the run.
+# Pole and Q of every code on the trim deck, all codes in one run
 proc characterize::codes {dir header netlist vdd} {
     variable codes
     set prefix [trim::resonator_prefix $header $netlist]
-
-    set print [file join $dir operating_point.txt]
-    file delete $print
-    characterize::run_deck $dir operating_point [join [list $prefix \
-        ".control" "op" "print all > $print" "quit" ".endc" ".end"] \n]
-    set nodesets [characterize::nodesets [characterize::read_text $print]]
+    set nodesets [characterize::operating_point $dir codes_op $prefix]
 
     # 1 MHz steps read the pole within 1e-6 and Q within 0.3% of the trim's 0.5 MHz steps
     # at tt, apart from codes where 1/Q is near zero.
@@ -297,7 +344,9 @@ proc characterize::blocks_deck {header netlist dir} {
             @SPAN@ $sweep_span @STEP@ $sweep_step] {block characterization
 .include @HEADER@
 .include @NETLIST@
-.options num_threads=1
+* KLU runs out of memory in the AC analyses of this deck once it carries nodesets, so
+* it uses ngspice's Sparse solver.
+.options num_threads=1 sparse
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
@@ -439,6 +488,10 @@ quit
 
 proc characterize::blocks {dir header netlist vdd} {
     set text [string map [list {$supply} $vdd] [characterize::blocks_deck $header $netlist $dir]]
+    set split [string first "\n.control\n" $text]
+    set netlist_part [string range $text 0 $split]
+    set nodesets [characterize::operating_point $dir blocks_op $netlist_part]
+    set text [join [list $netlist_part {*}$nodesets [string range $text [expr {$split + 1}] end]] \n]
     file delete [file join $dir transfers.txt]
     set log [characterize::run_deck $dir blocks $text]
     set figures [characterize::figures $log {gm_in_re gm_in_im gm_open_85 gm_muted_85 ota1_re ota1_im
@@ -463,15 +516,17 @@ proc characterize::clocked_deck {header netlist dir} {
     set cycles [expr {[llength $pattern] + $search_steps}]
     set stop [expr {$first_edge + ($cycles - 1) * $period + $period / 2 + 0.7e-9}]
     set levels {}
-    foreach column {1 2 3 4 5} {
+    foreach column {1 2 3 4 5 6} {
         set values {}
         foreach row $pattern {
             lappend values [lindex $row $column]
         }
         lappend levels $values
     }
-    lassign $levels side0 side1 side2 tone0 tone1
+    lassign $levels side0 side1 side2 tone0 tone1 enable
 
+    # Each level is set by a step of its source, smoothed over 0.1 ns, which the transient
+    # takes more easily than a jump.
     set lines [list "comparators, DAC and summing loads with the clock running" \
         ".include $header" ".include $netlist" ".options num_threads=1 $clocked_options" "" \
         "vdd vdd 0 {vdd}" "vcm cm 0 {vdd/2}" "ibench vdd ibias {ibias}" \
@@ -485,7 +540,7 @@ proc characterize::clocked_deck {header netlist dir} {
     set references {{ref_lo ref_hi} {ref_mid ref_mid} {ref_hi ref_lo}}
     for {set k 0} {$k < 3} {incr k} {
         lassign [lindex $references $k] refp refn
-        lappend lines "vlevel$k level$k 0 dc 0" \
+        lappend lines "vlevel$k level${k}_step 0 dc 0" "rlevel$k level${k}_step level$k 1k" "clevel$k level$k 0 100f" \
             "bc${k}p c${k}s 0 v = (v(sp) + v(sn)) / 2 + v(level$k) / 2" \
             "bc${k}n c${k}t 0 v = (v(sp) + v(sn)) / 2 - v(level$k) / 2" \
             "rc${k}p c${k}s c${k}p 3k" "rc${k}n c${k}t c${k}n 3k" \
@@ -516,12 +571,13 @@ proc characterize::clocked_deck {header netlist dir} {
         "let nominal2 = v(ref_hi)\[last\] - v(ref_lo)\[last\]" \
         "echo \"nominal0 = \$&nominal0\"" "echo \"nominal1 = \$&nominal1\"" "echo \"nominal2 = \$&nominal2\""
     set cycle 0
-    foreach s0 $side0 s1 $side1 s2 $side2 t0 $tone0 t1 $tone1 {
+    foreach s0 $side0 s1 $side1 s2 $side2 t0 $tone0 t1 $tone1 en $enable {
         foreach k {0 1 2} side [list $s0 $s1 $s2] {
             lappend lines "let level = nominal$k + span * $side" "alter vlevel$k dc = \$&level"
         }
         lappend lines "alter vtone0 dc = [expr {$t0 ? "\$supply" : 0}]" \
             "alter vtone1 dc = [expr {$t1 ? "\$supply" : 0}]" \
+            "alter vtone_en dc = [expr {$en ? "\$supply" : 0}]" \
             "stop when time = [expr {$first_edge + $cycle * $period + $period / 2 + 0.6e-9}]" "resume"
         incr cycle
     }
@@ -590,35 +646,18 @@ proc characterize::clocked {dir header netlist vdd} {
         incr cycle
     }
 
-    set base_current [dict get $settled base current]
-    set base_summing [dict get $settled base summing]
-    set units {}
-    set direct {}
-    foreach k {0 1 2} {
-        lappend units [expr {($base_current - [dict get $settled direct$k current]) / 2.0}]
-        lappend direct [expr {($base_summing - [dict get $settled direct$k summing]) / 2.0}]
-    }
-    set tones {}
-    foreach j {0 1} {
-        lappend tones [expr {([dict get $settled tone$j summing] - $base_summing) / 2.0}]
-    }
+    lassign [characterize::unit_values $settled] units direct tones
 
-    # loop delay: from the clock pin's falling edge to the midpoint of a one-unit step
     set clk [dict get $record clk]
     set current [dict get $record dac_current]
     set delays {}
     foreach name $delay_steps {
         set cycle [lsearch -index 0 $pattern $name]
         set edge [expr {$first_edge + $cycle * $period}]
-        set falling [characterize::crossing $times $clk [expr {$vdd / 2.0}] fall [expr {$edge + $period / 4}]]
         set before [dict get $settled [lindex $pattern [expr {$cycle - 1}] 0] current]
         set after [dict get $settled $name current]
-        set direction [expr {$after > $before ? "rise" : "fall"}]
-        if {abs($after - $before) < 1e-7} {
-            error "characterize: the DAC current did not step in cycle $cycle ($name)"
-        }
-        lappend delays [expr {[characterize::crossing $times $current [expr {($before + $after) / 2.0}] \
-            $direction $falling] - $falling}]
+        lappend delays [characterize::loop_delay $times $clk $current $vdd \
+            [expr {$edge + $period / 4}] $before $after]
     }
     set delay [expr {([lindex $delays 0] + [lindex $delays 1]) / 2.0}]
     return [dict create thresholds $thresholds units $units direct $direct tones $tones delay $delay]

@@ -85,6 +85,20 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | startup | the whole dibra top level, clock held, mute high as from reset, supply and bias current ramped together over 0.5 us from all nodes at 0 V | supply ramp and bias current |
 | bank_cells, ota_cell (signoff/resonator.toml) | the bank alone at codes 0, 15, 16 and 31, and the OTA alone at 80 MHz, each on its own extraction once drawn | 50 ohm drive about vdd/2, and for the OTA the V/R current into the bias block |
 
+## Characterization
+
+scripts/characterize.tcl simulates the blocks at a command bench's corner and mismatch sample and writes the real-number model's parameter file, characterize/parameters.txt in the bench's run folder. It makes five ngspice runs, each on the bench's header and netlist.
+
+| Run | Circuit | Parameters |
+|---|---|---|
+| codes_op, codes | the resonator bench's trim deck, every bank code in one run by alter, each started from the operating point of codes_op | code (pole and signed Q of all 32 codes) |
+| blocks_op, blocks | the bias block, the transconductor and both OTAs with their outputs held at vdd/2, the sum_amp with three comparators (clock held) and the DAC as its loads; AC at 80 and 85 MHz with mute low and high, and one DC sweep of +-0.5 V into the transconductor gates and both OTA inputs | gm_in_s, gm_in_transfer, mute_rejection_db, ota1_gm_s, ota2_gm_s, the two OTA transfers, sum_k1, sum_k2, sum_pole_hz |
+| clocked | the clock driver, reference ladder, three comparators, output drivers, DAC and sum_amp with the clock running, node 1 held at vdd/2, 17 cycles | dac_unit_a, direct_unit_v, tone_unit_v, comparator_threshold_v, loop_delay_s |
+
+In the clocked run each comparator takes its own level about the sum_amp's output common mode through 3 kohm a side, so the three thresholds are searched together, nine halvings of +-50 mV about the ladder's taps. The first eight cycles set the comparators and tone bits one at a time, and the DAC and direct units are half the settled change of node 1's current and of (sp - sn). tone_en is low for the direct cells and the search, because the tone cells move the sum_amp's common mode and with it the outer thresholds. The sum_amp's gain and pole are fitted to one pole at 80 MHz.
+
+At tt the five runs took 79 s and at ss_cold 91 s, 34 s of them in the operating points, which need ngspice's transient fallback there (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20).
+
 ## Using it
 
 | Command | What it does |

@@ -229,3 +229,12 @@ Loads are the transconductor output, both OTA inputs, the sum_amp inputs and the
 **Start-up bench without a figure.** The startup deck probed the bank plates bp1 and bp3, which the slice bank no longer has in its schematic or its extraction, so ngspice stopped with 'no such vector plate_bank1'. In a copy that probed the same plates (bit 1 and bit 3, p side) by their extracted names, every node settled in 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot, the sum_amp common mode), within the 2 us of the row. Bit 0's plates keep their names through extraction, but at code 14 they are off and float on leakage, and took 2.26 us at ff_lv_hot and 2.29 us at ff_wcs_hot. The deck now sets code 15, so bit 0 is on, and probes bit 0's plates (xb0_bp in bank 1, xb0_bn in bank 2). It read 1.21 us at ss_hot (`signoff sim signoff/dibra.toml startup --corner ss_hot`). Those plates are clamped to vss, so they settle at once. Switched off, at code 14, bit 0's plates took 2.30 us at ff_hot and 0.17 to 0.49 us at the other locked corners in a copy of the bench, over the row's 2 us at ff_hot. The deck does not watch an off plate, and this stays open in the pending list. The crossed record above was made with the old deck. The mended deck reads 0.25 us (ff_wcs_cold) to 1.02 us (ss_bcs_hot) at the eight crossed corners (`signoff sim sweeps/crossed.toml startup --corner C`, 2026-12-20).
 
 **CPU of the sign-off run.** With both cells extracted, the whole-modulator transient at tt took 1696 s at the 20 ps step ceiling with KLU, against about 17 minutes for the schematic run of the previous sign-off, because each extracted finger and resistor segment is a device of its own (787 devices against about 400). The step was set by the ceiling there (61096 points for 1 us). With a 100 ps ceiling the same deck took 933 s in 28782 points. It read the same tone amplitude (1.5443) and STF error (0.2325 dB), but 40 of the 256 recorded codes differ from the 20 ps run, because a small numerical change sends the loop down another path, so the two runs agree on the tone and not code by code. The modulator deck uses 100 ps. The long spectra of `make spectrum` were made at 100 ps too, and their harmonics have not been checked against a 20 ps run. An earlier version of this note and of the deck's comment said the codes were the same; that was wrong, because only the tone amplitude and the mean code had been compared. The sign-off run then recorded 130 minutes of ngspice time, 105 of them in the eight modulator runs (slowest 14.3 minutes at ss_cold), and took 18.8 minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-20).
+
+## Characterization
+
+**Outer thresholds 8% wide at ss_cold with the tones on.** The first version of the characterization searched the comparator thresholds with tone_en high, and the outer thresholds read +-0.1602 V at ss_cold against the ladder's +-0.1478 V (+-0.1515 V against +-0.1501 V at tt). The tone cells' 25 uA then flows in the sum_amp loads, which most likely moves the sum_amp's output common mode away from the ladder's; this was not split further. The search now runs with tone_en low and reads +-0.1479 V at ss_cold and +-0.1502 V at tt. During the calibration, with the tones on, the outer thresholds stay about that much wider at ss_cold.
+
+**Summing gain read 0.5% off in a second AC run with KLU.** The block deck of the characterization reads the sum_amp's gain from node 2 in its second AC run, after the mute source and the AC magnitudes are altered. With KLU that run read -1.2150 + 0.2069j, against -1.2214 + 0.2089j from the first run or with ngspice's Sparse solver, which agree. With nodesets added, KLU stopped the same AC runs with 'out of memory'. The block deck therefore runs on Sparse. The transconductor bench reads its mute rejection in a second AC run under KLU too, and there KLU and Sparse agree within 0.001 dB (tt, ff_hot and two mismatch seeds).
+
+**Clocked deck stopped at node ibias.** At tt with reltol 1e-3, the clocked deck of the characterization stopped 40 ns in with 'timestep too small' at node ibias, while the comparator levels jumped at each stop of the transient. Each level is now smoothed over 0.1 ns by an RC, and the deck runs through at every corner tried (tt, ss_cold and two mismatch samples at tt).
+
