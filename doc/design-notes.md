@@ -64,6 +64,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **sum_amp tails 13% high.** The tails were mirrored at another drain voltage than their reference, which pushed the output common mode to vdd - 0.349 V. They are self-cascoded now, with the tail node at 0.25 V.
 
+**Resonator Q of 8 to 22 while muted.** With mute high, the crossed cascode copies share each fold node with the original cascodes, so the two devices on a fold node act as a pair driven from their drains, and node 1's differential voltage moves the split. The node then sees roughly a cascode's own output conductance instead of the cascoded one. The trim deck with mute high read Q of 21.8 at tt (107.0 with mute low, code 13), 14.8 at ff_cold (31.1, code 27), 9.2 at ff_hot (42.8, code 17) and 8.4 at ss_hot (64.6, code 3), and the pole 0.13% (tt) to 0.31% (ss_hot) higher than with mute low (copies of the trim deck outside CI, 2026-12-20). The calibration therefore runs on a lower Q than the loop after it, and the notch left after the release lies up to 0.31% below the one the calibration found. Longer cascodes would cut the loss, but they raised the 80 MHz output conductance before (an entry above), and this stays open.
+
 ## Resonator and OTA
 
 **Bank capacitance did not scale with m.** An m on a subcircuit instance that holds a cap_cmim, an rppd and a C left the capacitance unscaled, and the bank read 121 and 171 fF. The cell count is now passed down as a parameter to the m of each leaf device.
