@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval characterize {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable period 3.125e-9
     variable first_edge 1.0e-9
     variable codes 32
@@ -489,6 +488,9 @@ quit
 proc characterize::blocks {dir header netlist vdd} {
     set text [string map [list {$supply} $vdd] [characterize::blocks_deck $header $netlist $dir]]
     set split [string first "\n.control\n" $text]
+    if {$split < 0} {
+        error "characterize: the block deck has no control block"
+    }
     set netlist_part [string range $text 0 $split]
     set nodesets [characterize::operating_point $dir blocks_op $netlist_part]
     set text [join [list $netlist_part {*}$nodesets [string range $text [expr {$split + 1}] end]] \n]
