@@ -194,7 +194,7 @@ yet and stand in the pending list.
    * - D2
      - Releasing a gate mute steps the gates by up to the input peak and overloads the quantizer.
      - serious
-     - The output-side mute leaves the couplers alone. The modulator bench holds mute, tone_en and the logic's tone bits from the start and releases them at cycle 32, and at tt it reads an STF error of +0.034 dB and 4.05 mW (signoff sim signoff/dibra.toml modulator --corner tt --samples 0, schematic with the extracted bank and OTA, 2026-12-20).
+     - The output-side mute leaves the couplers alone. The modulator bench holds mute, tone_en and the logic's tone bits from the start and releases them at cycle 32, and it reads an STF error of -0.047 dB and 4.05 mW at tt and +0.034 dB at ss_cold (signoff sim signoff/dibra.toml modulator --corner tt and ss_cold --samples 0, schematic with the extracted bank and OTA, 2026-12-20).
      - tone_amplitude rows and analog_power (modulator bench).
    * - D3
      - Half a bank step of 1.35% leaves no room in the 1.5% notch row.

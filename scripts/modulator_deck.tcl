@@ -73,14 +73,19 @@ proc modulator::release_levels {release} {
 }
 
 # PWL of a register output that takes bits(n) at the rising edge that starts cycle n,
-# a clock-to-output delay after it, and holds the last bit
-proc modulator::register_pwl {bits high} {
+# a clock-to-output delay after it, and holds the last bit. A start level other than
+# bits(0) holds only for the operating point and moves to bits(0) at once.
+proc modulator::register_pwl {bits high {start {}}} {
     variable period
     variable first_edge
     variable register_delay
     variable register_edge
     set level [lindex $bits 0]
     set points [list 0 [expr {$level * $high}]]
+    if {$start ne {} && $start != $level} {
+        set points [list 0 [expr {$start * $high}] [format %.6e $register_delay] [expr {$start * $high}] \
+            [format %.6e [expr {$register_delay + $register_edge}]] [expr {$level * $high}]]
+    }
     for {set cycle 1} {$cycle < [llength $bits]} {incr cycle} {
         set bit [lindex $bits $cycle]
         if {$bit != $level} {
@@ -138,8 +143,11 @@ rclock clock_source clk 50
         puts $handle "vcode$bit code${bit}_drive 0 $level\nrcode$bit code${bit}_drive code$bit 500"
     }
     puts $handle "\n* mute and tones on from reset, released at cycle $release_cycle as the calibration logic does it"
+    puts $handle "* The operating point at ss_cold fails with mute high, so mute starts low and rises 0.1 ns in,"
+    puts $handle "* long before the first clock edge."
     dict for {name bits} [modulator::release_levels $release_cycle] {
-        puts $handle "v$name ${name}_drive 0 [modulator::register_pwl $bits $vdd]\nr$name ${name}_drive $name 500"
+        set start [expr {$name eq "mute" ? 0 : {}}]
+        puts $handle "v$name ${name}_drive 0 [modulator::register_pwl $bits $vdd $start]\nr$name ${name}_drive $name 500"
     }
     puts $handle "
 xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd 0 dibra

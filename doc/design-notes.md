@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Resonator bench passed with 80 MHz out of range.** With the drawn bank at ss_hot the trim stopped at code 0 (75.7 MHz), and the bench still printed Q of that code, which met the row. The bench now fails when no pair of codes brackets 80 MHz.
 
+**No operating point at ss_cold with mute high.** With the mute and the release sequence in the modulator deck, the whole modulator at ss_cold found no operating point, through gmin and source stepping and the transient fallback ('timestep too small' at node ibias). An operating-point copy of the deck with mute low and everything else as it was converged by gmin stepping alone in 9.5 s, and one with tone_en low but mute high failed. The startup bench, which ramps the supply with mute high, settles at ss_cold in 1.21 us, so the muted state itself is reached. The deck therefore starts from mute low and raises mute 0.1 ns into the transient, long before the first clock edge.
+
 ## Input transconductor and summing amplifier
 
 **IM3 of -40.6 dBc in the first cut.** The NMOS output cascode held the main drains while the sources followed the input, so the pair went into triode on signal peaks. The drains now fold up to PMOS sources, and IM3 is near -75 dBc at tt.
