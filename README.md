@@ -97,7 +97,7 @@ scripts/characterize.tcl simulates the blocks at a command bench's corner and mi
 
 In the clocked run each comparator takes its own level about the sum_amp's output common mode through 3 kohm a side, so the three thresholds are searched together, nine halvings of +-50 mV about the ladder's taps. The first eight cycles set the comparators and tone bits one at a time, and the DAC and direct units are half the settled change of node 1's current and of (sp - sn). tone_en is low for the direct cells and the search, because the tone cells move the sum_amp's common mode and with it the outer thresholds. The sum_amp's gain and pole are fitted to one pole at 80 MHz.
 
-At tt the five runs took 79 s and at ss_cold 91 s, 34 s of them in the operating points, which need ngspice's transient fallback there (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20).
+The five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating points, which need ngspice's transient fallback there), 89 s at ss_hot, 74 s at ff_hot and 206 s at ff_cold, where the clocked run needs 23 Newton iterations a time point against 6 at ss_cold and 14 at tt (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20). The cause of the slow convergence is not found yet.
 
 ## Using it
 
