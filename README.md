@@ -76,7 +76,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 | Bench | What it runs | What comes from the bench instead of the IP |
 |---|---|---|
-| modulator | the whole dibra top level at the trimmed code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
+| modulator | the whole dibra top level at the trimmed code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start (mute from 0.1 ns, because the operating point at ss_cold fails with mute high) and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
 | resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, by binary search from the end codes; prints Q at the codes that bracket 80 MHz, the step there and the spare codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
 | transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair, then the mute rejection at 85 MHz from two AC runs, mute low and high | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
 | comparator | clock driver, three comparators, the reference ladder, the DAC and three output drivers | the input through 3 kohm per side and node 1 held at vdd/2 |
@@ -121,6 +121,20 @@ The reset test (tests/rtl_reset_tb.sv, run by scripts/rtl_reset.tcl as the bench
 | CPU time of the flow | 409 s, KLayout's DRC included |
 
 The routed block leaves no detailed-route violation and no DRC marker. The density rules are not run on it. With them the bare block breaks nine (Activ's global density and coverage, Metal1 to Metal4's global density and Metal1 to Metal3's coverage) even with the flow's metal fill, because ORFS places no Activ fill, so they are left to the chip that places the block. The flow's CPU time is above the 5 CPU-minutes planned for it, and about 200 s of it is detailed routing.
+
+## Characterization
+
+scripts/characterize.tcl simulates the blocks at a command bench's corner and mismatch sample and writes the real-number model's parameter file, characterize/parameters.txt in the bench's run folder. It makes five ngspice runs, each on the bench's header and netlist.
+
+| Run | Circuit | Parameters |
+|---|---|---|
+| codes_op, codes | the resonator bench's trim deck, every bank code in one run by alter, each started from the operating point of codes_op | code (pole and signed Q of all 32 codes) |
+| blocks_op, blocks | the bias block, the transconductor and both OTAs with their outputs held at vdd/2, the sum_amp with three comparators (clock held) and the DAC as its loads; AC at 80 and 85 MHz with mute low and high, and one DC sweep of +-0.5 V into the transconductor gates and both OTA inputs | gm_in_s, gm_in_transfer, mute_rejection_db, ota1_gm_s, ota2_gm_s, the two OTA transfers, sum_k1, sum_k2, sum_pole_hz |
+| clocked | the clock driver, reference ladder, three comparators, output drivers, DAC and sum_amp with the clock running, node 1 held at vdd/2, 17 cycles | dac_unit_a, direct_unit_v, tone_unit_v, comparator_threshold_v, loop_delay_s |
+
+In the clocked run each comparator takes its own level about the sum_amp's output common mode through 3 kohm a side, so the three thresholds are searched together, nine halvings of +-50 mV about the ladder's taps. The first eight cycles set the comparators and tone bits one at a time, and the DAC and direct units are half the settled change of node 1's current and of (sp - sn). tone_en is low for the direct cells and the search, because the tone cells move the sum_amp's common mode and with it the outer thresholds. The sum_amp's gain and pole are fitted to one pole at 80 MHz.
+
+The five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating points, which need ngspice's transient fallback there), 89 s at ss_hot, 74 s at ff_hot and 206 s at ff_cold, where the clocked run needs 23 Newton iterations a time point against 6 at ss_cold and 14 at tt (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20). The cause of the slow convergence is not found yet.
 
 ## Using it
 

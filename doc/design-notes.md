@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Resonator bench passed with 80 MHz out of range.** With the drawn bank at ss_hot the trim stopped at code 0 (75.7 MHz), and the bench still printed Q of that code, which met the row. The bench now fails when no pair of codes brackets 80 MHz.
 
+**No operating point at ss_cold with mute high.** With the mute and the release sequence in the modulator deck, the whole modulator at ss_cold found no operating point, through gmin and source stepping and the transient fallback ('timestep too small' at node ibias). An operating-point copy of the deck with mute low and everything else as it was converged by gmin stepping alone in 9.5 s, and one with tone_en low but mute high failed. The startup bench, which ramps the supply with mute high, settles at ss_cold in 1.21 us, so the muted state itself is reached. The deck therefore starts from mute low and raises mute 0.1 ns into the transient, long before the first clock edge.
+
 ## Input transconductor and summing amplifier
 
 **IM3 of -40.6 dBc in the first cut.** The NMOS output cascode held the main drains while the sources followed the input, so the pair went into triode on signal peaks. The drains now fold up to PMOS sources, and IM3 is near -75 dBc at tt.
@@ -63,6 +65,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **sum_amp loaded each node with 6.7 uS.** A 160 kohm rppd gate-bias resistor did it. The kit's rppd model lumps its parasitic capacitance at the two terminals, so long bias resistors look better in simulation than they will be in silicon. The bias resistor is a PMOS in triode, at the cost of slow gate settling at ss.
 
 **sum_amp tails 13% high.** The tails were mirrored at another drain voltage than their reference, which pushed the output common mode to vdd - 0.349 V. They are self-cascoded now, with the tail node at 0.25 V.
+
+**Resonator Q of 8 to 22 while muted.** With mute high, the crossed cascode copies share each fold node with the original cascodes, so the two devices on a fold node act as a pair driven from their drains, and node 1's differential voltage moves the split. The node then sees roughly a cascode's own output conductance instead of the cascoded one. The trim deck with mute high read Q of 21.8 at tt (107.0 with mute low, code 13), 14.8 at ff_cold (31.1, code 27), 9.2 at ff_hot (42.8, code 17) and 8.4 at ss_hot (64.6, code 3), and the pole 0.13% (tt) to 0.31% (ss_hot) higher than with mute low (copies of the trim deck outside CI, 2026-12-20). The calibration therefore runs on a lower Q than the loop after it, and the notch left after the release lies up to 0.31% below the one the calibration found. Longer cascodes would cut the loss, but they raised the 80 MHz output conductance before (an entry above), and this stays open.
 
 ## Resonator and OTA
 
@@ -249,3 +253,12 @@ The figures of this section come from the real-number model, not from transistor
 **The test tones lock the loop.** With the hand-made file, the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. A fix must decorrelate the loop from the tone table during the search, for example a pseudo-random dither of the tone cells' sum or a longer correlation over a table whose period the loop cannot follow. Neither is built.
 
 **Calibration 2.5% high at tt.** With the characterized tt file the search ends on code 12 (82.0 MHz) in all three runs, against the 1.5% row. The locking above is worse there: codes 12 and 13 give the same output, with the 85 MHz tone 0.32 dB above the 75 MHz tone at both, so the search drops bit 1 at code 12. The file's loop delay, 0.290 ns, is timed from the falling edge at the clock pin, while the comparators sample on the internal clock, which rises 62.5 ps after the pin (a copy of the characterization's clocked deck with ck saved). The model samples at the pin's edge, so it runs with 62.5 ps more excess delay than the circuit. With loop_delay_s set to 0.227 ns in a copy of the file, all three calibrations end on code 14 (79.2 MHz, -1.0%). The characterization should time the loop delay from the comparators' clock. The locking itself remains, so that result still hangs on the pattern the loop falls into.
+
+## Characterization
+
+**Outer thresholds 8% wide at ss_cold with the tones on.** The first version of the characterization searched the comparator thresholds with tone_en high, and the outer thresholds read +-0.1602 V at ss_cold against the ladder's +-0.1478 V (+-0.1515 V against +-0.1501 V at tt). The tone cells' 25 uA then flows in the sum_amp loads, which most likely moves the sum_amp's output common mode away from the ladder's; this was not split further. The search now runs with tone_en low and reads +-0.1479 V at ss_cold and +-0.1502 V at tt. During the calibration, with the tones on, the outer thresholds stay about that much wider at ss_cold.
+
+**Summing gain read 0.5% off in a second AC run with KLU.** The block deck of the characterization reads the sum_amp's gain from node 2 in its second AC run, after the mute source and the AC magnitudes are altered. With KLU that run read -1.2150 + 0.2069j, against -1.2214 + 0.2089j from the first run or with ngspice's Sparse solver, which agree. With nodesets added, KLU stopped the same AC runs with 'out of memory'. The block deck therefore runs on Sparse. The transconductor bench reads its mute rejection in a second AC run under KLU too, and there KLU and Sparse agree within 0.001 dB (tt, ff_hot and two mismatch seeds).
+
+**Clocked deck stopped at node ibias.** At tt with reltol 1e-3, the clocked deck of the characterization stopped 40 ns in with 'timestep too small' at node ibias, while the comparator levels jumped at each stop of the transient. Each level is now smoothed over 0.1 ns by an RC, and the deck runs through at every corner tried (tt, ss_cold and two mismatch samples at tt).
+
