@@ -23,7 +23,7 @@ module dibra_model (
 
   assign i_node1 = i_in + i_main;
 
-  resonator tank (.step(nodes), .code(code), .i_node1(i_node1), .v1(v1), .v2(v2));
+  resonator tank (.step(nodes), .code(code), .mute(mute), .i_node1(i_node1), .v1(v1), .v2(v2));
 
   sum_amp summing_amp (.step(summing), .v1(v1), .v2(v2), .v_cells(v_cells), .s(s));
 

@@ -17,6 +17,11 @@ package dibra_params;
   real   code_q[CODES];
   bit    code_seen[CODES];
 
+  // poles read with the transconductor muted, at a few codes in rising order
+  int    muted_code[$];
+  real   muted_f0[$];
+  real   muted_q[$];
+
   // values an entry takes, 0 for a list of pairs, -1 for an unknown name
   function automatic int expected(input string name);
     string single[$] = '{"corner", "seed", "period_s", "gm_in_s", "mute_rejection_db", "ota1_gm_s",
@@ -29,7 +34,7 @@ package dibra_params;
     if (name == "dac_unit_a" || name == "direct_unit_v" || name == "comparator_threshold_v") return 3;
     if (name == "tone_unit_v") return 2;
     if (name == "gm_in_transfer" || name == "ota1_transfer" || name == "ota2_transfer") return 0;
-    if (name == "code") return 3;
+    if (name == "code" || name == "muted_code") return 3;
     return -1;
   endfunction
 
@@ -127,6 +132,25 @@ package dibra_params;
         continue;
       end
 
+      if (name == "muted_code") begin
+        word = words[1];
+        void'($sscanf(word, "%d", code));
+        if (code < 0 || code >= CODES || word != $sformatf("%0d", code))
+          fail($sformatf("line %0d: bank code %s out of range", line_number, word));
+        if (muted_code.size() > 0 && code <= muted_code[muted_code.size() - 1])
+          fail($sformatf("line %0d: muted codes must rise", line_number));
+        muted_code.push_back(code);
+        word = words[2];
+        void'($sscanf(word, "%f", value));
+        muted_f0.push_back(value);
+        word = words[3];
+        void'($sscanf(word, "%f", value));
+        muted_q.push_back(value);
+        if (muted_f0[muted_f0.size() - 1] <= 0 || value == 0)
+          fail($sformatf("line %0d: muted code %0d needs a positive f0 and a nonzero Q", line_number, code));
+        continue;
+      end
+
       foreach (names[i]) begin
         word = names[i];
         if (word == name) fail($sformatf("line %0d: %s given twice", line_number, name));
@@ -158,6 +182,7 @@ package dibra_params;
     end
     for (int k = 0; k < CODES; k++)
       if (!code_seen[k]) fail($sformatf("no line for code %0d", k));
+    if (muted_code.size() < 2) fail("at least two muted_code lines are needed");
     loaded = 1;
 
     foreach (required[r]) begin
@@ -244,6 +269,38 @@ package dibra_params;
   function automatic real q(input int code);
     load();
     return code_q[code];
+  endfunction
+
+  // The mute's effect at a muted code read: the pole's ratio to the unmuted one, or the
+  // change of 1/Q
+  function automatic real shift_at(input int k, input bit loss);
+    int code = muted_code[k];
+    return loss ? 1.0 / muted_q[k] - 1.0 / code_q[code] : muted_f0[k] / code_f0[code];
+  endfunction
+
+  // the same at any code, linear in the code between the codes read and held beyond them
+  function automatic real muted_shift(input int code, input bit loss);
+    int lower = 0;
+    int upper;
+    real weight = 0.0;
+    load();
+    for (int k = 0; k < muted_code.size(); k++)
+      if (muted_code[k] <= code) lower = k;
+    upper = lower;
+    if (code > muted_code[lower] && lower + 1 < muted_code.size()) begin
+      upper = lower + 1;
+      weight = real'(code - muted_code[lower]) / real'(muted_code[upper] - muted_code[lower]);
+    end
+    return shift_at(lower, loss) * (1.0 - weight) + shift_at(upper, loss) * weight;
+  endfunction
+
+  // pole and 1/Q of a code as the loop sees it, muted or not
+  function automatic real pole(input int code, input bit muted);
+    return muted ? f0(code) * muted_shift(code, 0) : f0(code);
+  endfunction
+
+  function automatic real inverse_q(input int code, input bit muted);
+    return muted ? 1.0 / q(code) + muted_shift(code, 1) : 1.0 / q(code);
   endfunction
 
   function automatic string corner();

@@ -4,6 +4,7 @@
 module resonator (
   input  bit         step,
   input  logic [4:0] code,
+  input  logic       mute,
   input  real        i_node1,
   output real        v1,
   output real        v2
@@ -14,8 +15,9 @@ module resonator (
   real h, gm1, gm2;
   real residual1, residual2;
 
-  // e^(A h) and A^-1 (e^(A h) - I) / C of the held code
+  // e^(A h) and A^-1 (e^(A h) - I) / C of the held code and mute
   int  matrix_code = -1;
+  bit  matrix_muted = 0;
   real phi11, phi12, phi21, phi22;
   real gamma11, gamma12, gamma21, gamma22;
 
@@ -33,10 +35,11 @@ module resonator (
 
   // A = [-a, gm2/C; gm1/C, -a] with a = w0/(2Q) on each node and gm1 gm2 / C^2 = -w0^2,
   // so e^(A h) = e^(-a h) [cos(w0 h) I + sin(w0 h)/w0 (A + a I)].
-  task automatic prepare(input int held_code);
-    real w0 = 2.0 * PI * dibra_params::f0(held_code);
+  // The mute shunts node 1 and moves the pole a little; the loss stays split on both nodes.
+  task automatic prepare(input int held_code, input bit muted);
+    real w0 = 2.0 * PI * dibra_params::pole(held_code, muted);
     real capacitance = $sqrt(-gm1 * gm2) / w0;
-    real a = w0 / (2.0 * dibra_params::q(held_code));
+    real a = w0 * dibra_params::inverse_q(held_code, muted) / 2.0;
     real a12 = gm2 / capacitance;
     real a21 = gm1 / capacitance;
     real decay = $exp(-a * h);
@@ -55,14 +58,15 @@ module resonator (
     gamma21 = (-a21 * (phi11 - 1.0) - a * phi21) / det / capacitance;
     gamma22 = (-a21 * phi12 - a * (phi22 - 1.0)) / det / capacitance;
     matrix_code = held_code;
+    matrix_muted = muted;
   endtask
 
   // ota2 returns node 2 into node 1 and ota1 drives node 2; their residuals are held over the step.
   real u1, u2, next1;
 
   always @(step) begin
-    if ($isunknown(code)) $fatal(1, "resonator: bank code unknown while stepping");
-    if (int'(code) != matrix_code) prepare(code);
+    if ($isunknown(code) || $isunknown(mute)) $fatal(1, "resonator: bank code or mute unknown while stepping");
+    if (int'(code) != matrix_code || mute != matrix_muted) prepare(code, mute);
     u1 = i_node1 + residual2;
     u2 = residual1;
     next1 = phi11 * v1 + phi12 * v2 + gamma11 * u1 + gamma12 * u2;

@@ -6,6 +6,8 @@ namespace eval characterize {
     variable period 3.125e-9
     variable first_edge 1.0e-9
     variable codes 32
+    # codes read with the transconductor muted, as during the calibration
+    variable muted_codes {0 8 16 24 31}
 
     # transfer sweeps, at least 21 points over +-0.5 V
     variable sweep_span 0.5
@@ -254,16 +256,17 @@ proc characterize::unit_values {settled} {
     return [list $units $direct $tones]
 }
 
-# Time from the clock pin's first falling edge after from to the midpoint of the DAC
-# current's step from before to after
-proc characterize::loop_delay {times clk current vdd from before after} {
+# Excess loop delay: time from half a period after the comparators' clock (ck) rises, first
+# after from, to the midpoint of the DAC current's step from before to after. The model
+# samples on its own clock's edge, so the clock driver's delay must not count.
+proc characterize::loop_delay {times ck current vdd period from before after} {
     if {abs($after - $before) < 1e-7} {
         error "characterize: the DAC current does not step after $from s"
     }
-    set falling [characterize::crossing $times $clk [expr {$vdd / 2.0}] fall $from]
+    set rising [characterize::crossing $times $ck [expr {$vdd / 2.0}] rise $from]
     set direction [expr {$after > $before ? "rise" : "fall"}]
     return [expr {[characterize::crossing $times $current [expr {($before + $after) / 2.0}] \
-        $direction $falling] - $falling}]
+        $direction $rising] - $rising - $period / 2.0}]
 }
 
 # Running ngspice
@@ -309,10 +312,18 @@ proc characterize::code_lines {code vdd} {
     return $lines
 }
 
-# Pole and Q of every code on the trim deck, all codes in one run
+# Pole and Q of every code on the trim deck, all codes in one run, then of a few codes with
+# the transconductor muted. The mute shunts node 1 with the crossed cascodes, so those codes
+# are driven by a current into node 1, because the muted transconductor passes no signal.
 proc characterize::codes {dir header netlist vdd} {
     variable codes
+    variable muted_codes
     set prefix [trim::resonator_prefix $header $netlist]
+    set muted_input "b_aux 0 transconductor"
+    if {[string first $muted_input $prefix] < 0} {
+        error "characterize: the trim deck's transconductor line has changed"
+    }
+    set prefix [string map [list $muted_input "b_aux mute transconductor\nvmute mute 0 0\niinject n1n n1p dc 0 ac 0"] $prefix]
     set nodesets [characterize::operating_point $dir codes_op $prefix]
 
     # 1 MHz steps read the pole within 1e-6 and Q within 0.3% of the trim's 0.5 MHz steps
@@ -324,6 +335,14 @@ proc characterize::codes {dir header netlist vdd} {
         lappend lines {*}[characterize::code_lines $code $vdd] \
             "ac lin 171 30e6 200e6" "wrdata $data v(n2p,n2n)" "destroy all"
     }
+    lappend lines "alter vmute dc = $vdd" "alter @vsigp\[acmag\] = 0" "alter @vsign\[acmag\] = 0" \
+        "alter @iinject\[acmag\] = 50e-6"
+    foreach code $muted_codes {
+        set data [file join $dir [format ac_muted%02d.txt $code]]
+        file delete $data
+        lappend lines {*}[characterize::code_lines $code $vdd] \
+            "ac lin 171 30e6 200e6" "wrdata $data v(n2p,n2n)" "destroy all"
+    }
     lappend lines "rusage all" "quit" ".endc" ".end"
     characterize::run_deck $dir codes [join $lines \n]
 
@@ -331,7 +350,11 @@ proc characterize::codes {dir header netlist vdd} {
     for {set code 0} {$code < $codes} {incr code} {
         lappend poles [trim::pole_of_file [file join $dir [format ac_code%02d.txt $code]]]
     }
-    return $poles
+    set muted {}
+    foreach code $muted_codes {
+        lappend muted $code [trim::pole_of_file [file join $dir [format ac_muted%02d.txt $code]]]
+    }
+    return [list $poles $muted]
 }
 
 # Transconductor, both OTAs and the summing amplifier with its loads, each with its
@@ -607,7 +630,7 @@ proc characterize::clocked_deck {header netlist dir} {
         "let decision0 = v(qp0) - v(qn0)" \
         "let decision1 = v(qp1) - v(qn1)" \
         "let decision2 = v(qp2) - v(qn2)" \
-        "wrdata $dir/clocked.txt v(clk) dac_current summing decision0 decision1 decision2" \
+        "wrdata $dir/clocked.txt v(ck) dac_current summing decision0 decision1 decision2" \
         "rusage all" "quit" ".endc" ".end"
     return [join $lines \n]
 }
@@ -626,7 +649,7 @@ proc characterize::clocked {dir header netlist vdd} {
     set nominal [dict values [characterize::figures $log {nominal0 nominal1 nominal2}]]
     set thresholds [characterize::thresholds $log 3 $search_span $search_steps $nominal]
     set record [characterize::read_columns [file join $dir clocked.txt] \
-        {time clk dac_current summing decision0 decision1 decision2}]
+        {time ck dac_current summing decision0 decision1 decision2}]
     set times [dict get $record time]
 
     # settled levels of each pattern cycle, just before the next falling edge, and the
@@ -650,7 +673,7 @@ proc characterize::clocked {dir header netlist vdd} {
 
     lassign [characterize::unit_values $settled] units direct tones
 
-    set clk [dict get $record clk]
+    set ck [dict get $record ck]
     set current [dict get $record dac_current]
     set delays {}
     foreach name $delay_steps {
@@ -658,8 +681,8 @@ proc characterize::clocked {dir header netlist vdd} {
         set edge [expr {$first_edge + $cycle * $period}]
         set before [dict get $settled [lindex $pattern [expr {$cycle - 1}] 0] current]
         set after [dict get $settled $name current]
-        lappend delays [characterize::loop_delay $times $clk $current $vdd \
-            [expr {$edge + $period / 4}] $before $after]
+        lappend delays [characterize::loop_delay $times $ck $current $vdd $period \
+            [expr {$edge - $period / 4}] $before $after]
     }
     set delay [expr {([lindex $delays 0] + [lindex $delays 1]) / 2.0}]
     return [dict create thresholds $thresholds units $units direct $direct tones $tones delay $delay]
@@ -680,7 +703,7 @@ proc characterize::pairs {xs ys} {
 }
 
 # The whole parameter file as text, from the measured parts
-proc characterize::format_file {corner seed blocks poles clocked} {
+proc characterize::format_file {corner seed blocks poles clocked {muted {}}} {
     variable period
     lassign $blocks figures columns
     dict with figures {}
@@ -708,6 +731,11 @@ proc characterize::format_file {corner seed blocks poles clocked} {
         lassign $pole f0 q
         lappend lines "code $code [characterize::number $f0] [characterize::number $q]"
         incr code
+    }
+    lappend lines "# pole and Q with the transconductor muted, at a few codes"
+    foreach {code pole} $muted {
+        lassign $pole f0 q
+        lappend lines "muted_code $code [characterize::number $f0] [characterize::number $q]"
     }
 
     lassign [characterize::single_pole 80e6 $sum1_re $sum1_im] k1 pole1
@@ -749,10 +777,10 @@ proc characterize::run {folder header netlist vdd ibias} {
         set seed $::env(SIGNOFF_SEED)
     }
 
-    set poles [characterize::codes $dir $header $netlist $vdd]
+    lassign [characterize::codes $dir $header $netlist $vdd] poles muted
     set blocks [characterize::blocks $dir $header $netlist $vdd]
     set clocked [characterize::clocked $dir $header $netlist $vdd]
-    set text [characterize::format_file $corner $seed $blocks $poles $clocked]
+    set text [characterize::format_file $corner $seed $blocks $poles $clocked $muted]
 
     # written whole, so a failure never leaves a partial file
     set partial $path.partial

@@ -48,6 +48,11 @@ proc model::write_design_params {path corner banks {comment {}}} {
         puts $handle "code $code [format %.6e $f0] [format %.6g $q]"
         incr code
     }
+    # no mute effect: the muted poles are the plain ones
+    foreach code {0 31} {
+        lassign [lindex $banks $code] f0 q
+        puts $handle "muted_code $code [format %.6e $f0] [format %.6g $q]"
+    }
     puts $handle "sum_k1 -0.25"
     puts $handle "sum_k2 -1.25"
     puts $handle "sum_pole_hz 5.5e8"

@@ -12,7 +12,7 @@ module pulse_tb;
   real half_ps;
 
   stepper time_base (.clk(clk), .nodes(nodes), .summing(summing), .clk_model(clk_model), .drive(drive));
-  resonator tank (.step(nodes), .code(5'd14), .i_node1(i_main - i_rest), .v1(v1), .v2(v2));
+  resonator tank (.step(nodes), .code(5'd14), .mute(1'b0), .i_node1(i_main - i_rest), .v1(v1), .v2(v2));
   sum_amp summing_amp (.step(summing), .v1(v1), .v2(v2), .v_cells(v_cells - v_rest), .s(s));
   dac feedback (.clk(clk_model), .drive(drive), .bits(bits), .tone(2'b00), .tone_en(1'b0),
                 .i_main(i_main), .v_cells(v_cells));

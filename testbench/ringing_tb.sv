@@ -9,10 +9,11 @@ module ringing_tb;
   real v1, v2;
 
   int bank_code = -1, steps = 0, out;
+  bit muted = 0;
   real kick = 1e-6, step_ps;
   string out_path;
 
-  resonator tank (.step(step), .code(code), .i_node1(i_node1), .v1(v1), .v2(v2));
+  resonator tank (.step(step), .code(code), .mute(muted), .i_node1(i_node1), .v1(v1), .v2(v2));
 
   initial begin
     if (!$value$plusargs("code=%d", bank_code) || bank_code < 0 || bank_code > 31)
@@ -20,6 +21,7 @@ module ringing_tb;
     if (!$value$plusargs("steps=%d", steps) || steps < 3) $fatal(1, "ringing_tb: +steps=N needed");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "ringing_tb: +out=PATH needed");
     void'($value$plusargs("kick=%f", kick));
+    if ($test$plusargs("muted")) muted = 1;
     code = bank_code[4:0];
     step_ps = dibra_params::value("period_s") * 1e12 / dibra_params::STEPS;
     out = $fopen(out_path, "w");

@@ -143,17 +143,24 @@ test units-known {units are half the change from the base cycle, bit 1 against b
     set result
 } -result {1 1 1 1 1 1 1 1}
 
-test loop-delay-known {the delay runs from the clock pin's falling edge to the step's midpoint} -body {
-    # clock falls through 0.6 V at 2.6 ns; the current falls from +45 uA to -45 uA
-    # between 2.8 and 3.0 ns, so its midpoint lies 0.3 ns after the edge
-    set times {0 2.5e-9 2.7e-9 2.8e-9 3.0e-9 4.0e-9}
-    set clk {1.2 1.2 0.0 0.0 0.0 0.0}
+test loop-delay-known {the delay runs from half a period after ck rises to the step's midpoint} -body {
+    # ck rises through 0.6 V at 1.1 ns, so the falling edge is due at 2.6625 ns; the current
+    # falls from +45 uA to -45 uA between 2.8 and 3.0 ns, its midpoint at 2.9 ns
+    set times {0 1.0e-9 1.2e-9 2.8e-9 3.0e-9 4.0e-9}
+    set ck {0.0 0.0 1.2 1.2 1.2 1.2}
     set current {45e-6 45e-6 45e-6 45e-6 -45e-6 -45e-6}
-    near [characterize::loop_delay $times $clk $current 1.2 2.0e-9 45e-6 -45e-6] 0.3e-9 1e-15
+    near [characterize::loop_delay $times $ck $current 1.2 3.125e-9 0.5e-9 45e-6 -45e-6] 0.2375e-9 1e-15
+} -result 1
+
+test loop-delay-rising-step {a rising step is timed the same way} -body {
+    set times {0 1.0e-9 1.2e-9 2.8e-9 3.0e-9 4.0e-9}
+    set ck {0.0 0.0 1.2 1.2 1.2 1.2}
+    set current {-45e-6 -45e-6 -45e-6 -45e-6 45e-6 45e-6}
+    near [characterize::loop_delay $times $ck $current 1.2 3.125e-9 0.5e-9 -45e-6 45e-6] 0.2375e-9 1e-15
 } -result 1
 
 test loop-delay-flat {a DAC current that does not step is an error} -body {
-    characterize::loop_delay {0 1e-9 2e-9} {1.2 0 0} {1e-6 1e-6 1e-6} 1.2 0 1e-6 1e-6
+    characterize::loop_delay {0 1e-9 2e-9} {0 1.2 1.2} {1e-6 1e-6 1e-6} 1.2 3.125e-9 0 1e-6 1e-6
 } -returnCodes error -match glob -result {*does not step*}
 
 # comparator search

@@ -103,11 +103,46 @@ class FreeRinging(unittest.TestCase):
         cls.image = compile_bench(cls.folder, "ringing_tb")
         cls.poles = pole_table(PARAMS)
 
-    def ring(self, code, params=PARAMS, steps=512):
-        out = os.path.join(self.folder, f"ring_{code}.txt")
+    def ring(self, code, params=PARAMS, steps=512, muted=False):
+        out = os.path.join(self.folder, f"ring_{code}{'_muted' if muted else ''}.txt")
         result = subprocess.run(["vvp", "-n", self.image, f"+params={params}", f"+code={code}",
-                                 f"+steps={steps}", f"+out={out}"], capture_output=True, text=True)
+                                 f"+steps={steps}", f"+out={out}"] + (["+muted"] if muted else []),
+                                capture_output=True, text=True)
         return result, out
+
+    def muted_params(self):
+        # muted poles 1% and 0.2% high at codes 0 and 31, with 1/Q raised by 0.02 and 0.06
+        path = os.path.join(self.folder, "muted.txt")
+        lines = []
+        with open(PARAMS) as handle:
+            for line in handle.read().splitlines():
+                if not line.startswith("muted_code"):
+                    lines.append(line)
+        f0_0, q_0 = self.poles[0]
+        f0_31, q_31 = self.poles[31]
+        lines.append(f"muted_code 0 {f0_0 * 1.01:.9e} {1 / (1 / q_0 + 0.02):.9g}")
+        lines.append(f"muted_code 31 {f0_31 * 1.002:.9e} {1 / (1 / q_31 + 0.06):.9g}")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def test_muted_code_between_the_codes_read(self):
+        # code 14 lies 14/31 of the way from code 0 to code 31
+        result, out = self.ring(14, params=self.muted_params(), muted=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        f0, q = ringing_fit(np.loadtxt(out, comments="#"), STEP)
+        weight = 14 / 31
+        expected_f0 = self.poles[14][0] * (1.01 + (1.002 - 1.01) * weight)
+        expected_q = 1 / (1 / self.poles[14][1] + 0.02 + (0.06 - 0.02) * weight)
+        self.assertAlmostEqual(f0 / expected_f0, 1.0, delta=2e-4)
+        self.assertAlmostEqual(q / expected_q, 1.0, delta=0.02)
+
+    def test_mute_low_ignores_the_muted_poles(self):
+        result, out = self.ring(14, params=self.muted_params())
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        f0, q = ringing_fit(np.loadtxt(out, comments="#"), STEP)
+        self.assertAlmostEqual(f0 / self.poles[14][0], 1.0, delta=2e-4)
+        self.assertAlmostEqual(q / self.poles[14][1], 1.0, delta=0.02)
 
     def check_code(self, code):
         result, out = self.ring(code)
@@ -156,6 +191,17 @@ class FreeRinging(unittest.TestCase):
     def test_missing_code_stops(self):
         path = self.broken("no_code.txt", lambda lines: [l for l in lines if not l.startswith("code 30 ")])
         self.assert_stops(path, "no line for code 30")
+
+    def test_one_muted_code_stops(self):
+        path = self.broken("one_muted.txt", lambda lines: [l for l in lines if not l.startswith("muted_code 31 ")])
+        self.assert_stops(path, "at least two muted_code lines")
+
+    def test_falling_muted_codes_stop(self):
+        def swap(lines):
+            kept = [l for l in lines if not l.startswith("muted_code")]
+            muted = [l for l in lines if l.startswith("muted_code")]
+            return kept + muted[::-1]
+        self.assert_stops(self.broken("falling_muted.txt", swap), "muted codes must rise")
 
     def test_unknown_name_stops(self):
         path = self.broken("unknown.txt", lambda lines: lines + ["sum_k3 0.1"])
