@@ -4,7 +4,9 @@
 // in the output, and the two are equal when the noise notch sits midway at 80 MHz. A
 // successive-approximation search sets the bank bits from the MSB down and keeps each bit
 // while the 75 MHz power is the larger, and two longer measurements then keep whichever of
-// the found code and the next code up is the better balanced.
+// the found code and the next code up is the better balanced. Each tone and its references
+// are multiplied by a pseudo-random sign that changes once a table period, so that the loop
+// cannot settle into a pattern that repeats with the table.
 
 `timescale 1ns / 1ps
 
@@ -77,21 +79,54 @@ module calibration (
     // tone phases
     logic [5:0] phase75;
     logic [5:0] phase85;
+    logic [5:0] next75;
+    logic [5:0] next85;
+
+    assign next75 = phase75 + 6'd15;
+    assign next85 = phase85 + 6'd17;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase75 <= 6'd0;
             phase85 <= 6'd0;
         end else if (tone_en) begin
-            phase75 <= phase75 + 6'd15;
-            phase85 <= phase85 + 6'd17;
+            phase75 <= next75;
+            phase85 <= next85;
         end else begin
             phase75 <= 6'd0;
             phase85 <= 6'd0;
         end
     end
 
-    assign tone = {phase85[5], phase75[5]};
+    // chips
+    // Both phases return to 0 together every 64 cycles, and a chip holds over each such
+    // table period, so every period of the window on its own still cancels 80 MHz and DC.
+    // The LFSR (x^9 + x^5 + 1) steps as a period starts, and its taps 0 and 8 are the
+    // chips of the 75 and 85 MHz tones, high to invert.
+    // The seed's taps are low, so the first 64 cycles after reset carry the plain table.
+    localparam logic [8:0] CHIP_SEED = 9'h066;
+
+    logic [8:0] chips;
+    logic [8:0] next_chips;
+    logic       period_end;
+
+    assign period_end = phase75 == 6'd49;
+    assign next_chips = period_end ? {chips[7:0], chips[8] ^ chips[4]} : chips;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) chips <= CHIP_SEED;
+        else if (tone_en) chips <= next_chips;
+        else chips <= CHIP_SEED;
+    end
+
+    // tone outputs
+    // The chipped signs are registered from the next phase and chip, so that each output
+    // comes straight from a flip-flop as before.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) tone <= 2'b00;
+        else if (tone_en) tone <= {next85[5] ^ next_chips[8], next75[5] ^ next_chips[0]};
+        else tone <= 2'b00;
+    end
 
     // sequence
     state_t      state;
@@ -197,6 +232,7 @@ module calibration (
 
     for (genvar lane = 0; lane < 4; lane++) begin : correlator
         logic [5:0]           phase;
+        logic                 chip;
         logic [3:0]           reference;
         logic                 negative;
         logic [4:0]           magnitude;
@@ -217,6 +253,7 @@ module calibration (
 
         // the cosine is read 16 entries on
         assign phase = (lane < 2 ? phase75 : phase85) + (lane % 2 == 1 ? 6'd16 : 6'd0);
+        assign chip = lane < 2 ? chips[0] : chips[8];
 
         // table read, then the product in sign and magnitude
         // The output code is 2 y - 3, whose magnitude is 3 where both bits of y are equal.
@@ -227,7 +264,7 @@ module calibration (
                 negative <= 1'b0;
                 magnitude <= 5'd0;
             end else begin
-                reference <= sine(phase);
+                reference <= sine(phase) ^ {chip, 3'b000};
                 negative <= sampled && (reference[3] ^ ~y[1]);
                 if (!sampled) magnitude <= 5'd0;
                 else if (y[1] == y[0])

@@ -19,13 +19,14 @@ set scan_q {-31.2 -36.6 -43.2 -52.2 -65.3 -85.2 -117.2 -182.9 -329.2 -3911.5 446
     108.9 89.6 76.5 67.4 60.2 54.9 50.6 47.2 44.2 41.8 39.7 38.1 36.5 35.1 33.9 32.8 31.8 30.9 30.1}
 set scan_right 14
 
-# Resonator with its pole at 80 MHz on code right and a 1.7% step a code
+# Resonator with its pole at 80 MHz on code right, which may lie between two codes, and a 1.7%
+# step a code
 proc synthetic {path right} {
     global scan_q scan_right
     set banks {}
     for {set code 0} {$code < 32} {incr code} {
         set f0 [expr {80e6 * pow(1.017, $right - $code)}]
-        set index [expr {min(31, max(0, $code - $right + $scan_right))}]
+        set index [expr {min(31, max(0, $code - round($right) + $scan_right))}]
         lappend banks [list $f0 [lindex $scan_q $index]]
     }
     model::write_design_params $path synthetic $banks "synthetic resonator with its pole at 80 MHz on code $right"
@@ -35,7 +36,8 @@ set failures 0
 set checks 0
 if {[catch {
     set image [model::compile $work rtl_bench 1]
-    foreach right {0 13 31} {
+    # 13.5 puts 80 MHz midway between codes 13 and 14
+    foreach right {0 13 31 13.5} {
         set params [synthetic [file join $work params_right_$right.txt] $right]
         set output [model::simulate $image $params [list +right=$right] "rtl_bench at code $right"]
         puts $output

@@ -16,10 +16,12 @@ module rtl_bench;
   logic [1:0] tone, y;
   logic tone_en, mute, done;
 
-  int right = -1, after = 2048;
+  real right = -1.0;
+  int after = 2048;
   int checks = 0, failures = 0;
   int cycle = 0, released = -1, done_cycle = -1, held = 0;
-  int ones75 = 0, ones85 = 0, window = 0;
+  int periods = 0, inverted75 = 0, inverted85 = 0, unequal = 0;
+  logic [1:0] chip, table_sign;
   logic [1:0] y_expected;
   bit y_known = 0;
   logic [4:0] final_code;
@@ -30,6 +32,11 @@ module rtl_bench;
                            .mute(mute), .done(done), .y(y));
   stimulus source (.clk(clk), .vin(vin));
 
+  // sign of sin(2 pi (m + 0.5) / 64) at m = step n mod 64, 1 in the negative half
+  function automatic logic tone_sign(input int n, input int step);
+    return ((step * n) % TONE_PERIOD) >= TONE_PERIOD / 2;
+  endfunction
+
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
@@ -39,7 +46,7 @@ module rtl_bench;
   endtask
 
   initial begin
-    if (!$value$plusargs("right=%d", right) || right < 0 || right > 31)
+    if (!$value$plusargs("right=%f", right) || right < 0.0 || right > 31.0)
       $fatal(1, "rtl_bench: +right=0..31 needed");
     void'($value$plusargs("after=%d", after));
     half_ps = dibra_params::value("period_s") * 1e12 / 2.0;
@@ -78,28 +85,34 @@ module rtl_bench;
       check(tone_en === 1'b1 && mute === 1'b1 && done === 1'b0,
             $sformatf("tone_en %b mute %b done %b before done", tone_en, mute, done));
       if (released >= 0) check(cycle - released <= DONE_LIMIT, "no done within 40 us of reset");
-      // each tone's sign is a sine's: half of every table period high
-      if (released >= 0 && cycle > released + 2) begin
-        ones75 += tone[0];
-        ones85 += tone[1];
-        window++;
-        if (window == TONE_PERIOD) begin
-          check(ones75 == TONE_PERIOD / 2 && ones85 == TONE_PERIOD / 2,
-                $sformatf("tone signs high %0d and %0d times in %0d cycles", ones75, ones85, TONE_PERIOD));
-          ones75 = 0;
-          ones85 = 0;
-          window = 0;
+      // Each tone's sign follows the table or its inverse over every table period, which
+      // starts two edges after release, and the first period is not inverted.
+      if (released >= 0 && cycle >= released + 2) begin
+        table_sign = {tone_sign(cycle - released - 2, 17), tone_sign(cycle - released - 2, 15)};
+        if ((cycle - released - 2) % TONE_PERIOD == 0) begin
+          chip = tone ^ table_sign;
+          if (periods == 0) check(chip === 2'b00, $sformatf("first table period inverted, chips %b", chip));
+          periods++;
+          inverted75 += chip[0];
+          inverted85 += chip[1];
+          unequal += chip[0] ^ chip[1];
         end
+        check(tone === (table_sign ^ chip),
+              $sformatf("tone signs %b, expected %b inside a table period", tone, table_sign ^ chip));
       end
     end else begin
       check(tone_en === 1'b0 && mute === 1'b0, $sformatf("tone_en %b mute %b after done", tone_en, mute));
       if (done_cycle < 0) begin
         done_cycle = cycle;
         final_code = code;
-        $display("rtl_bench: done %0d cycles after reset, code %0d, resonator at 80 MHz on code %0d",
+        $display("rtl_bench: done %0d cycles after reset, code %0d, resonator at 80 MHz on code %.2f",
                  cycle - released, code, right);
-        check(int'(code) >= right - 1 && int'(code) <= right + 1,
-              $sformatf("final code %0d, more than one step from %0d", code, right));
+        check(real'(code) >= right - 1.0 && real'(code) <= right + 1.0,
+              $sformatf("final code %0d, more than one step from %.2f", code, right));
+        // the chips must take both signs on each tone, and differ between the tones
+        check(inverted75 > 0 && inverted75 < periods && inverted85 > 0 && inverted85 < periods && unequal > 0,
+              $sformatf("tones inverted in %0d and %0d of %0d table periods, %0d unequal", inverted75,
+                        inverted85, periods, unequal));
       end else begin
         check(code === final_code, $sformatf("code %0d after done, held %0d", code, final_code));
       end
