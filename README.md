@@ -89,12 +89,14 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 The calibration logic (rtl/calibration.sv) retunes the resonator's bank after reset. It drives the signs of two test tones, 75 MHz and 85 MHz (15/64 and 17/64 of the clock), into the summing amplifier and correlates the output code with each tone's sine and cosine over whole periods of a 64-entry table. The powers P75 and P85 left in the output are equal when the notch sits at 80 MHz, and a set bank bit adds capacitance and lowers the notch, so a successive-approximation search keeps each bit while P75 > P85. A search that only moves one way can end a step off, so two longer measurements of the found code and the next code up then keep the one with the smaller |P75 - P85|. The input stays muted and the tones on until done rises.
 
+Both tones repeat every 64 cycles, and with the input muted a deterministic loop driven by them falls into a pattern of the same period, in which neighbouring codes can read the same P75 - P85. We therefore multiply each tone by a chip of +1 or -1 that holds over one table period and changes from period to period, and multiply both correlator references of that tone by the same chip. The chips come from a 9-bit LFSR (x^9 + x^5 + 1, seed 0x066) that steps as each table period starts, with tap 0 for the 75 MHz tone and tap 8 for the 85 MHz tone. Every correlation window starts on a table period, and each period of the product on its own sums to zero for an 80 MHz input or DC, so both are still rejected exactly. Both taps of the seed are low, so the first 64 cycles after reset carry the plain table, which the transistor modulator bench drives for cycles 0 to 31.
+
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk, rst_n | in | 1 | 320 MHz clock, asynchronous active-low reset |
 | dout | in | 3 | thermometer code from the quantizer, registered on the rising edge |
 | code | out | 5 | bank code, 16 at reset |
-| tone, tone_en | out | 2, 1 | tone signs (tone[0] at 75 MHz, tone[1] at 85 MHz, high in the negative half-wave), tone enable |
+| tone, tone_en | out | 2, 1 | tone signs (tone[0] at 75 MHz, tone[1] at 85 MHz, high in the negative half-wave, inverted over a table period whose chip is -1), tone enable |
 | mute | out | 1 | transconductor mute, high from reset until done |
 | done | out | 1 | code held |
 | y | out | 2 | output code, offset binary: 0, 1, 2, 3 for -3, -1, +1, +3 (the number of ones in dout, registered every cycle) |
@@ -106,19 +108,19 @@ The calibration logic (rtl/calibration.sv) retunes the resonator's bank after re
 | found code | 128 wait, 2048 correlation | the search result |
 | next code up | 128 wait, 2048 correlation | the search result + 1, at most 31 |
 
-The reset code 16 is already the first trial, so the start-up wait runs straight into the first settling wait on the same code. The table holds round(7 |sin(2 pi (m + 0.5)/64)|) with a separate sign bit, so entry m + 32 is exactly minus entry m and an 80 MHz input (and DC) cancels over the window. Each power is formed bit-serially while the next wait runs. A serial-parallel multiplier squares each of the four sums and a serial adder forms P75 - P85 in 44 cycles, so each new trial code is applied 44 cycles into its wait and the loop settles for 84 cycles (262 ns) before the next correlation. The reset is released through two flip-flops, and done rises 10798 cycles (33.7 us) after rst_n goes high: 2 + 10752 + 44.
+The reset code 16 is already the first trial, so the start-up wait runs straight into the first settling wait on the same code. The table holds round(7 |sin(2 pi (m + 0.5)/64)|) with a separate sign bit, so entry m + 32 is exactly minus entry m and an 80 MHz input (and DC) cancels over each table period. The chipped tone signs are registered from the next phase and the next LFSR state, so each tone output still comes straight from a flip-flop, and in the references the chip is one XOR on the sign bit. Each power is formed bit-serially while the next wait runs. A serial-parallel multiplier squares each of the four sums and a serial adder forms P75 - P85 in 44 cycles, so each new trial code is applied 44 cycles into its wait and the loop settles for 84 cycles (262 ns) before the next correlation. The reset is released through two flip-flops, and done rises 10798 cycles (33.7 us) after rst_n goes high: 2 + 10752 + 44.
 
 The reset test (tests/rtl_reset_tb.sv, run by scripts/rtl_reset.tcl as the bench rtl_reset) holds rst_n low for eight cycles with dout driven, releases it and counts the output bits that are X or Z over the next 32 cycles while dout steps through the thermometer codes. The bench flow (flow/flow.tcl) runs the stock ORFS flow on the platform ihp-sg13g2 into the bench's own folder, with both corners repaired (slow 1.08 V 125 C, fast 1.32 V -40 C) and a 5% derate in flow/constraint.sdc. It reads the worst setup and hold slack of each corner from a report that the flow writes after extraction, and adds the detailed router's violations to the markers of the kit's minimal KLayout DRC deck on the final GDS. That deck runs with its density rules switched off, because they judge a chip after fill and sign-off, too, leaves them out of a plain block. `make reset` and `make flow` run the two outside sign-off.
 
-`signoff sim signoff/dibra.toml rtl_reset` (commit 20e7a2e) and `signoff sim signoff/dibra.toml flow` (commit f3d2a1b with the DRC change below) on 2026-12-20 read:
+`signoff sim signoff/dibra.toml rtl_reset` and `signoff sim signoff/dibra.toml flow` on the logic with the chipped tones (commit 0a5c93c) on 2026-12-20 read:
 
 | Figure | Value |
 |---|---|
 | unknown_outputs | 0 |
-| setup_slack_ns (worst, slow corner) | 0.130 |
-| hold_slack_ns (worst, fast corner) | 0.082 |
+| setup_slack_ns (worst, slow corner) | 0.114, tone_en to its port |
+| hold_slack_ns (worst, fast corner) | 0.121 |
 | violations | 0 |
-| CPU time of the flow | 409 s, KLayout's DRC included |
+| CPU time of the flow | 444 s, KLayout's DRC included |
 
 The routed block leaves no detailed-route violation and no DRC marker. The density rules are not run on it. With them the bare block breaks nine (Activ's global density and coverage, Metal1 to Metal4's global density and Metal1 to Metal3's coverage) even with the flow's metal fill, because ORFS places no Activ fill, so they are left to the chip that places the block. The flow's CPU time is above the 5 CPU-minutes planned for it, and about 200 s of it is detailed routing.
 

@@ -244,8 +244,28 @@ Every figure here is from flow/flow.tcl (the stock ORFS flow at the slow and fas
 
 ## Calibration on the model
 
-The figures of this section come from the real-number model, not from transistors, in runs of testbench/calibration_tb.sv and testbench/record_tb.sv on 2026-12-20. The parameter file is either the hand-made tt file (tests/cases/params_tt_design.txt) or the one that the model bench characterized at tt (`signoff sim signoff/dibra.toml model --corner tt`, commit 0b7984f), as each entry says.
+The figures of this section come from the real-number model, not from transistors. The first two entries are runs of testbench/calibration_tb.sv and testbench/record_tb.sv on 2026-12-20 with the first logic, which drove the plain tone table, on either the hand-made tt file (tests/cases/params_tt_design.txt) or the one that the model bench characterized at tt (`signoff sim signoff/dibra.toml model --corner tt`, commit 0b7984f), as each entry says. The last entry names its own runs.
 
-**The test tones lock the loop.** With the hand-made file, the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. A fix must decorrelate the loop from the tone table during the search, for example a pseudo-random dither of the tone cells' sum or a longer correlation over a table whose period the loop cannot follow. Neither is built.
+**The test tones lock the loop.** With the first logic and the hand-made file, the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. Both tones have a period of 64 cycles and the loop is deterministic, so the loop must be kept from following the tone table during the search. The chipped tones below do that.
 
-**Calibration 2.5% high at tt.** With the characterized tt file the search ends on code 12 (82.0 MHz) in all three runs, against the 1.5% row. The locking above is worse there: codes 12 and 13 give the same output, with the 85 MHz tone 0.32 dB above the 75 MHz tone at both, so the search drops bit 1 at code 12. The file's loop delay, 0.290 ns, is timed from the falling edge at the clock pin, while the comparators sample on the internal clock, which rises 62.5 ps after the pin (a copy of the characterization's clocked deck with ck saved). The model samples at the pin's edge, so it runs with 62.5 ps more excess delay than the circuit. With loop_delay_s set to 0.227 ns in a copy of the file, all three calibrations end on code 14 (79.2 MHz, -1.0%). The characterization should time the loop delay from the comparators' clock. The locking itself remains, so that result still hangs on the pattern the loop falls into.
+**Calibration 2.5% high at tt.** With the characterized tt file the search ends on code 12 (82.0 MHz) in all three runs, against the 1.5% row. The locking above is worse there: codes 12 and 13 give the same output, with the 85 MHz tone 0.32 dB above the 75 MHz tone at both, so the trial at code 12 reads P75 < P85, the search drops bit 2 and ends on 11, and the final measurements move it up to 12. The file's loop delay, 0.290 ns, is timed from the falling edge at the clock pin, while the comparators sample on the internal clock, which rises 62.5 ps after the pin (a copy of the characterization's clocked deck with ck saved). The model samples at the pin's edge, so it runs with 62.5 ps more excess delay than the circuit. With loop_delay_s set to 0.227 ns in a copy of the file, all three calibrations end on code 14 (79.2 MHz, -1.0%). The characterization should time the loop delay from the comparators' clock. That result still hung on the pattern the loop fell into, which the chipped tones below remove.
+
+**Chipped tones.** Each tone and both of its correlator references are now multiplied by a chip of +1 or -1 that holds over one table period. The chips are taps 0 and 8 of a 9-bit LFSR that steps as each period starts (rtl/calibration.sv, commit 0a5c93c). The loop is then no longer driven by a signal of period 64, while each table period of the product still cancels an 80 MHz input and DC on its own, because every window starts on a period boundary. We ran the model bench on this logic at every corner (`signoff sim signoff/dibra.toml model --corner C --samples 0`, 2026-12-20, commit 0a5c93c). For the first logic we have the model bench at tt on commit ff1784c, and at the other corners the first logic's calibrations on the same characterized files, from a copy of testbench/calibration_tb.sv that also prints the four correlator sums at each decision (kept outside the repository, same day). Every corner's three calibrations end on the same code with either logic.
+
+| Corner | Code and notch, first logic | Code and notch, chipped tones | Peak SNDR, chipped tones | notch_before_pct | mean_code_after_done |
+|---|---|---|---|---|---|
+| tt | 12, +2.50% | 14, -1.01% | 54.92 dB at -4 dBFS | -4.23% | 0.998 |
+| ss_cold | 9, +1.82% | 10, -0.19% | 54.50 dB at -2 dBFS | -10.74% | 0 |
+| ss_hot | 3, -2.03% | 2, +0.19% | 56.38 dB at 0 dBFS | -23.81% | 0 |
+| ff_cold | 27, -0.27% | 27, -0.27% | 55.44 dB at -2 dBFS | +16.28% | 1.000 |
+| ff_hot | 16, -0.29% | 16, -0.29% | 56.59 dB at 0 dBFS | -0.29% | -1.000 |
+
+settle_us reads 33.74 us at every corner with both logics. The first logic missed the 1.5% row at tt, ss_cold and ss_hot, and the chipped tones meet it at all five corners. At tt the first logic's peak SNDR was 54.04 dB at code 12.
+
+The correlator sums show the pattern breaking up. With the first logic, codes 9 and 10 at ss_cold and code 27 at ff_cold all read exactly P75 - P85 = +28672 in the correlator's units, the same value as the locked pattern of the hand-made file, so the final comparison at ss_cold tied and kept 9. With the chipped tones the final measurements read +155264 and -474444 at codes 10 and 11 (ss_cold), -228112 and -806848 at codes 14 and 15 (tt), and +188208 and +62352 at codes 26 and 27 (ff_cold). The search at tt still reads +17424 at code 14 in its 1024-cycle trial, where the 2048-cycle measurement reads -228112, so a single trial near balance can still go the wrong way and the result stays a step from the closest code (13, +0.71%). With loop_delay_s lowered by 62.5 ps in a copy of the tt file, the chipped logic ends on code 13 without input.
+
+The mean code after done of +1 or -1 at tt and at the ff corners is a DC level in the loop's idle output without input, which the bandpass loop leaves unshaped. The first logic idles the same way at code 27 at ff_cold (1.000), and at code 14 at tt with the shorter loop delay (-0.996), so it does not come from the chips.
+
+The chips add 11 flip-flops (the LFSR and a register for each tone sign), and synthesis now gives 2191 cells. The flow (`signoff sim signoff/dibra.toml flow`, same commit and day) reads a setup slack of 0.114 ns at the slow corner against 0.130 ns before, on the path from the mute flip-flop to the tone_en port, which the chips do not touch, a hold slack of 0.121 ns and no violation.
+
+The logic bench's synthetic resonators, built from the design values, did not make the first logic miss by more than a step at any pole position we tried, on codes and between them from 0 to 31, also with the characterized tt file's non-bank values, so the bench has no resonator that only the chipped tones calibrate. It checks the chips on the tone outputs instead, which the first logic fails.

@@ -87,18 +87,20 @@ tests/cases/params_tt_design.txt is a hand-made file from the loop's design valu
 
 **model** (scripts/model.tcl) characterizes the blocks at the corner into a parameter file and prints the notch at the reset code 16 against 80 MHz (notch_before_pct). It then runs the calibration logic with the model from reset to done three times: with no input, with a -20 dBFS station at 85 MHz, and with a -20 dBFS tone at 80.37 MHz, which is not coherent with the correlator. 0 dBFS is 0.4 V differential peak. notch_after_pct is the notch of the worst final code of the three, with its sign, settle_us the longest time from reset to done, and mean_code_after_done the mean output code over 1024 cycles after done in the run without input. At the code of that run, a coherent tone at bin 2053 of 8192 (80.195 MHz) is swept from -12 to 0 dBFS in 2 dB steps with mute low and the tones off. Each level records 8192 codes after 512 cycles, and scripts/sndr.py reads the in-band SNDR with a Hann window, where the aliased third harmonic at 79.41 MHz counts as distortion. peak_sndr_db is the best level. The elapsed time of the Icarus runs goes to icarus.log in the run folder as cpu_seconds, which the CPU record adds to the bench.
 
-The procedures of scripts/model_run.tcl serve other benches as well. `model::calibrate` returns the final code, settling and mean code of one calibration, and `model::tone_record` returns 256 codes of a tone at a given code in the way the transistor modulator bench runs it (mute and both tones on from the start, released at cycle 32, decisions of cycles 64 to 319).
+The procedures of scripts/model_run.tcl serve other benches as well. `model::calibrate` returns the final code, settling and mean code of one calibration, and `model::tone_record` returns 256 codes of a tone at a given code in the way the transistor modulator bench runs it (mute and both tones on from the start, released at cycle 32, decisions of cycles 64 to 319). Its tone signs are the plain table, which is what the logic drives then, because both chips are +1 over the first table period after reset.
 
-**rtl_bench** (scripts/rtl_bench.tcl, testbench/rtl_bench.sv) runs the calibration logic around the model on three synthetic resonators whose pole is at 80 MHz on code 0, 13 and 31, with a 1.7% step a code and the tt scan's Q carried along, negative at the codes far above 80 MHz. It counts one check for every rule on every cycle and prints failures and checks:
+**rtl_bench** (scripts/rtl_bench.tcl, testbench/rtl_bench.sv) runs the calibration logic around the model on four synthetic resonators, with a 1.7% step a code and the tt scan's Q carried along, negative at the codes far above 80 MHz. Their pole is at 80 MHz on code 0, 13 and 31, and midway between codes 13 and 14 (13.5). It counts one check for every rule on every cycle and prints failures and checks:
 
 | Check | When |
 |---|---|
 | code is 16 | in reset and on the first edge after it |
 | y equals the number of ones in dout one edge earlier | every cycle, in reset as well |
 | tone_en and mute high, done low | every cycle before done |
-| each tone sign high in 32 of every 64 cycles | every table period before done |
+| each tone sign follows the table, or its inverse, over a whole table period | every cycle before done |
+| the first table period after reset is not inverted | once |
 | done within 40 us of reset | every cycle before done |
-| final code within one step of the resonator's | once, at done |
+| final code within one step of the pole's code (13 or 14 for the resonator at 13.5) | once, at done |
+| each tone inverted in some table periods and not in others, and the two tones' chips differ in at least one | once, at done |
 | tone_en and mute low | every cycle after done |
 | code held | 2048 cycles after done |
 
@@ -106,28 +108,47 @@ The procedures of scripts/model_run.tcl serve other benches as well. `model::cal
 
 ## Results
 
-These figures come from the model, not from transistors. The first table is the model bench at tt, run by `signoff sim signoff/dibra.toml model --corner tt --samples 0 --out build/h_model/tt` on 2026-12-20 at commit 0b7984f. Its parameter file was characterized from the extracted bank and OTA and the schematics of the other blocks.
+These figures come from the model, not from transistors. The first table is the model bench at tt with the chipped tones, run by `signoff sim signoff/dibra.toml model --corner tt --samples 0 --out build/h_dither/model_tt` on 2026-12-20 at commit 0a5c93c. Its parameter file was characterized from the extracted bank and OTA and the schematics of the other blocks.
 
 | Figure | Value |
 |---|---|
 | notch_before_pct (code 16, 76.617 MHz) | -4.23% |
-| final code without input, with the 85 MHz station, with the 80.37 MHz tone | 12, 12, 12 |
-| notch_after_pct (code 12, 81.998 MHz) | +2.50%, which misses the 1.5% row |
+| final code without input, with the 85 MHz station, with the 80.37 MHz tone | 14, 14, 14 |
+| notch_after_pct (code 14, 79.195 MHz) | -1.01% |
 | settle_us | 33.74 us |
-| mean_code_after_done | -0.0039 |
-| peak_sndr_db | 54.04 dB at -2 dBFS, at code 12 |
-| CPU | 76.5 s of ngspice in the characterization and 68.1 s of Icarus |
+| mean_code_after_done | 0.998 |
+| peak_sndr_db | 54.92 dB at -4 dBFS, at code 14 |
+| Icarus | 80.0 s, elapsed on a shared machine |
 
 | Level (dBFS) | -12 | -10 | -8 | -6 | -4 | -2 | 0 |
 |---|---|---|---|---|---|---|---|
-| SNDR at code 12 (dB) | 45.84 | 41.69 | 45.07 | 46.17 | 50.68 | 54.04 | 52.21 |
+| SNDR at code 14 (dB) | 51.23 | 52.32 | 47.81 | 50.39 | 54.92 | 54.57 | 51.50 |
 
-The characterized file puts 80 MHz between codes 13 (80.566 MHz) and 14 (79.195 MHz). The search ends on 12 because the test tones lock the loop, and a loop delay measured from the clock pin makes that worse (see the design notes). With the loop delay 62.5 ps shorter, as it stands from the comparators' own clock, all three calibrations end on code 14 (-1.01%), and the sweep at code 14 peaks at 53.93 dB at -4 dBFS (runs of testbench/calibration_tb.sv and testbench/record_tb.sv on a copy of the file with only loop_delay_s changed, 2026-12-20).
+The characterized file puts 80 MHz between codes 13 (80.566 MHz) and 14 (79.195 MHz). The first logic, which drove the plain tone table, ended on code 12 (+2.50%, peak SNDR 54.04 dB at -2 dBFS) in the same bench at commit ff1784c, because the test tones locked the loop. The design notes (Calibration on the model) give that fault and the other corners before and after the chips. With the loop delay 62.5 ps shorter, as it stands from the comparators' own clock, the chipped logic ends on code 13 (+0.71%) without input (testbench/calibration_tb.sv on a copy of the file with only loop_delay_s changed, 2026-12-20).
+
+| Corner | notch_before_pct | Final code | notch_after_pct | settle_us | mean_code_after_done | peak_sndr_db |
+|---|---|---|---|---|---|---|
+| tt | -4.23% | 14 | -1.01% | 33.74 | 0.998 | 54.92 at -4 dBFS |
+| ss_cold | -10.74% | 10 | -0.19% | 33.74 | 0 | 54.50 at -2 dBFS |
+| ss_hot | -23.81% | 2 | +0.19% | 33.74 | 0 | 56.38 at 0 dBFS |
+| ff_cold | +16.28% | 27 | -0.27% | 33.74 | 1.000 | 55.44 at -2 dBFS |
+| ff_hot | -0.29% | 16 | -0.29% | 33.74 | -1.000 | 56.59 at 0 dBFS |
+
+The corner table is the model bench at each corner on the same commit and day (`signoff sim signoff/dibra.toml model --corner C --samples 0`), and each corner's three calibrations end on the same code. The SNDR at each level and corner:
+
+| Level (dBFS) | -12 | -10 | -8 | -6 | -4 | -2 | 0 |
+|---|---|---|---|---|---|---|---|
+| ss_cold, code 10 (dB) | 51.37 | 50.12 | 46.93 | 49.88 | 53.97 | 54.50 | 53.50 |
+| ss_hot, code 2 (dB) | 53.16 | 54.18 | 49.52 | 53.22 | 55.29 | 55.71 | 56.38 |
+| ff_cold, code 27 (dB) | 51.43 | 47.22 | 43.34 | 48.53 | 53.07 | 55.44 | 53.54 |
+| ff_hot, code 16 (dB) | 51.33 | 52.30 | 44.16 | 52.63 | 53.96 | 56.22 | 56.59 |
+
+notch_before_pct at ss_hot lies outside the ±20% of its stretch row.
 
 The transistor bench's tone (-6 dBFS at 80 MHz, mute and tones released at cycle 32, 256 codes from cycle 64) through the model at code 14, the code of the transistor run at tt, reads an amplitude of 1.4913, or -0.07 dB against the ideal STF, with the characterized tt file (`model::tone_record` with tone.py's single-bin DFT, 2026-12-20, commit 239a5f1).
 
 With the hand-made tt file, `SIGNOFF_DIR=build/h_model/hand tclsh scripts/model.tcl` at commit bce2dfe (before the characterization was merged, with the first version of the logic) read notch_before_pct -2.93%, final codes 14, 15 and 14, notch_after_pct -1.31%, settle_us 33.68 us, mean_code_after_done 0.0019 and peak_sndr_db 58.39 dB, with 63 s of Icarus.
 
-rtl_bench (`signoff sim signoff/dibra.toml rtl_bench --corner tt` and `tclsh scripts/rtl_bench.tcl`, 2026-12-20, commit 0b7984f) reads 0 failures of 116190 checks, and done rises 10798 cycles after reset on each resonator. With the planted fault tests/faults/keep_bit_on_low.patch applied to a copy, it reads 3 failures: the search ends on 31, 31 and 1 for resonators right at 0, 13 and 31. It takes 24 s of Icarus.
+rtl_bench (`signoff sim signoff/dibra.toml rtl_bench`, 2026-12-20, commit 0a5c93c) reads 0 failures of 197440 checks, and done rises 10798 cycles after reset on each resonator. The final codes are 0, 13, 31 and 14 for the resonators at 0, 13, 31 and 13.5. With the planted fault tests/faults/keep_bit_on_low.patch applied to a copy, it reads 4 failures: the search ends on 31, 31, 10 and 31. The first logic, which drove the plain table, fails the check on the chips (tones inverted in 0 of 169 table periods, in one run of the bench's image on the resonator at 13.5). It takes 51 s of Icarus.
 
 The SNDR does not rise smoothly with the level. The loop without noise behaves like a first-order modulator around 80 MHz, and its in-band noise changes by a few dB from level to level as its limit-cycle pattern changes.
