@@ -38,8 +38,12 @@ xrbn gin gn vss rppd w=0.5u l=38.8u
 
 * main degenerated pair
 * The sources follow the inputs, so the drains fold up to the PMOS side where they have room.
-xmmp fp gp sp vss sg13_lv_nmos w=24u l=0.3u ng=4 m=1 $ 60 uA, 2/gm about a tenth of the degeneration
-xmmn fn gn sn vss sg13_lv_nmos w=24u l=0.3u ng=4 m=1
+* Each device is split in two halves with their own drains, so that the mute can steer one
+* half to the other side.
+xmmpa ap gp sp vss sg13_lv_nmos w=12u l=0.3u ng=2 m=1 $ 30 uA, half of the 60 uA device, 2/gm about a tenth of the degeneration
+xmmpb hp gp sp vss sg13_lv_nmos w=12u l=0.3u ng=2 m=1 $ steered half
+xmmna an gn sn vss sg13_lv_nmos w=12u l=0.3u ng=2 m=1
+xmmnb hn gn sn vss sg13_lv_nmos w=12u l=0.3u ng=2 m=1
 xrd sp sn vss rppd w=1u l=57.5u $ sets Gm_in together with 2/gm and the auxiliary pair
 
 * cascoded sinks
@@ -56,15 +60,24 @@ xmpcp outn vpc fp vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1
 xmpcn outp vpc fn vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1
 
 * mute
-* A crossed copy of each output cascode takes half of its fold node's current to the other
-* output while mute is high, so the differential output cancels and the common mode stays.
-* Both copies share one gate net, which sees only the common mode of fp and fn.
-xmxp outp gx fp vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1 $ copy of xmpcp, an equal split
-xmxn outn gx fn vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1 $ copy of xmpcn
-* vpc sits 0.25 V (ss_cold) to 0.45 V above vss, where a PMOS pass device would be off,
-* so an NMOS on the mute level alone passes it.
-xmsv gx mute vpc vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ gx to vpc while muted, no DC current to carry
-xmsd gx mute vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ gx to vdd, both copies off within 1 ns of release
+* While mute is high the steered half of each main device drains into the other side's fold
+* node, so each fold node carries half of each side's current and the differential signal
+* cancels there. The cascodes, the output sinks and the common mode stay as they are, so node 1
+* sees the same output conductance muted or not. A crossed copy of each output cascode did the
+* same split at the outputs, but joined outp to outn through two cascodes and took the
+* resonator's Q down to 8 at ss_hot while muted.
+* The fixed half passes an on and an off copy of the same switches, because the switch and
+* its node make a pole that delayed the steered half alone and left 29 dB of rejection at tt.
+xsph fp mute hp vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ home while mute is low, wide enough that the half keeps its drain headroom at ss_hot
+xspx fn muteb hp vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ across while muted
+xsnh fn mute hn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+xsnx fp muteb hn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+xspa fp vss ap vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ always on, the steered half's delay
+xspo fn vdd ap vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ always off, its capacitance
+xsna fn vss an vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+xsno fp vdd an vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+xmib muteb mute vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ mute inverter
+xmin muteb mute vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * output sinks
 xmocp outp gsc ocp vss sg13_lv_nmos w=16u l=1u ng=4 m=1
@@ -79,7 +92,9 @@ xmon ocn bias vss vss sg13_lv_nmos w=32u l=1u ng=8 m=1
 * The shunt rppd gives the divider about 60 degrees of lead at 80 MHz, so the pair's cubic opposes
 * that product. aux_scale multiplies the tail for the tail sweep and is one in the product.
 xmad bias_aux bias_aux vss vss sg13_lv_nmos w=4u l=2u ng=4 m=1 $ 10 uA in four fingers
-xmt tail bias_aux vss vss sg13_lv_nmos w=1u l=2u ng=1 m={aux_scale} $ one finger, 2.5 uA tail
+xmt tailx bias_aux vss vss sg13_lv_nmos w=1u l=2u ng=1 m={aux_scale} $ one finger, 2.5 uA tail
+* The pair's linear part would pass the input while muted, so its tail opens with the mute.
+xmts tail muteb tailx vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ 2.5 uA, about 10 mV of drop
 xmxa fp ga tail vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 $ weak inversion, tanh transfer
 xmxb fn gb tail vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1
 xcca sn ga cap_cmim w=5.8u l=5.8u $ 50 fF coupling, bottom plate on the aux gate
@@ -106,5 +121,9 @@ cwvp vp vss 10f
 cwvpc vpc vss 10f
 cwgsc gsc vss 10f
 cwgin gin vss 5f
-cwgx gx vss 5f
+cwhp hp vss 3f
+cwhn hn vss 3f
+cwap ap vss 3f
+cwan an vss 3f
+cwmb muteb vss 2f
 .ends transconductor

@@ -297,7 +297,7 @@ proc characterize::operating_point {dir name netlist} {
     set print [file join $dir $name.txt]
     file delete $print
     characterize::run_deck $dir $name [join [list $netlist ".control" "op" "print all > $print" \
-        "quit" ".endc" ".end"] \n]
+        "rusage all" "quit" ".endc" ".end"] \n]
     return [characterize::nodesets [characterize::read_text $print]]
 }
 
