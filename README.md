@@ -1,8 +1,8 @@
 # DIBRA
 
-DIBRA is a continuous-time bandpass sigma-delta IF digitizer for an automotive radio tuner, on IHP SG13G2 at 1.2 V. It clocks at 320 MHz and digitizes a 2 MHz channel at an 80 MHz IF to a 4-level NRZ code. One Gm-C resonator places the noise notch at fs/4, a flash quantizer of three comparators makes the code, and a current-steering DAC feeds it back half a clock period after each decision. Every current in the block is a mirror of the bench's V/R bias current, so transconductances, DAC currents and thresholds scale together over corners. Only the capacitors and the part of each transconductance set by the transistors' own gm do not track, and a start-up calibration (not built yet) retunes the resonator's 5-bit capacitor bank to take that out.
+DIBRA is a continuous-time bandpass sigma-delta IF digitizer for an automotive radio tuner, on IHP SG13G2 at 1.2 V. It clocks at 320 MHz and digitizes a 2 MHz channel at an 80 MHz IF to a 4-level NRZ code. One Gm-C resonator places the noise notch at fs/4, a flash quantizer of three comparators makes the code, and a current-steering DAC feeds it back half a clock period after each decision. Every current in the block is a mirror of the bench's V/R bias current, so transconductances, DAC currents and thresholds scale together over corners. Only the capacitors and the part of each transconductance set by the transistors' own gm do not track, and a start-up calibration retunes the resonator's 5-bit capacitor bank to take that out.
 
-The input transconductor is a source-degenerated NMOS pair with an AC-coupled N-type auxiliary pair that works against its third-order term (High Performance Integrated Circuit Blocks for High-IF Wideband Receivers, section 4.4). Its residual third-order product lies about 45 degrees from a memoryless compressive term, because the main pair's source nodes carry capacitance that mixes the second-order common mode back in quadrature. The coupler of the auxiliary pair therefore leads by about 60 degrees, and with a 2.5 uA tail the pair improves IM3 by 1.9 dB (ff_hot) to 10.9 dB (ff_cold) over the corners (doc/aux-sweep.md). A larger tail does better at tt (27 dB at 8.75 uA) but worse at ss_cold, because the pair's own cubic term changes about tenfold over the corners. While the calibration runs, the mute input switches on a crossed copy of each output cascode, so each half's current splits equally between the two outputs and the input no longer reaches node 1.
+The input transconductor is a source-degenerated NMOS pair with an AC-coupled N-type auxiliary pair that works against its third-order term (High Performance Integrated Circuit Blocks for High-IF Wideband Receivers, section 4.4). Its residual third-order product lies about 45 degrees from a memoryless compressive term, because the main pair's source nodes carry capacitance that mixes the second-order common mode back in quadrature. The coupler of the auxiliary pair therefore leads by about 60 degrees, and with a 2.5 uA tail the pair improves IM3 by 1.9 dB (ff_hot) to 10.9 dB (ff_cold) over the corners (doc/aux-sweep.md). A larger tail does better at tt (27 dB at 8.75 uA) but worse at ss_cold, because the pair's own cubic term changes about tenfold over the corners. While the calibration runs, the mute input steers half of each main device to the other side's fold node, so each fold node carries half of each side's current and the input no longer reaches node 1, while the output cascodes, and with them node 1's load, stay as they are.
 
 The resonator's two leaf cells are drawn in Magic Tcl from the kit's device generators (layout/cap_bank.tcl and layout/ota.tcl). Both pass DRC and LVS in their own configuration, signoff/resonator.toml. The benches of signoff/dibra.toml simulate both cells from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads.
 
@@ -76,13 +76,17 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 | Bench | What it runs | What comes from the bench instead of the IP |
 |---|---|---|
-| modulator | the whole dibra top level at the trimmed code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start (mute from 0.1 ns, because the operating point at ss_cold fails with mute high) and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
+| modulator | characterizes the blocks and calibrates on the model with the logic (no input), then runs the whole dibra top level at that code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start (mute from 0.1 ns, because the operating point at ss_cold fails with mute high) and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
 | resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, by binary search from the end codes; prints Q at the codes that bracket 80 MHz, the step there and the spare codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
 | transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair, then the mute rejection at 85 MHz from two AC runs, mute low and high | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
 | comparator | clock driver, three comparators, the reference ladder, the DAC and three output drivers | the input through 3 kohm per side and node 1 held at vdd/2 |
 | stability | both CMFB loops of the resonator at code 14 with the transconductor, sum_amp and DAC on the nodes, Middlebrook injection at the CMFB ports | the DAC held at code +1 and the comparator inputs as in the resonator bench |
 | dac | output conductance of the main cells at node 1 at codes +3 and -3, each side swept over its common mode +-125 mV | the switch gates at CML levels through 5.4 kohm, the node held by sources |
 | startup | the whole dibra top level, clock held, mute high as from reset, supply and bias current ramped together over 0.5 us from all nodes at 0 V | supply ramp and bias current |
+| model | characterizes the blocks, calibrates with the logic in Icarus three times (no input, a -20 dBFS station at 85 MHz, a -20 dBFS tone at 80.37 MHz) and sweeps a tone at bin 2053 of 8192 from -12 to 0 dBFS at the code found (doc/model.md) | the model stands for every block, with the parameters that the characterization reads from the transistors at the same corner or sample |
+| rtl_bench | the calibration logic around the model on synthetic resonators whose right codes are 0, 13, 13.5 and 31, checking the search, the chips, done, the release and y | no corner bears on it |
+| rtl_reset | the logic alone in Icarus, counting unknown outputs after reset | dout driven through the thermometer codes |
+| flow | the stock ORFS flow on the logic at the slow and fast corners, then the kit's minimal KLayout deck on the GDS | 2.5 ns input delay of dout, the DAC's falling-edge retiming as the tone outputs' reference |
 | bank_cells, ota_cell (signoff/resonator.toml) | the bank alone at codes 0, 15, 16 and 31, and the OTA alone at 80 MHz, each on its own extraction once drawn | 50 ohm drive about vdd/2, and for the OTA the V/R current into the bias block |
 
 ## Calibration logic
@@ -150,17 +154,23 @@ The five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating po
 | `make aux_sweep` | IM3 against the auxiliary pair's tail current, into doc/aux-sweep.md (outside CI) |
 | `make crossed` | each block's shortest bench at the crossed corners of sweeps/crossed.toml, into doc/crossed-corners.md (outside CI) |
 | `make scan CORNER=tt` | pole and signed Q of all 32 bank codes, into doc/code-scan.md (outside CI) |
+| `make reset`, `make flow` | the logic's reset test and its OpenROAD flow outside sign-off |
+| `make noise` | the input-referred noise estimate from .noise at every corner, into doc/noise.md (outside CI) |
 | `make unit` | the project's own tests of its measurement code |
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 and Python 3 with NumPy. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run, so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 18.8 minutes on 8 cores here, and its record summed to 130 minutes within the 190 CPU-minute budget, 105 of them in the eight whole-modulator runs (the slowest 14.3 minutes at ss_cold, against the bench's 60-minute time-out). A second whole run on commit ea1a3fb, which changed only documents, tests and a comment in the modulator deck, took 20.1 minutes and recorded 140 minutes (slowest modulator run 15.1 minutes), with the same verdicts. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 18.8 minutes on 8 cores here, and its record summed to 130 minutes within the 190 CPU-minute budget, 105 of them in the eight whole-modulator runs (the slowest 14.3 minutes at ss_cold, against the bench's 60-minute time-out). A second whole run on commit ea1a3fb, which changed only documents, tests and a comment in the modulator deck, took 20.1 minutes and recorded 140 minutes (slowest modulator run 15.1 minutes), with the same verdicts. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the wiring levels resonator and dibra |
+| rtl/ | the calibration logic |
+| model/ | the real-number model, one module a block |
+| testbench/ | SystemVerilog benches of the model and the logic |
+| flow/ | the logic's OpenROAD flow configuration, constraints and report readers |
 | benches/ | plain ngspice decks |
 | scripts/ | Tcl bench drivers and measurements, and the NumPy spectrum measurements |
 | layout/ | Magic Tcl scripts of the drawn cells and the GDS fix-up |
