@@ -312,18 +312,10 @@ proc characterize::code_lines {code vdd} {
     return $lines
 }
 
-# Pole and Q of every code on the trim deck, all codes in one run, then of a few codes with
-# the transconductor muted. The mute shunts node 1 with the crossed cascodes, so those codes
-# are driven by a current into node 1, because the muted transconductor passes no signal.
+# Pole and Q of every code on the trim deck, all codes in one run
 proc characterize::codes {dir header netlist vdd} {
     variable codes
-    variable muted_codes
     set prefix [trim::resonator_prefix $header $netlist]
-    set muted_input "b_aux 0 transconductor"
-    if {[string first $muted_input $prefix] < 0} {
-        error "characterize: the trim deck's transconductor line has changed"
-    }
-    set prefix [string map [list $muted_input "b_aux mute transconductor\nvmute mute 0 0\niinject n1n n1p dc 0 ac 0"] $prefix]
     set nodesets [characterize::operating_point $dir codes_op $prefix]
 
     # 1 MHz steps read the pole within 1e-6 and Q within 0.3% of the trim's 0.5 MHz steps
@@ -335,14 +327,6 @@ proc characterize::codes {dir header netlist vdd} {
         lappend lines {*}[characterize::code_lines $code $vdd] \
             "ac lin 171 30e6 200e6" "wrdata $data v(n2p,n2n)" "destroy all"
     }
-    lappend lines "alter vmute dc = $vdd" "alter @vsigp\[acmag\] = 0" "alter @vsign\[acmag\] = 0" \
-        "alter @iinject\[acmag\] = 50e-6"
-    foreach code $muted_codes {
-        set data [file join $dir [format ac_muted%02d.txt $code]]
-        file delete $data
-        lappend lines {*}[characterize::code_lines $code $vdd] \
-            "ac lin 171 30e6 200e6" "wrdata $data v(n2p,n2n)" "destroy all"
-    }
     lappend lines "rusage all" "quit" ".endc" ".end"
     characterize::run_deck $dir codes [join $lines \n]
 
@@ -350,11 +334,25 @@ proc characterize::codes {dir header netlist vdd} {
     for {set code 0} {$code < $codes} {incr code} {
         lappend poles [trim::pole_of_file [file join $dir [format ac_code%02d.txt $code]]]
     }
-    set muted {}
-    foreach code $muted_codes {
-        lappend muted $code [trim::pole_of_file [file join $dir [format ac_muted%02d.txt $code]]]
+    return $poles
+}
+
+# Pole and Q of a code with the transconductor muted. The mute changes only the
+# transconductor's output admittance on node 1, by delta_g + j w delta_c, where the node
+# carries C = sqrt(|gm1 gm2|) / (2 pi f0) in the model's differential units. The extra
+# capacitance on one node of the two lowers the pole by sqrt(1 + delta_c / C), and the
+# extra conductance adds delta_g / (w0 C) to 1/Q. Solving the trim deck muted needs
+# ngspice's transient fallback at every code, about 20 s each, against 5 s for this.
+proc characterize::muted_pole {pole gm1 gm2 delta_g delta_c} {
+    lassign $pole f0 q
+    set w0 [expr {2.0 * acos(-1.0) * $f0}]
+    set capacitance [expr {sqrt(abs($gm1 * $gm2)) / $w0}]
+    set muted_f0 [expr {$f0 / sqrt(1.0 + $delta_c / $capacitance)}]
+    set inverse_q [expr {1.0 / $q + $delta_g / ($w0 * $capacitance)}]
+    if {$inverse_q == 0.0} {
+        error "characterize: the muted Q of a pole at $f0 Hz is infinite"
     }
-    return [list $poles $muted]
+    return [list $muted_f0 [expr {1.0 / $inverse_q}]]
 }
 
 # Transconductor, both OTAs and the summing amplifier with its loads, each with its
@@ -385,8 +383,8 @@ rsigp sigp vinp 50
 rsign sign vinn 50
 vmute mute 0 0
 xgm vinp vinn g1p g1n vdd 0 b_gm b_aux mute transconductor
-vg1p g1p cm 0
-vg1n g1n cm 0
+vg1p g1p cm dc 0 ac 0
+vg1n g1n cm dc 0 ac 0 180
 
 * gate drive of the transconductor for its DC transfer, about the gate bias level
 * The couplers block DC, so the sweep forces the gates. The resistors are opened to
@@ -491,6 +489,29 @@ let value = imag(sum2[1])
 echo "sum2_im = $&value"
 destroy all
 
+* output admittance of the transconductor at 80 MHz, mute high and then low
+alter vsigp acmag = 0
+alter vsign acmag = 0
+alter vs2 acmag = 0
+alter vsweep acmag = 0
+alter vg1p acmag = 0.5
+alter vg1n acmag = 0.5
+ac lin 1 80e6 80e6
+let yout = -(i(vg1p) - i(vg1n)) / (v(g1p) - v(g1n))
+let value = real(yout)
+echo "yout_muted_re = $&value"
+let value = imag(yout)
+echo "yout_muted_im = $&value"
+destroy all
+alter vmute dc = 0
+ac lin 1 80e6 80e6
+let yout = -(i(vg1p) - i(vg1n)) / (v(g1p) - v(g1n))
+let value = real(yout)
+echo "yout_open_re = $&value"
+let value = imag(yout)
+echo "yout_open_im = $&value"
+destroy all
+
 * DC transfers, mute low, gates forced
 alter vmute dc = 0
 alter rgdp = 1
@@ -520,7 +541,8 @@ proc characterize::blocks {dir header netlist vdd} {
     file delete [file join $dir transfers.txt]
     set log [characterize::run_deck $dir blocks $text]
     set figures [characterize::figures $log {gm_in_re gm_in_im gm_open_85 gm_muted_85 ota1_re ota1_im
-        ota2_re ota2_im sum1_re sum1_im sum2_re sum2_im}]
+        ota2_re ota2_im sum1_re sum1_im sum2_re sum2_im yout_muted_re yout_muted_im yout_open_re
+        yout_open_im}]
     set columns [characterize::read_columns [file join $dir transfers.txt] \
         {sweep gate gm_in_current ota1_current ota2_current}]
     return [list $figures $columns]
@@ -703,7 +725,8 @@ proc characterize::pairs {xs ys} {
 }
 
 # The whole parameter file as text, from the measured parts
-proc characterize::format_file {corner seed blocks poles clocked {muted {}}} {
+proc characterize::format_file {corner seed blocks poles clocked} {
+    variable muted_codes
     variable period
     lassign $blocks figures columns
     dict with figures {}
@@ -732,9 +755,14 @@ proc characterize::format_file {corner seed blocks poles clocked {muted {}}} {
         lappend lines "code $code [characterize::number $f0] [characterize::number $q]"
         incr code
     }
-    lappend lines "# pole and Q with the transconductor muted, at a few codes"
-    foreach {code pole} $muted {
-        lassign $pole f0 q
+    set gm1 [characterize::signed $ota1_re $ota1_im]
+    set gm2 [characterize::signed $ota2_re $ota2_im]
+    set delta_g [expr {$yout_muted_re - $yout_open_re}]
+    set delta_c [expr {($yout_muted_im - $yout_open_im) / (2.0 * acos(-1.0) * 80e6)}]
+    lappend lines "# pole and Q with the transconductor muted, from its output admittance at 80 MHz:" \
+        "# [characterize::number $delta_g] S and [characterize::number $delta_c] F more with mute high"
+    foreach code $muted_codes {
+        lassign [characterize::muted_pole [lindex $poles $code] $gm1 $gm2 $delta_g $delta_c] f0 q
         lappend lines "muted_code $code [characterize::number $f0] [characterize::number $q]"
     }
 
@@ -777,10 +805,10 @@ proc characterize::run {folder header netlist vdd ibias} {
         set seed $::env(SIGNOFF_SEED)
     }
 
-    lassign [characterize::codes $dir $header $netlist $vdd] poles muted
+    set poles [characterize::codes $dir $header $netlist $vdd]
     set blocks [characterize::blocks $dir $header $netlist $vdd]
     set clocked [characterize::clocked $dir $header $netlist $vdd]
-    set text [characterize::format_file $corner $seed $blocks $poles $clocked $muted]
+    set text [characterize::format_file $corner $seed $blocks $poles $clocked]
 
     # written whole, so a failure never leaves a partial file
     set partial $path.partial

@@ -225,7 +225,8 @@ test thresholds-stray {a level outside the bracket of the decisions before it is
 proc sample_parts {codes} {
     set figures [dict create gm_in_re 1.04e-4 gm_in_im 2e-6 gm_open_85 1.0e-4 gm_muted_85 1.0e-6 \
         ota1_re 3.47e-4 ota1_im -1e-5 ota2_re -3.47e-4 ota2_im 1e-5 \
-        sum1_re -0.25 sum1_im 0.04 sum2_re -1.25 sum2_im 0.2]
+        sum1_re -0.25 sum1_im 0.04 sum2_re -1.25 sum2_im 0.2 \
+        yout_muted_re 1.5e-6 yout_muted_im 4e-6 yout_open_re 1e-6 yout_open_im 3e-6]
     set columns [dict create sweep {-0.5 0 0.5} gate {-0.49 0 0.49} gm_in_current {-5e-5 0 5e-5} \
         ota1_current {-1.6e-4 0 1.6e-4} ota2_current {1.6e-4 0 -1.6e-4}]
     set poles {}
@@ -246,8 +247,9 @@ test file-lines {the file holds every entry once, with its values} -body {
             lappend names [lindex $line 0]
         }
     }
-    list [lsearch -all -inline $names code] [lsort -unique [lsearch -all -inline -not $names code]]
-} -result [list [lrepeat 32 code] [lsort {corner seed period_s gm_in_s gm_in_transfer mute_rejection_db \
+    list [lsearch -all -inline $names code] [lsearch -all -inline $names muted_code] \
+        [lsort -unique [lsearch -all -inline -not -regexp $names {^(muted_)?code$}]]
+} -result [list [lrepeat 32 code] [lrepeat 5 muted_code] [lsort {corner seed period_s gm_in_s gm_in_transfer mute_rejection_db \
     ota1_gm_s ota2_gm_s ota1_transfer ota2_transfer sum_k1 sum_k2 sum_pole_hz dac_unit_a direct_unit_v \
     tone_unit_v comparator_threshold_v loop_delay_s}]]
 
@@ -256,7 +258,7 @@ test file-values {figures and signs reach the file as measured} -body {
     set text [characterize::format_file ss_cold 3 $blocks $poles $clocked]
     set entries [dict create]
     foreach line [split $text \n] {
-        if {![string match #* $line] && [lindex $line 0] ne "code"} {
+        if {![string match #* $line] && [lindex $line 0] ni {code muted_code}} {
             dict set entries [lindex $line 0] [lrange $line 1 end]
         }
     }
@@ -268,6 +270,28 @@ test file-values {figures and signs reach the file as measured} -body {
         [expr {[dict get $entries ota2_gm_s] < 0}] \
         [dict get $entries gm_in_transfer] [lindex [split $text \n] end]
 } -result {ss_cold 3 1 1 1 1 {-0.49 -5e-05 0 0 0.49 5e-05} {loop_delay_s 2.9e-10}}
+
+# muted poles from the output admittance
+# C = 3.47e-4 / (2 pi 80 MHz) = 690.3 fF; 1% more capacitance lowers the pole by sqrt(1.01),
+# and 0.5 uS adds 0.5e-6 / 3.47e-4 = 1.441e-3 to 1/Q
+test muted-known {a capacitance and a conductance at node 1 move the pole and Q} -body {
+    set capacitance [expr {3.47e-4 / (2 * acos(-1) * 80e6)}]
+    lassign [characterize::muted_pole {80e6 50} 3.47e-4 -3.47e-4 0.5e-6 [expr {0.01 * $capacitance}]] f0 q
+    list [near $f0 [expr {80e6 / sqrt(1.01)}] 1.0] [near $q [expr {1.0 / (0.02 + 0.5e-6 / 3.47e-4)}] 1e-6]
+} -result {1 1}
+
+test muted-negative-q {a negative Q takes the added loss the same way} -body {
+    lassign [characterize::muted_pole {80e6 -100} 3.47e-4 -3.47e-4 0.5e-6 0.0] f0 q
+    list [near $f0 80e6 1e-6] [near $q [expr {1.0 / (-0.01 + 0.5e-6 / 3.47e-4)}] 1e-6]
+} -result {1 1}
+
+test muted-muted-file {the file's muted codes follow the admittance change} -body {
+    lassign [sample_parts 32] blocks poles clocked
+    set text [characterize::format_file tt 0 $blocks $poles $clocked]
+    regexp -line {^muted_code 16 (\S+) (\S+)$} $text -> f0 q
+    # code 16: 81.6 MHz, Q 40; mute adds 0.5 uS and 1 uS / (2 pi 80 MHz) = 1.989 fF
+    list [expr {$f0 < 81.6e6}] [expr {$q < 40.0}]
+} -result {1 1}
 
 test file-codes {a bank with a code missing is an error} -body {
     lassign [sample_parts 31] blocks poles clocked
