@@ -1,13 +1,24 @@
 # Resonator AC trim bench
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts trim.tcl]
+source [file join $root scripts characterize.tcl]
 
 lassign [trim::bench_files resonator] header netlist dir
-set prefix [trim::resonator_prefix $header $netlist]
+if {![info exists env(SIGNOFF_VDD)]} {
+    puts stderr "resonator: SIGNOFF_VDD is not set"
+    exit 2
+}
 
-if {[catch {trim::run $prefix $dir "v(n2p,n2n)" 13} poles]} {
-    puts stderr "resonator: $poles"
+# every code in one run, each started from the same operating point
+file mkdir [file join $dir codes]
+if {[catch {characterize::codes [file join $dir codes] $header $netlist $env(SIGNOFF_VDD)} list]} {
+    puts stderr "resonator: $list"
     exit 1
+}
+set poles [dict create]
+set code 0
+foreach pole $list {
+    dict set poles $code $pole
+    incr code
 }
 
 puts "code  f0_MHz     Q"
@@ -37,3 +48,10 @@ puts [format "step_pct = %.3f" $step]
 puts "spare_codes = [expr {min([lindex $pair 0], 31 - [lindex $pair 1])}]"
 puts [format "f0_code0_mhz = %.3f" [expr {[lindex [dict get $poles 0] 0] / 1e6}]]
 puts [format "f0_code31_mhz = %.3f" [expr {[lindex [dict get $poles 31] 0] / 1e6}]]
+set negative 0
+dict for {code pole} $poles {
+    if {[lindex $pole 1] < 0} {
+        incr negative
+    }
+}
+puts "negative_q_codes = $negative"
