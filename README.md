@@ -77,7 +77,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | Bench | What it runs | What comes from the bench instead of the IP |
 |---|---|---|
 | modulator | characterizes the blocks and calibrates on the model with the logic (no input), then runs the whole dibra top level at that code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start (mute from 0.1 ns, because the operating point at ss_cold fails with mute high) and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
-| resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, by binary search from the end codes; prints Q at the codes that bracket 80 MHz, the step there and the spare codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
+| resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, every bank code in one run from one operating point; prints Q at the codes that bracket 80 MHz, the step there, the spare codes and the count of negative-Q codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
 | transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair, then the mute rejection at 85 MHz from two AC runs, mute low and high | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
 | comparator | clock driver, three comparators, the reference ladder, the DAC and three output drivers | the input through 3 kohm per side and node 1 held at vdd/2 |
 | stability | both CMFB loops of the resonator at code 14 with the transconductor, sum_amp and DAC on the nodes, Middlebrook injection at the CMFB ports | the DAC held at code +1 and the comparator inputs as in the resonator bench |
