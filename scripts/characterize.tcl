@@ -13,9 +13,10 @@ namespace eval characterize {
     variable sweep_span 0.5
     variable sweep_step 0.025
 
-    # comparator search about each nominal threshold, 0.2 mV at the end
+    # comparator search about each nominal threshold, 0.8 mV at the end against offsets
+    # of several mV
     variable search_span 0.05
-    variable search_steps 9
+    variable search_steps 7
 
     # cycles of the clocked deck: levels of the three comparators (+1 above the nominal
     # threshold, -1 below), the two tone bits and tone_en; the search follows. The first

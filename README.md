@@ -135,12 +135,14 @@ scripts/characterize.tcl simulates the blocks at a command bench's corner and mi
 | Run | Circuit | Parameters |
 |---|---|---|
 | codes_op, codes | the resonator bench's trim deck, every bank code in one run by alter, each started from the operating point of codes_op | code (pole and signed Q of all 32 codes) |
-| blocks_op, blocks | the bias block, the transconductor and both OTAs with their outputs held at vdd/2, the sum_amp with three comparators (clock held) and the DAC as its loads; AC at 80 and 85 MHz with mute low and high, and one DC sweep of +-0.5 V into the transconductor gates and both OTA inputs | gm_in_s, gm_in_transfer, mute_rejection_db, ota1_gm_s, ota2_gm_s, the two OTA transfers, sum_k1, sum_k2, sum_pole_hz |
+| blocks_op, blocks | the bias block, the transconductor and both OTAs with their outputs held at vdd/2, the sum_amp with three comparators (clock held) and the DAC as its loads; AC at 80 and 85 MHz with mute low and high, the transconductor's output admittance at 80 MHz with mute high and low, and one DC sweep of +-0.5 V into the transconductor gates and both OTA inputs | gm_in_s, gm_in_transfer, mute_rejection_db, ota1_gm_s, ota2_gm_s, the two OTA transfers, sum_k1, sum_k2, sum_pole_hz, and muted_code (pole and Q at codes 0, 8, 16, 24 and 31 with mute high) |
 | clocked | the clock driver, reference ladder, three comparators, output drivers, DAC and sum_amp with the clock running, node 1 held at vdd/2, 17 cycles | dac_unit_a, direct_unit_v, tone_unit_v, comparator_threshold_v, loop_delay_s |
 
-In the clocked run each comparator takes its own level about the sum_amp's output common mode through 3 kohm a side, so the three thresholds are searched together, nine halvings of +-50 mV about the ladder's taps. The first eight cycles set the comparators and tone bits one at a time, and the DAC and direct units are half the settled change of node 1's current and of (sp - sn). tone_en is low for the direct cells and the search, because the tone cells move the sum_amp's common mode and with it the outer thresholds. The sum_amp's gain and pole are fitted to one pole at 80 MHz.
+In the clocked run each comparator takes its own level about the sum_amp's output common mode through 3 kohm a side, so the three thresholds are searched together, seven halvings of +-50 mV about the ladder's taps (0.8 mV at the end). The first eight cycles set the comparators and tone bits one at a time, and the DAC and direct units are half the settled change of node 1's current and of (sp - sn). tone_en is low for the direct cells and the search, because the tone cells move the sum_amp's common mode and with it the outer thresholds. The sum_amp's gain and pole are fitted to one pole at 80 MHz.
 
-The five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating points, which need ngspice's transient fallback there), 89 s at ss_hot, 74 s at ff_hot and 206 s at ff_cold, where the clocked run needs 23 Newton iterations a time point against 6 at ss_cold and 14 at tt (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20). The cause of the slow convergence is not found yet.
+The mute acts on node 1 only through the transconductor's output admittance, so the muted poles are the plain ones moved by that change: its conductance adds to 1/Q and its capacitance lowers the pole. A trim deck run muted needs ngspice's transient fallback at every code and took 85 s for five codes at tt. At tt the admittance gives a muted Q of 55.3 at code 16 against 55.4 from a muted trim, and a pole 0.06% above the plain one against 0.35%, because the muted trim also carries the small shift of the operating point.
+
+The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating points, which need ngspice's transient fallback there), 89 s at ss_hot, 74 s at ff_hot and 206 s at ff_cold, where the clocked run needs 23 Newton iterations a time point against 6 at ss_cold and 14 at tt (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20). The cause of the slow convergence is not found yet. On the final form the model bench at tt spent 118 s of ngspice in the characterization, 71 s of it in the clocked run with nine halvings, which are seven now (`signoff sim signoff/dibra.toml model --corner tt`, 2026-12-20).
 
 ## Using it
 
