@@ -1,6 +1,6 @@
 # Sweeps outside CI, each recorded under doc/
 
-.PHONY: aux_sweep crossed scan noise
+.PHONY: aux_sweep crossed scan noise records records-samples plots
 
 # IM3 against the auxiliary tail current at tt, and the design point at every corner
 aux_sweep:
@@ -34,3 +34,32 @@ noise:
 	    echo "| $$corner | $$(sed -n 's/^noise_code = //p' $$log) | $$(sed -n 's/^input_noise_uvrms = //p' $$log) | $$(sed -n 's/^thermal_snr_full_scale_db = //p' $$log) |"; \
 	  else echo "| $$corner | failed, no result | | |"; fi >> doc/noise.md; \
 	done
+
+# long records of the real-number model, one run at a time: make records, make records-samples SAMPLES=10
+RECORDS_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SAMPLES ?= 10
+RECORDS_JOBS ?= 1
+records:
+	@mkdir -p build/records
+	@rm -f build/records_corners.txt
+	@for corner in $(RECORDS_CORNERS); do \
+	  rm -rf build/records/$$corner build/records_runs/$$corner; \
+	  RECORDS_COMMIT="$(COMMIT)" signoff sim sweeps/records.toml records --corner $$corner -j $(RECORDS_JOBS) \
+	    --out build/records_runs/$$corner >> build/records_corners.txt 2>&1; \
+	done; true
+	-tclsh scripts/records_table.tcl doc/model-records.md "Corners, \`make records\` on $$(date -u +%Y-%m-%d), commit $(COMMIT)" \
+	  Corner build/records build/records_corners.txt $(RECORDS_CORNERS)
+
+records-samples:
+	@mkdir -p build/records
+	@rm -rf build/records/tt_sample* build/records_runs/samples
+	-RECORDS_COMMIT="$(COMMIT)" signoff sim sweeps/records.toml records --corner tt --samples $(SAMPLES) -j $(RECORDS_JOBS) \
+	  --out build/records_runs/samples > build/records_samples.txt 2>&1
+	-tclsh scripts/records_table.tcl doc/model-records.md \
+	  "Mismatch samples at tt, \`make records-samples SAMPLES=$(SAMPLES)\` on $$(date -u +%Y-%m-%d), commit $(COMMIT)" \
+	  Sample build/records build/records_samples.txt $(foreach n,$(shell seq 1 $(SAMPLES)),tt_sample$(n))
+
+# datasheet pictures from build/records/ and the transistor spectra of make spectrum
+SPECTRA ?= build/spectrum
+plots:
+	python3 doc/plots.py --records build/records --spectra $(SPECTRA) --out doc
