@@ -21,6 +21,10 @@ namespace eval records {
     variable long_points 65536
     variable long_bin 16425
     variable reset_code 16
+
+    # the transistor spectrum's record, 2048 codes with the tone at bin 513 (80.156 MHz)
+    variable short_points 2048
+    variable short_bin 513
 }
 
 # Parsing
@@ -158,6 +162,8 @@ proc records::run {folder out} {
     variable long_points
     variable long_bin
     variable reset_code
+    variable short_points
+    variable short_bin
     global env
 
     set figures [dict create]
@@ -218,6 +224,14 @@ proc records::run {folder out} {
         dict set figures long_${name}_h3_dbc $third
     }
     dict set figures long_peak_level_dbfs $peak_level
+
+    # -6 dBFS as the transistor spectrum records it
+    lassign [model::record $image $params [file join $folder record] $code [records::amplitude -6] \
+        [records::frequency $short_bin $short_points] $settle $short_points] codes_path
+    file copy -force $codes_path [file join $out short_m6.txt]
+    lassign [records::sndr $codes_path $short_points $short_bin] sndr snr third
+    dict set figures short_m6_sndr_db $sndr
+    dict set figures short_m6_h3_dbc $third
 
     dict set figures icarus_seconds $model::icarus_seconds
     dict set figures cpu_seconds [records::child_seconds]
