@@ -201,7 +201,7 @@ def plot_spectra(runs, record_folder, spectra, out):
         made.append(save(fig, out, name))
 
     words = f"commit {run[0]}, {run[1]}" if run else "commit not found in doc/spectrum.md"
-    source = (f"{TRANSISTORS}: make spectrum CORNER=tt LEVEL=-6, {words} ({os.path.relpath(path, root)}); "
+    source = (f"{TRANSISTORS}: make spectrum CORNER=tt LEVEL=-6, {words} (build/spectrum/{os.path.relpath(path, spectra)}); "
               f"{MODEL}: make records at tt, commit {runs['tt']['commit']}, {runs['tt']['date']}")
     return made, source
 
@@ -210,7 +210,10 @@ def plot_spectra(runs, record_folder, spectra, out):
 
 def model_source(runs, names):
     used = sorted({(runs[name]["commit"], runs[name]["date"]) for name in names})
-    return f"{MODEL}: make records and make records-samples, " + "; ".join(
+    commands = [command for command, chosen in (("make records", any(name in CORNERS for name in names)),
+                                                 ("make records-samples", any(name not in CORNERS for name in names)))
+                if chosen]
+    return f"{MODEL}: {' and '.join(commands)}, " + "; ".join(
         f"commit {commit}, {date}" for commit, date in used) + f" ({', '.join(names)})"
 
 
@@ -264,9 +267,11 @@ def plot_f0(runs, record_folder, out):
     axes.axhline(80, color="black", linestyle="--", linewidth=0.8, label="80 MHz")
     axes.set_xlabel("Bank code")
     axes.set_ylabel("Resonator pole f0 (MHz)")
-    axes.set_title("Pole against bank code, characterized for the model", fontsize=10)
+    axes.set_title("Pole against bank code, AC of the extracted bank and OTA with the other blocks", fontsize=9)
     axes.legend(fontsize=7)
-    return save(fig, out, "f0_vs_code.png"), model_source(runs, names)
+    source = model_source(runs, names).replace(f"{MODEL}: ", "transistors, extracted bank and OTA and the other blocks' "
+                                              "schematics, the AC runs of the characterization in ", 1)
+    return save(fig, out, "f0_vs_code.png"), source
 
 
 def plot_calibration(runs, record_folder, out):
