@@ -158,6 +158,8 @@ The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in 
 | `make scan CORNER=tt` | pole and signed Q of all 32 bank codes, into doc/code-scan.md (outside CI) |
 | `make reset`, `make flow` | the logic's reset test and its OpenROAD flow outside sign-off |
 | `make noise` | the input-referred noise estimate from .noise at every corner, into doc/noise.md (outside CI) |
+| `make records`, `make records-samples SAMPLES=10` | long records of the real-number model at every corner, or at fixed-seed mismatch samples at tt, into build/records/ and doc/model-records.md (about 7 CPU-minutes a run, outside CI) |
+| `make plots SPECTRA=build/spectrum` | the datasheet's curves from those records and the transistor spectra, as PNGs in doc/ listed in doc/plots.txt |
 | `make unit` | the project's own tests of its measurement code |
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
