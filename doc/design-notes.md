@@ -276,6 +276,8 @@ The chips add 11 flip-flops (the LFSR and a register for each tone sign), and sy
 
 The logic bench's synthetic resonators, built from the design values, did not make the first logic miss by more than a step at any pole position we tried, on codes and between them from 0 to 31, also with the characterized tt file's non-bank values, so the bench has no resonator that only the chipped tones calibrate. It checks the chips on the tone outputs instead, which the first logic fails.
 
+**Balance point off the pole (third attempt).** With the muted resonator in the model, the loop delay timed from the comparators' clock and the mute moved to the main pair's drains, the model bench (`signoff sim signoff/dibra.toml model --corner C --samples 0`, 2026-12-20, commits 8b5b8fe to bf35621) ends on code 14 at tt (+0.24%), 11 at ss_cold (-0.86%) and 3 at ss_hot (-0.68%) in all three cases. At ff_cold it ends on code 28 (-0.52%) without input but on code 29 (-1.81%) with the station and with the in-channel tone, so the notch row is missed there. Both inputs reach the loop 53 dB down and move it only as a small perturbation, so the search there sits close to a tie between codes 28 and 29, which puts the balance of P75 and P85 near -1.2% instead of at the pole. At ss_hot the quiet run's choice of code 3 over code 2 puts it above +0.5%. The ideal loop's noise transfer 1 + z^-2 is symmetric about its zero, so equal powers at 75 and 85 MHz mean a notch at 80 MHz, but the characterized loop has a summing pole near 470 MHz, k2 off by several percent and an excess delay of about 0.23 ns, which give the noise transfer poles away from the origin and tilt it. The tilt changes over the corners, so no fixed correction in the logic takes it out. Half a bank step (0.64% at ff_cold, 1.14% at ss_hot) comes on top. This stays open in the pending list, with the three attempts of this section (the plain table, the chipped tones, and this one).
+
 ## Characterization
 
 **Outer thresholds 8% wide at ss_cold with the tones on.** The first version of the characterization searched the comparator thresholds with tone_en high, and the outer thresholds read +-0.1602 V at ss_cold against the ladder's +-0.1478 V (+-0.1515 V against +-0.1501 V at tt). The tone cells' 25 uA then flows in the sum_amp loads, which most likely moves the sum_amp's output common mode away from the ladder's; this was not split further. The search now runs with tone_en low and reads +-0.1479 V at ss_cold and +-0.1502 V at tt. During the calibration, with the tones on, the outer thresholds stay about that much wider at ss_cold.
