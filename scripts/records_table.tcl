@@ -46,7 +46,7 @@ proc records_table::first_line {text} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line ne ""} {
-            return [string range [string map {| /} $line] 0 199]
+            return [string range [string map [list | / "[pwd]/" ""] $line] 0 199]
         }
     }
     return ""
