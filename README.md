@@ -150,7 +150,7 @@ The five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating po
 | `make aux_sweep` | IM3 against the auxiliary pair's tail current, into doc/aux-sweep.md (outside CI) |
 | `make crossed` | each block's shortest bench at the crossed corners of sweeps/crossed.toml, into doc/crossed-corners.md (outside CI) |
 | `make scan CORNER=tt` | pole and signed Q of all 32 bank codes, into doc/code-scan.md (outside CI) |
-| `make records`, `make records-samples SAMPLES=10` | long records of the real-number model at every corner, or at fixed-seed mismatch samples at tt, into build/records/ and doc/model-records.md (about 7 CPU-minutes a run, outside CI) |
+| `make records`, `make records-samples SAMPLES=10` | long records of the real-number model at every corner, or at fixed-seed mismatch samples at tt, into build/records/ and doc/model-records.md (7 to 11 CPU-minutes a run, outside CI) |
 | `make plots SPECTRA=build/spectrum` | the datasheet's curves from those records and the transistor spectra, as PNGs in doc/ listed in doc/plots.txt |
 | `make unit` | the project's own tests of its measurement code |
 
