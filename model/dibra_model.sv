@@ -32,7 +32,7 @@ module dibra_model (
   end
 
   dac feedback (
-    .clk(clk_model), .drive(drive), .bits(decision), .tone(tone), .tone_en(tone_en),
+    .clk(clk_model), .drive(drive), .bits(decision), .tone(tone), .tone_en(tone_en), .v1(v1),
     .i_main(i_main), .v_cells(v_cells)
   );
 

@@ -25,7 +25,8 @@ package dibra_params;
   // values an entry takes, 0 for a list of pairs, -1 for an unknown name
   function automatic int expected(input string name);
     string single[$] = '{"corner", "seed", "period_s", "gm_in_s", "mute_rejection_db", "ota1_gm_s",
-                         "ota2_gm_s", "sum_k1", "sum_k2", "sum_pole_hz", "loop_delay_s"};
+                         "ota2_gm_s", "sum_k1", "sum_k2", "sum_pole_hz", "loop_delay_s",
+                         "dac_switch_c_f"};
     string known;
     foreach (single[i]) begin
       known = single[i];
@@ -170,7 +171,7 @@ package dibra_params;
     required = '{"corner", "seed", "period_s", "gm_in_s", "gm_in_transfer", "mute_rejection_db",
                  "ota1_gm_s", "ota2_gm_s", "ota1_transfer", "ota2_transfer", "sum_k1", "sum_k2",
                  "sum_pole_hz", "dac_unit_a", "direct_unit_v", "tone_unit_v",
-                 "comparator_threshold_v", "loop_delay_s"};
+                 "comparator_threshold_v", "loop_delay_s", "dac_switch_c_f"};
     foreach (required[r]) begin
       bit found = 0;
       name = required[r];

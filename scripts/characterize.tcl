@@ -432,8 +432,11 @@ xcmp1 sp sn ref_mid ref_mid ck ckb l1p l1n vdd 0 b_cmp1 comparator
 xcmp2 sp sn ref_hi ref_lo ck ckb l2p l2n vdd 0 b_cmp2 comparator
 vhigh high 0 {vdd}
 vlow low 0 {vdd-0.69}
-rdp0 high dp0 5.4k
-rdn0 low dn0 5.4k
+* cell 0 from sources of its own, so that its bit can be turned
+vu0p u0p 0 {vdd}
+vu0n u0n 0 {vdd-0.69}
+rdp0 u0p dp0 5.4k
+rdn0 u0n dn0 5.4k
 rdp1 high dp1 5.4k
 rdn1 low dn1 5.4k
 rdp2 low dp2 5.4k
@@ -442,7 +445,7 @@ vtone0 tone0 0 0
 vtone1 tone1 0 0
 vtone_en tone_en 0 0
 xdac dp0 dp1 dp2 dn0 dn1 dn2 tone0 tone1 tone_en ck ckb d1p d1n sp sn vdd 0 b_dac dac
-vd1p d1p cm 0
+vd1p d1p cm dc 0 ac 0
 vd1n d1n cm 0
 
 .control
@@ -513,6 +516,24 @@ let value = imag(yout)
 echo "yout_open_im = $&value"
 destroy all
 
+* capacitance on n1p at 80 MHz with DAC cell 0 steered to it and away from it
+alter vg1p acmag = 0
+alter vg1n acmag = 0
+alter vd1p acmag = 1
+ac lin 1 80e6 80e6
+let value = imag(i(vd1p))
+echo "cell_to_im = $&value"
+destroy all
+alter vu0p dc = $low
+alter vu0n dc = $supply
+ac lin 1 80e6 80e6
+let value = imag(i(vd1p))
+echo "cell_away_im = $&value"
+destroy all
+alter vu0p dc = $supply
+alter vu0n dc = $low
+alter vd1p acmag = 0
+
 * DC transfers, mute low, gates forced
 alter vmute dc = 0
 alter rgdp = 1
@@ -531,7 +552,8 @@ quit
 }
 
 proc characterize::blocks {dir header netlist vdd} {
-    set text [string map [list {$supply} $vdd] [characterize::blocks_deck $header $netlist $dir]]
+    set text [string map [list {$supply} $vdd {$low} [expr {$vdd - 0.69}]] \
+        [characterize::blocks_deck $header $netlist $dir]]
     set split [string first "\n.control\n" $text]
     if {$split < 0} {
         error "characterize: the block deck has no control block"
@@ -543,7 +565,7 @@ proc characterize::blocks {dir header netlist vdd} {
     set log [characterize::run_deck $dir blocks $text]
     set figures [characterize::figures $log {gm_in_re gm_in_im gm_open_85 gm_muted_85 ota1_re ota1_im
         ota2_re ota2_im sum1_re sum1_im sum2_re sum2_im yout_muted_re yout_muted_im yout_open_re
-        yout_open_im}]
+        yout_open_im cell_to_im cell_away_im}]
     set columns [characterize::read_columns [file join $dir transfers.txt] \
         {sweep gate gm_in_current ota1_current ota2_current}]
     return [list $figures $columns]
@@ -781,6 +803,14 @@ proc characterize::format_file {corner seed blocks poles clocked} {
         lappend lines "$name [join $values]"
     }
     lappend lines "loop_delay_s [characterize::number [dict get $clocked delay]]"
+
+    # The current that the held node pushes is -j w C for a capacitance C on it.
+    set switch_c [expr {($cell_away_im - $cell_to_im) / (2.0 * acos(-1.0) * 80e6)}]
+    if {$switch_c <= 0.0} {
+        error "characterize: DAC cell 0 adds no capacitance to the side it steers to"
+    }
+    lappend lines "# capacitance that a main DAC cell's switch node adds to the node-1 side it steers to" \
+        "dac_switch_c_f [characterize::number $switch_c]"
     return [join $lines \n]
 }
 

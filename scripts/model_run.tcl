@@ -61,6 +61,7 @@ proc model::write_design_params {path corner banks {comment {}}} {
     puts $handle "tone_unit_v 0.0375 0.0375"
     puts $handle "comparator_threshold_v -0.15 0 0.15"
     puts $handle "loop_delay_s 1.2e-10"
+    puts $handle "dac_switch_c_f 0"
     close $handle
     return $path
 }

@@ -14,7 +14,8 @@ module pulse_tb;
   stepper time_base (.clk(clk), .nodes(nodes), .summing(summing), .clk_model(clk_model), .drive(drive));
   resonator tank (.step(nodes), .code(5'd14), .mute(1'b0), .i_node1(i_main - i_rest), .v1(v1), .v2(v2));
   sum_amp summing_amp (.step(summing), .v1(v1), .v2(v2), .v_cells(v_cells - v_rest), .s(s));
-  dac feedback (.clk(clk_model), .drive(drive), .bits(bits), .tone(2'b00), .tone_en(1'b0),
+  // the switch charge is left out, so that the response stays linear
+  dac feedback (.clk(clk_model), .drive(drive), .bits(bits), .tone(2'b00), .tone_en(1'b0), .v1(0.0),
                 .i_main(i_main), .v_cells(v_cells));
 
   // the DAC's levels at code -3 are taken off, so the response starts from rest

@@ -226,7 +226,8 @@ proc sample_parts {codes} {
     set figures [dict create gm_in_re 1.04e-4 gm_in_im 2e-6 gm_open_85 1.0e-4 gm_muted_85 1.0e-6 \
         ota1_re 3.47e-4 ota1_im -1e-5 ota2_re -3.47e-4 ota2_im 1e-5 \
         sum1_re -0.25 sum1_im 0.04 sum2_re -1.25 sum2_im 0.2 \
-        yout_muted_re 1.5e-6 yout_muted_im 4e-6 yout_open_re 1e-6 yout_open_im 3e-6]
+        yout_muted_re 1.5e-6 yout_muted_im 4e-6 yout_open_re 1e-6 yout_open_im 3e-6 \
+        cell_to_im -5e-6 cell_away_im -1e-6]
     set columns [dict create sweep {-0.5 0 0.5} gate {-0.49 0 0.49} gm_in_current {-5e-5 0 5e-5} \
         ota1_current {-1.6e-4 0 1.6e-4} ota2_current {1.6e-4 0 -1.6e-4}]
     set poles {}
@@ -251,7 +252,7 @@ test file-lines {the file holds every entry once, with its values} -body {
         [lsort -unique [lsearch -all -inline -not -regexp $names {^(muted_)?code$}]]
 } -result [list [lrepeat 32 code] [lrepeat 5 muted_code] [lsort {corner seed period_s gm_in_s gm_in_transfer mute_rejection_db \
     ota1_gm_s ota2_gm_s ota1_transfer ota2_transfer sum_k1 sum_k2 sum_pole_hz dac_unit_a direct_unit_v \
-    tone_unit_v comparator_threshold_v loop_delay_s}]]
+    tone_unit_v comparator_threshold_v loop_delay_s dac_switch_c_f}]]
 
 test file-values {figures and signs reach the file as measured} -body {
     lassign [sample_parts 32] blocks poles clocked
@@ -268,8 +269,9 @@ test file-values {figures and signs reach the file as measured} -body {
         [near [dict get $entries sum_pole_hz] 500e6 1e3] \
         [near [dict get $entries sum_k2] [expr {-1.25 * (1 + 0.16 * 0.16)}] 1e-5] \
         [expr {[dict get $entries ota2_gm_s] < 0}] \
-        [dict get $entries gm_in_transfer] [lindex [split $text \n] end]
-} -result {ss_cold 3 1 1 1 1 {-0.49 -5e-05 0 0 0.49 5e-05} {loop_delay_s 2.9e-10}}
+        [dict get $entries gm_in_transfer] [dict get $entries loop_delay_s] \
+        [near [dict get $entries dac_switch_c_f] [expr {4e-6 / (2 * acos(-1) * 80e6)}] 1e-20]
+} -result {ss_cold 3 1 1 1 1 {-0.49 -5e-05 0 0 0.49 5e-05} 2.9e-10 1}
 
 # muted poles from the output admittance
 # C = 3.47e-4 / (2 pi 80 MHz) = 690.3 fF; 1% more capacitance lowers the pole by sqrt(1.01),
@@ -292,6 +294,14 @@ test muted-muted-file {the file's muted codes follow the admittance change} -bod
     # code 16: 81.6 MHz, Q 40; mute adds 0.5 uS and 1 uS / (2 pi 80 MHz) = 1.989 fF
     list [expr {$f0 < 81.6e6}] [expr {$q < 40.0}]
 } -result {1 1}
+
+test file-switch-sign {a cell that takes capacitance away from the side it steers to is an error} -body {
+    lassign [sample_parts 32] blocks poles clocked
+    lassign $blocks figures columns
+    dict set figures cell_to_im -1e-6
+    dict set figures cell_away_im -5e-6
+    characterize::format_file tt 0 [list $figures $columns] $poles $clocked
+} -returnCodes error -match glob -result {*adds no capacitance*}
 
 test file-codes {a bank with a code missing is an error} -body {
     lassign [sample_parts 31] blocks poles clocked

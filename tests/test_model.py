@@ -43,7 +43,7 @@ def sources():
 
 def compile_bench(folder, top):
     image = os.path.join(folder, top + ".vvp")
-    files = sources() + [os.path.join(ROOT, "testbench", top + ".sv")]
+    files = sources() + [os.path.join(ROOT, "testbench", name + ".sv") for name in ("stimulus", top)]
     result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image] + files,
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -275,6 +275,40 @@ class PulseResponse(unittest.TestCase):
         response = self.response(swap)
         self.assertGreater(abs(response[0]), 0.1, response)
 
+
+
+class SwitchCharge(unittest.TestCase):
+    """The charge of the DAC switch nodes follows node 1 and raises the aliased third harmonic."""
+
+    @classmethod
+    def setUpClass(cls):
+        import sys
+        sys.path.insert(0, os.path.join(ROOT, "scripts"))
+        import sndr
+        cls.sndr = sndr
+        os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+        cls.folder = tempfile.mkdtemp(prefix="switch_", dir=os.path.join(ROOT, "build"))
+        cls.image = compile_bench(cls.folder, "record_tb")
+
+    def third(self, switch_c):
+        path = os.path.join(self.folder, f"params_{switch_c:g}.txt")
+        with open(PARAMS) as handle:
+            lines = [l for l in handle.read().splitlines() if not l.startswith("dac_switch_c_f")]
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines + [f"dac_switch_c_f {switch_c:g}"]) + "\n")
+        out = os.path.join(self.folder, f"codes_{switch_c:g}.txt")
+        frequency = 513 / (2048 * 3.125e-9)
+        result = subprocess.run(["vvp", "-n", self.image, f"+params={path}", "+code=14",
+                                 f"+amplitude={0.4 * 10 ** (-2 / 20)}", f"+frequency={frequency}",
+                                 "+from=64", "+points=2048", "+release=0", f"+out={out}"],
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        result = self.sndr.spectrum(np.loadtxt(out), 513, 3.125e-9)
+        return result["harmonics"][3]["dbc"]
+
+    def test_switch_charge_raises_the_third(self):
+        # 40 fF a cell against none, at -2 dBFS on the hand-made tt file
+        self.assertGreater(self.third(40e-15) - self.third(0.0), 6.0)
 
 if __name__ == "__main__":
     unittest.main()

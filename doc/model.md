@@ -1,6 +1,6 @@
 # Real-number model
 
-The model is the DIBRA loop in SystemVerilog with real-valued signals, one module a block under model/, for Icarus (`iverilog -g2012`). It runs the calibration logic of rtl/calibration.sv from reset to done in about 6 s and an 8192-point SNDR record in about 5 s, which a transistor run cannot. Every block takes its numbers from one parameter file, written at each corner and mismatch sample by the block characterization, so the model carries the resonator's pole and signed Q at every bank code, the DAC units, the comparator thresholds with their offsets and the loop delay as the transistors have them. It has no thermal noise.
+The model is the DIBRA loop in SystemVerilog with real-valued signals, one module a block under model/, for Icarus (`iverilog -g2012`). It runs the calibration logic of rtl/calibration.sv from reset to done in about 6 s and an 8192-point SNDR record in about 5 s, which a transistor run cannot. Every block takes its numbers from one parameter file, written at each corner and mismatch sample by the block characterization, so the model carries the resonator's pole and signed Q at every bank code, the DAC units, the comparator thresholds with their offsets and the loop delay as the transistors have them. It has no thermal noise. It does carry the charge on the DAC switch nodes, which follow node 1 and move at every change of a main cell's bit, because the transistor spectra showed that as the main distortion of the loop.
 
 ## Top level
 
@@ -39,10 +39,10 @@ Voltages are differential (p minus n) and currents are differential currents int
 |---|---|
 | transconductor | i_in = (gm_in_s vin + r_in(vin)) g_mute, with g_mute = 10^(-mute_rejection_db/20) while mute is high and 1 otherwise |
 | transfer_residual | r(v) = T(v) - T'(0) v, the large-signal transfer table minus its small-signal slope, resampled at 1 mV and held at its end currents beyond the sweep |
-| resonator | C dv1/dt = ota2_gm_s v2 - G v1 + i_in + i_dac + r_ota2(v2), and C dv2/dt = ota1_gm_s v1 - G v2 + r_ota1(v1) |
+| resonator | C dv1/dt = ota2_gm_s v2 - G v1 + i_in + i_dac + r_ota2(v2), and C dv2/dt = ota1_gm_s v1 - G v2 + r_ota1(v1); while mute is high, the pole and G of the muted codes |
 | sum_amp | ds/dt = 2 pi sum_pole_hz (sum_k1 v1 + sum_k2 v2 + v_direct + v_tone - s) |
 | comparator | bit k = 1 when s > comparator_threshold_v[k] at the rising edge |
-| dac | i_dac = sum of ±dac_unit_a[k], v_direct = sum of ±direct_unit_v[k], v_tone = sum of ±tone_unit_v[j] while tone_en is high, + for a bit of 1 |
+| dac | i_dac = sum of ±dac_unit_a[k], v_direct = sum of ±direct_unit_v[k], v_tone = sum of ±tone_unit_v[j] while tone_en is high, + for a bit of 1; each change of a main cell's bit moves -dac_switch_c_f v1 of charge into node 1 within the step of the switch |
 
 The node capacitance of code K is C = sqrt(|ota1_gm_s ota2_gm_s|) / (2 pi f0(K)), and the loss G/C = a = 2 pi f0 / (2 Q) is split equally on both nodes. With x = (v1, v2) the resonator is dx/dt = A x + B u with
 
@@ -78,6 +78,8 @@ One entry a line, a name followed by its values, blanks between them, SI units a
 | dac_unit_a | 3 | main DAC units into node 1, signed |
 | direct_unit_v | 3 | direct cells at the summing output, settled, signed |
 | tone_unit_v | 2 | tone cells at the summing output while tone_en is high |
+| dac_switch_c_f | 1 | capacitance that a main cell's switch node adds to the node-1 side it steers to |
+| muted_code | K f0_hz q | pole and signed Q of code K with the transconductor muted, at least two codes in rising order; the model interpolates the mute's change of the pole and of 1/Q between them |
 | comparator_threshold_v | 3 | switching level of each comparator, offset included |
 | loop_delay_s | 1 | from the falling edge to the middle of the DAC step |
 
