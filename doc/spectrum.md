@@ -14,3 +14,17 @@ A run costs 70 to 120 CPU-minutes and is kept out of CI. Every run appends one r
 | 2026-12-20 | 4916bd9 | ss_hot | -2 | 3 | 45.09 | 47.78 | -48.33 | -50.16 | -2.527 | 3.0195 | ran |
 | 2026-12-20 | 4916bd9 | tt | -2 | 14 | 47.56 | 61 | -48.8 | -53.95 | -2.08 | 4.0535 | ran |
 | 2026-12-20 | 4916bd9 | tt | -6 | 14 | 48.7 | 53.47 | -51.16 | -53.96 | -6.051 | 4.0501 | ran |
+
+## The model beside the transistors
+
+The real-number model was run on the same stimulus as the four transistor records of commit 4916bd9 above: a tone at bin 513 of 2048, 2048 codes after 64 cycles, mute and tones released at cycle 32, at the codes of those runs (14 at tt, 3 at ss_hot). Its parameters come from the model bench's characterization of commit 7cbf96e (`signoff sim signoff/dibra.toml model --corner tt` and `--corner ss_hot`, 2026-12-20), and the records were run in Icarus with model::record and read by scripts/sndr.py. Note that the transistor records predate the present mute, which adds its switches to the transconductor, so the two circuits are not exactly the same.
+
+| Corner | Level (dBFS) | SNDR, transistors (dB) | SNDR, model (dB) | 3rd, transistors (dBc) | 3rd, model (dBc) | 5th, transistors (dBc) | 5th, model (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | -6 | 48.70 | 52.06 | -51.16 | -52.96 | -53.96 | -60.43 |
+| tt | -2 | 47.56 | 57.27 | -48.80 | -62.60 | -53.95 | -61.33 |
+| ss_hot | -6 | 41.00 | 50.86 | -45.09 | -55.14 | -46.70 | -54.94 |
+| ss_hot | -2 | 45.09 | 50.77 | -48.33 | -57.78 | -50.16 | -53.42 |
+
+Before the model carried the charge of the DAC switch nodes, the same runs read 55.47, 60.37, 55.50 and 51.15 dB, with the third harmonic at -60.3, -67.4, -65.2 and -59.8 dBc. Carrying it brought the model within 3.4 dB at tt and -6 dBFS, but it still reads 5.7 to 9.9 dB above the transistors in the other three cases, so a mechanism is still missing. The candidates we have not modelled are the DAC's output conductance at the bottom of the node-1 swing (1.28 uS at ss_hot against 0.5 uS), the voltage dependence of the switch-node capacitance, and the raised floor of the ss_hot record at -6 dBFS (SNR without harmonics 41.7 dB against 53.2 dB on the model). This stands in the pending list as model_distortion_gap.
+
