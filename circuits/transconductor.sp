@@ -66,16 +66,14 @@ xmpcn outp vpc fn vdd sg13_lv_pmos w=40u l=0.5u ng=10 m=1
 * sees the same output conductance muted or not. A crossed copy of each output cascode did the
 * same split at the outputs, but joined outp to outn through two cascodes and took the
 * resonator's Q down to 8 at ss_hot while muted.
-* The fixed half passes an on and an off copy of the same switches, because the switch and
-* its node make a pole that delayed the steered half alone and left 29 dB of rejection at tt.
+* The fixed half passes an always-on copy of the same switch, because the switch and its
+* node make a pole that delayed the steered half alone and left 29 dB of rejection at tt.
 xsph fp mute hp vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ home while mute is low, wide enough that the half keeps its drain headroom at ss_hot
 xspx fn muteb hp vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ across while muted
 xsnh fn mute hn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
 xsnx fp muteb hn vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
 xspa fp vss ap vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ always on, the steered half's delay
-xspo fn vdd ap vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 $ always off, its capacitance
 xsna fn vss an vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
-xsno fp vdd an vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
 xmib muteb mute vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ mute inverter
 xmin muteb mute vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 

@@ -25,7 +25,7 @@ First review
      - The search kept a bank bit when P75 < P85. A set bit adds capacitance and lowers f0, so typical ran from code 15 to 31 (notch 19% low) and ff_cold to code 0.
      - serious
      - Keep a bit while P75 > P85, that is while the notch is still above 80 MHz. The bit polarity is part of the cap_bank description.
-     - Not built yet: the logic bench with resonators whose right codes are 0, 13 and 31, and notch_after_pct of the model bench at every corner. Listed as pending (calibration_logic, model).
+     - rtl_bench (resonators whose right codes are 0, 13, 13.5 and 31) and the planted fault keep_bit_on_low, which it fails; model.notch_after_pct at every corner in the sign-off run of commit 22f0627 (README results). The notch row is still missed at ff_cold and stands in the pending list.
    * - 2
      - At a fixed code f0 moves by +24.7% at ff_cold and -19% at ss_hot. A bank ratio of 1.6 centred at code 15 reaches only +24%, and code + 1 from 31 wrapped to 0.
      - serious
@@ -60,17 +60,17 @@ First review
      - The first correlation started 0.4 us after reset, inside the 2 us start-up window.
      - minor
      - The search waits 640 cycles after reset.
-     - Not built yet: logic bench and the model's settle_us. Listed as pending (calibration_logic).
+     - model.settle_us (33.74 us at every corner) and rtl_bench, in the sign-off run of commit 22f0627 (README results).
    * - 9
      - Two different figures were given for when dout is valid.
      - minor
      - dout valid at most 2.5 ns after the rising edge, which is also the flow's input delay.
-     - The modulator bench reads dout one period after each rising edge. Flow setup slack is not built yet (logic_flow).
+     - The modulator bench reads dout one period after each rising edge; the flow's setup slack with dout's 2.5 ns input delay (flow bench).
    * - 10
      - Table read, product and 16-bit add did not fit one cycle on slow cells.
      - minor
      - Table output and product registered, P formed serially during the wait.
-     - Not built yet: flow setup slack (logic_flow).
+     - flow.setup_slack_ns and flow.hold_slack_ns at the slow and fast corners with a 5% derate, in the sign-off run of commit 22f0627 (README results).
    * - 11
      - Q rested on an unbounded cancellation of OTA lag against output-conductance lead, and the switch resistance varies 2.2 times over temperature.
      - minor
@@ -80,7 +80,7 @@ First review
      - k2 was given in units of the node-2 sample, which gives 1.39 and a residual first-sample response.
      - minor
      - k2 = -(Delta/2)/x2[2] = -1.25 with x2[2] = 60 mV.
-     - sum_amp gains set as resistor ratios; modulator bench at every corner. The model will characterise the gains.
+     - sum_amp gains set as resistor ratios; modulator bench at every corner; the characterization reads k1, k2 and the pole at every corner and sample (model bench).
 
 Second review
 -------------
@@ -97,18 +97,18 @@ Second review
    * - 1
      - A station at 85 MHz and -20 dBFS during start-up outweighs the test tones, so the search drops bits it should keep and ends 7% high. The only calibration input tested is 80 MHz, which the correlation rejects exactly.
      - serious
-     - Not built yet. The calibration logic must short the transconductor input until done, and its bench must run with inputs at 85 MHz and at a non-coherent in-channel frequency.
-     - Pending (review_input_during_calibration).
+     - The transconductor is muted at its output until done (second reading, D1), and the model bench calibrates with no input, a -20 dBFS station at 85 MHz and a -20 dBFS tone at 80.37 MHz, through the mute rejection characterised on transistors.
+     - model.notch_after_pct (worst of the three cases) at every corner and five samples, in the sign-off run of commit 22f0627 (README results); mute_rejection row.
    * - 2
      - A forward-Euler update of the resonator at T/32 lowers 1/Q by 0.049, so a Q of 50 runs as -34 and the SNDR row hardly sees a poor resonator.
      - serious
-     - Not built yet. The model advances both resonator states by the exact matrix exponential, with a test that its free ringing gives the characterised Q and f0.
-     - Pending (review_model_integration).
+     - The model advances both resonator states by the exact matrix exponential (model/resonator.sv).
+     - tests/test_model.py: free ringing at codes 0 (negative Q), 9, 14 and 31 and with the mute on reads back the characterised f0 and Q; a forward-Euler copy fails it.
    * - 3
      - At exactly 80 MHz every odd harmonic aliases onto the carrier, so DAC distortion counts as signal.
      - serious
-     - Not built yet. The SNDR sweep uses a coherent tone near 80.2 MHz (bin 2053 of 8192), where the aliased third harmonic lands in band.
-     - Pending (review_sweep_tone).
+     - The SNDR sweep uses a coherent tone at bin 2053 of 8192 (80.195 MHz), where the aliased third harmonic lands in band.
+     - model.peak_sndr_db at every corner and five samples, in the sign-off run of commit 22f0627 (README results); scripts/sndr.py and its tests.
    * - 4
      - The bank margin assumed exact 1/(RC) tracking, but the OTA's 1/Gm is a quarter 1/gm, which does not track 1/R over temperature. At ss_hot f0 at code 13 falls to about 0.755 of nominal, and code 0 cannot bring it back.
      - serious
@@ -129,8 +129,8 @@ made. The revised plan was then read once more, working cases by arithmetic.
 Figures below are from schematic runs on 2026-12-20 unless they say
 otherwise: the resonator, DAC, stability and start-up benches through
 ``signoff sim`` at each corner, and the long records of ``make spectrum``
-(doc/spectrum.md). Cases C5, C6, D1 and D2 belong to parts that are not built
-yet and stand in the pending list.
+(doc/spectrum.md). Cases C5, C6, D1 and D2 are covered by the model, the logic and
+the mute, in the sign-off run of commit 22f0627 (README results).
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +164,18 @@ yet and stand in the pending list.
    * - C5
      - The IP exposes only the thermometer code where a 2-bit output is asked for.
      - minor
-     - Not built yet. The calibration logic registers y[1:0] in offset binary on every rising edge.
-     - Pending (calibration_logic).
+     - The calibration logic registers y[1:0] in offset binary on every rising edge.
+     - rtl_bench checks y against dout on every cycle.
    * - C6
      - Codes far above 80 MHz have negative Q, and a search that passes near them is judged right only if the model carries the sign.
      - minor
-     - Not built yet. The model takes the signed Q of every code. The negative-Q codes are now 0 to 8 at tt and 0 to 7 at ff_cold.
-     - Pending (model, budget_resonator_negative_q).
+     - The model takes the signed Q of every code from the characterization, and the free-ringing test reads a negative Q back. The resonator bench prints the count of negative-Q codes at every corner.
+     - model bench at every corner; tests/test_model.py; budget_resonator_negative_q stays pending for the design target.
    * - C7
      - The sum_amp pole is 0.5 to 0.6 GHz and comparator offset sigma is 9.2 mV against 5 mV.
      - minor
-     - Unchanged. The model will characterise both per corner and sample.
-     - Pending (budget_sum_amp_pole, budget_comparator_offset, model).
+     - The model characterises the pole, the gains and each comparator's threshold with its offset at every corner and sample. With them, peak SNDR on the model meets 50 dB at every corner (README results).
+     - model.peak_sndr_db at every corner and five samples; budget_sum_amp_pole and budget_comparator_offset stay pending for the design targets.
    * - C8
      - The modulator bench at ss_cold ran out of its 30 minutes on a busy machine, where tt took 19.3 minutes of ngspice time.
      - serious
@@ -189,8 +189,8 @@ yet and stand in the pending list.
    * - D1
      - A mute across the transconductor gates gives 12.9 dB at 85 MHz where 37 dB is needed, because of the 9.5 pF couplers.
      - serious
-     - The mute acts at the transconductor output. While mute is high, a crossed copy of each output cascode shares its fold node with the original, so each half's current splits equally between the two outputs and the common mode stays as it is. On the schematic the two halves match exactly, and the transconductor bench reads 81.3 dB (ff_hot) to 133.2 dB (ss_cold) at the five corners (signoff sim signoff/dibra.toml transconductor, 2026-12-20). With the kit's mismatch models, copies of the bench's AC part outside CI (seeds 1 to 30 at tt, ss_cold and ff_hot, 2026-12-20) read at least 42.6 dB at tt, 41.4 dB at ss_cold and 44.1 dB at ff_hot, with medians near 54 dB. One ss_cold seed found no operating point.
-     - mute_rejection row (transconductor bench at every corner); pending (review_input_during_calibration) for the calibration bench with a station at 85 MHz.
+     - The mute acts at the transconductor. While mute is high, half of each main device drains into the other side's fold node, so each fold node carries half of each side's current, while the output cascodes, the common mode and the couplers stay as they are. A first form with crossed copies of the output cascodes read 81 to 133 dB on the schematic, but joined the two outputs through two cascodes and took the resonator's Q down to 8 at ss_hot while muted, which pulled the calibration. The form at the drains reads 53 to 57 dB on the schematic (transconductor bench, README results). Mismatch of the two halves limits it in silicon: the first form read at least 41.4 dB over 30 fixed seeds at ss_cold, and the drain form was not run with mismatch.
+     - mute_rejection row (transconductor bench at every corner); model bench calibration with the station at 85 MHz at every corner, in the sign-off run of commit 22f0627 (README results).
    * - D2
      - Releasing a gate mute steps the gates by up to the input peak and overloads the quantizer.
      - serious
@@ -200,7 +200,7 @@ yet and stand in the pending list.
      - Half a bank step of 1.35% leaves no room in the 1.5% notch row.
      - serious
      - A 16 fF unit and a fixed pair of 5 units give steps of 1.28% (ff_cold) to 1.99% at the calibrated codes and 2.27% at ss_hot on the extracted cells, with two spare codes at ss_hot and three at ff_cold. The last two correlations over 2048 cycles come with the logic.
-     - resonator bench step_pct and spare_codes at every corner; pending (budget_bank_step, model).
+     - resonator bench step_pct and spare_codes at every corner; model.notch_after_pct; pending (budget_bank_step, notch_after_calibration at ff_cold).
    * - D4
      - About 1 fF between the OTA's two degeneration source nets would spend the Q margin.
      - serious

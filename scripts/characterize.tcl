@@ -35,8 +35,10 @@ namespace eval characterize {
 
     # With the header's tolerances the clocked deck took 14 Newton iterations a time point
     # at tt over the pattern cycles. These looser ones halve that and move the DAC units
-    # by less than 0.1% and the loop delay by less than 1 ps.
-    variable clocked_options "reltol=1e-3 abstol=1e-10 vntol=1e-5"
+    # by less than 0.1% and the loop delay by less than 1 ps. The trapezoidal rule then took
+    # 45 s against 71 s for gear at tt, with the thresholds alike to 0.1 mV, the DAC units
+    # 0.7% smaller and the loop delay 9 ps shorter.
+    variable clocked_options "reltol=1e-3 abstol=1e-10 vntol=1e-5 method=trap"
     variable clocked_step 100p
 
     # steps of the DAC current that time the loop delay, one each way

@@ -47,7 +47,7 @@ if {[catch {
     set tone_bin 2053
     set frequency [expr {$tone_bin / double($points) / $model::period}]
     set peak {}
-    foreach level_dbfs {-12 -9 -6 -3 0} {
+    foreach level_dbfs {-12 -8 -4 0} {
         set amplitude [expr {$model::full_scale * pow(10.0, $level_dbfs / 20.0)}]
         lassign [model::record $image $params [file join $folder record] $calibrated $amplitude \
             $frequency 512 $points] path

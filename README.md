@@ -142,7 +142,7 @@ In the clocked run each comparator takes its own level about the sum_amp's outpu
 
 The mute acts on node 1 only through the transconductor's output admittance, so the muted poles are the plain ones moved by that change: its conductance adds to 1/Q and its capacitance lowers the pole. A trim deck run muted needs ngspice's transient fallback at every code and took 85 s for five codes at tt. At tt the admittance gives a muted Q of 55.3 at code 16 against 55.4 from a muted trim, and a pole 0.06% above the plain one against 0.35%, because the muted trim also carries the small shift of the operating point.
 
-The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating points, which need ngspice's transient fallback there), 89 s at ss_hot, 74 s at ff_hot and 206 s at ff_cold, where the clocked run needs 23 Newton iterations a time point against 6 at ss_cold and 14 at tt (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20). The cause of the slow convergence is not found yet. On the final form the model bench at tt spent 118 s of ngspice in the characterization, 71 s of it in the clocked run with nine halvings, which are seven now (`signoff sim signoff/dibra.toml model --corner tt`, 2026-12-20).
+The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in the operating points, which need ngspice's transient fallback there), 89 s at ss_hot, 74 s at ff_hot and 206 s at ff_cold, where the clocked run needs 23 Newton iterations a time point against 6 at ss_cold and 14 at tt (one thread each, `signoff sim` of a throwaway command bench that runs only the characterization, 2026-12-20). The cause of the slow convergence is not found yet. On the final form the model bench at tt spent 118 s of ngspice in the characterization, 71 s of it in the clocked run with nine halvings and gear integration. The clocked run now takes seven halvings and the trapezoidal rule, which took 45 s there with the same thresholds, DAC units 0.7% smaller and a loop delay 9 ps shorter (`signoff sim signoff/dibra.toml model --corner tt`, 2026-12-20).
 
 ## Using it
 

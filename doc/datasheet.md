@@ -84,7 +84,16 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Curves
 
-The curves are drawn by doc/plots.py (`make plots`) from the model's long records (`make records`, doc/model-records.md) and the transistor spectra of `make spectrum` (doc/spectrum.md). doc/plots.txt names the run of each.
+The curves are drawn by doc/plots.py (`make plots`) from the model's long records (`make records`, doc/model-records.md) and the transistor spectra of `make spectrum` (doc/spectrum.md). doc/plots.txt names the run of each. The model records were made before the model carried the DAC switch charge, so their SNDR stands a few dB above what the model reads now (doc/spectrum.md).
+
+| Curve | Picture |
+|---|---|
+| Output spectrum at tt and -6 dBFS, model and transistors, 70 to 90 MHz | ![spectrum](spectrum_model_transistors.png) |
+| The same over the whole Nyquist range | ![spectrum, full](spectrum_model_transistors_full.png) |
+| SNDR against input level at every corner and mismatch sample, model | ![SNDR](sndr_vs_level.png) |
+| Notch before and after calibration at every corner and sample, model | ![notch](notch_calibration.png) |
+| Pole frequency against bank code at every corner, characterization of the extracted bank and OTA | ![f0](f0_vs_code.png) |
+| Bank code against time during calibration, model with the logic | ![calibration](calibration_code.png) |
 
 ## Layout
 

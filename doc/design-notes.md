@@ -68,7 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Resonator Q of 8 to 22 while muted.** With mute high, the crossed cascode copies share each fold node with the original cascodes, so the two devices on a fold node act as a pair driven from their drains, and node 1's differential voltage moves the split. The node then sees roughly a cascode's own output conductance instead of the cascoded one. The trim deck with mute high read Q of 21.8 at tt (107.0 with mute low, code 13), 14.8 at ff_cold (31.1, code 27), 9.2 at ff_hot (42.8, code 17) and 8.4 at ss_hot (64.6, code 3), and the pole 0.13% (tt) to 0.31% (ss_hot) higher than with mute low (copies of the trim deck outside CI, 2026-12-20). The calibration therefore runs on a lower Q than the loop after it, and the notch left after the release lies up to 0.31% below the one the calibration found. The model then calibrated at ss_hot on code 3 (-2.03%) where the same file with the muted poles set to the plain ones calibrated on code 2 (`signoff sim signoff/dibra.toml model --corner ss_hot`, then the logic on both files in Icarus, 2026-12-20, commit b05e345).
 
-**Mute moved to the main pair's drains.** Each main device is now two halves with their own drains. One half always drains into its own fold node, the other into its own fold node while mute is low and into the other side's while mute is high, through PMOS switches, so each fold node then carries half of each side's current. The output cascodes and sinks are untouched, so node 1 no longer sees two cascodes in series between outp and outn. The first cut switched only the steered half, and the pole of its switch and drain node delayed that half alone, which left 28.9 dB of rejection at tt. The fixed half now passes an on and an off copy of the same switches, and the rejection reads 54.7 dB at tt and 53.0 dB at ss_hot with the final 12 um switches, and 53.0 dB at ss_cold and 56.8 dB at ff_cold with the 4 um switches below (transconductor bench, schematic, 2026-12-20). The auxiliary pair's linear part would pass the input while muted, so its tail opens with the mute. With 4 um switches the steered half lost drain headroom at ss_hot, and IM3 there fell to -52.0 dBc. The switches are 12 um now, and IM3 reads -66.9 dBc at ss_hot and -72.0 dBc at tt (-75.8 dBc at tt with the crossed copies). The muted resonator at ss_hot now reads Q of 16.0 at code 16 against 19.1 with mute low, and the pole 0.2% higher (the model bench's characterization, 2026-12-20), against Q of 8.4 with the crossed copies. The characterization reads five codes muted, and the model calibrates on them.
+**Mute moved to the main pair's drains.** Each main device is now two halves with their own drains. One half always drains into its own fold node, the other into its own fold node while mute is low and into the other side's while mute is high, through PMOS switches, so each fold node then carries half of each side's current. The output cascodes and sinks are untouched, so node 1 no longer sees two cascodes in series between outp and outn. The first cut switched only the steered half, and the pole of its switch and drain node delayed that half alone, which left 28.9 dB of rejection at tt. The fixed half then passed an on and an off copy of the same switches, and the rejection read 54.7 dB at tt. With those off copies, though, the whole modulator's operating point at ss_cold failed (gmin and source stepping, then the transient fallback with 'timestep too small' at node ibias, in the sign-off run of commit 22f0627), while an operating-point copy of the same deck without them converged by gmin stepping in 13 s. The fixed half now passes only the always-on copy, and the rejection reads 52.4 dB at tt and 49.7 dB at ss_cold (transconductor bench, schematic, 2026-12-20). Note that this operating point sits on an edge, as the entry on the ss_cold operating point above says, and small changes tip it. The auxiliary pair's linear part would pass the input while muted, so its tail opens with the mute. With 4 um switches the steered half lost drain headroom at ss_hot, and IM3 there fell to -52.0 dBc. The switches are 12 um now, and IM3 reads -66.9 dBc at ss_hot and -72.0 dBc at tt (-75.8 dBc at tt with the crossed copies). The muted resonator at ss_hot now reads Q of 16.0 at code 16 against 19.1 with mute low, and the pole 0.2% higher (the model bench's characterization, 2026-12-20), against Q of 8.4 with the crossed copies. The characterization reads five codes muted, and the model calibrates on them.
 
 ## Resonator and OTA
 
