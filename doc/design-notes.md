@@ -276,7 +276,7 @@ The chips add 11 flip-flops (the LFSR and a register for each tone sign), and sy
 
 The logic bench's synthetic resonators, built from the design values, did not make the first logic miss by more than a step at any pole position we tried, on codes and between them from 0 to 31, also with the characterized tt file's non-bank values, so the bench has no resonator that only the chipped tones calibrate. It checks the chips on the tone outputs instead, which the first logic fails.
 
-**Balance point off the pole (third attempt).** With the muted resonator in the model, the loop delay timed from the comparators' clock and the mute moved to the main pair's drains, the model bench (`signoff sim signoff/dibra.toml model --corner C --samples 0`, 2026-12-20, commits 8b5b8fe to bf35621) ends on code 14 at tt (+0.24%), 11 at ss_cold (-0.86%) and 3 at ss_hot (-0.68%) in all three cases. At ff_cold it ends on code 28 (-0.52%) without input but on code 29 (-1.81%) with the station and with the in-channel tone, so the notch row is missed there. Both inputs reach the loop 53 dB down and move it only as a small perturbation, so the search there sits close to a tie between codes 28 and 29, which puts the balance of P75 and P85 near -1.2% instead of at the pole. At ss_hot the quiet run's choice of code 3 over code 2 puts it above +0.5%. The ideal loop's noise transfer 1 + z^-2 is symmetric about its zero, so equal powers at 75 and 85 MHz mean a notch at 80 MHz, but the characterized loop has a summing pole near 470 MHz, k2 off by several percent and an excess delay of about 0.23 ns, which give the noise transfer poles away from the origin and tilt it. The tilt changes over the corners, so no fixed correction in the logic takes it out. Half a bank step (0.64% at ff_cold, 1.14% at ss_hot) comes on top. This stays open in the pending list, with the three attempts of this section (the plain table, the chipped tones, and this one).
+**Balance point off the pole (third attempt).** With the muted resonator in the model, the loop delay timed from the comparators' clock, the mute moved to the main pair's drains and the DAC switch charge in the model, the model bench (`signoff sim signoff/dibra.toml model --corner C`, 2026-12-20, commit 55dee11) ends within the notch row at tt (+0.27%), ss_cold (-0.83%), ss_hot (-0.62%) and ff_cold (+0.79%), and at five mismatch samples at tt (-0.65% to +1.00%), but at ff_hot on code 18 (-2.10%) without input and with the in-channel tone, and on code 17 with the station. At ff_hot the first trial, at code 16 (+0.84%), decides either way from run to run: on the parameters of an earlier run, the quiet calibration dropped bit 4 there and ended on 16, and the in-channel one kept it and ended on 18. The 1024-cycle correlations therefore scatter by more than the 0.18% that the plan assumed, and at ff_cold an earlier run put the balance of P75 and P85 near -1.2% instead of at the pole. The ideal loop's noise transfer 1 + z^-2 is symmetric about its zero, so equal powers at 75 and 85 MHz mean a notch at 80 MHz, but the characterized loop has a summing pole near 470 MHz, k2 off by several percent and an excess delay of about 0.23 ns, which give the noise transfer poles away from the origin and tilt it. The tilt changes over the corners, so no fixed correction in the logic takes it out. Half a bank step (0.64% at ff_cold, 1.14% at ss_hot) comes on top. The missed calibration also costs SNDR, 48.1 dB at ff_hot against 51.3 to 54.6 dB elsewhere. Both rows stay open in the pending list, with the three attempts of this section (the plain table, the chipped tones, and this one).
 
 ## Characterization
 
