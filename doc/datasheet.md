@@ -80,7 +80,7 @@ The output y follows dout from the first cycle after reset. It carries the tones
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal noise is an estimate from .noise of the front end with the DAC held, integrated over 79 to 81 MHz and referred to the input (doc/noise.md, `make noise`). On commit ee4b377 (the first form of the mute, the bank and OTA extracted) it reads 48.6 uV rms at tt and up to 184 uV rms at ff_cold, which bounds the SNR at full scale to 75.3 dB at tt and 63.8 dB at ff_cold. The mute has changed since, and the estimate was not repeated on the present circuit. The SNDR figures of the model carry no thermal noise, so they stand above what silicon would show where the noise bound is close to them.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal noise is an estimate from .noise of the front end with the DAC held, integrated over 79 to 81 MHz and referred to the input (doc/noise.md, `make noise`). On commit 17e1696 (the present circuit, the bank and OTA extracted) it reads 68.9 uV rms at tt and up to 194 uV rms at ff_cold, which bounds the SNR at full scale to 72.3 dB at tt and 63.3 dB at ff_cold. The SNDR figures of the model carry no thermal noise, so they stand above what silicon would show where the noise bound is close to them.
 
 ## Curves
 

@@ -23,3 +23,13 @@ The SNR bound sets the full-scale sine (0.4 V differential peak) against this no
 | ss_hot | 2 | 80.523 | 70.91 |
 | ff_cold | 27 | 183.738 | 63.75 |
 | ff_hot | 16 | 148.743 | 65.58 |
+
+## 2026-12-20, commit 17e1696
+
+| Corner | Code | Input noise, 79 to 81 MHz (uV rms) | SNR bound at 0 dBFS (dB) |
+|---|---|---|---|
+| tt | 14 | 68.878 | 72.27 |
+| ss_cold | 11 | 172.434 | 64.30 |
+| ss_hot | 3 | 123.336 | 67.21 |
+| ff_cold | 28 | 193.606 | 63.29 |
+| ff_hot | 17 | 157.842 | 65.07 |
