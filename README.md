@@ -38,37 +38,45 @@ The resonator's two leaf cells are drawn in Magic Tcl from the kit's device gene
 
 ## Results
 
-Every figure below is from transistors, made by `signoff run` inside `.ci/run` on a clean clone with an empty HOME on 2026-12-20 (commit 1cb2d0f). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every bench, and every other block from its schematic with junction areas and estimated wire loads. The model and the calibration logic are not built yet, so no figure comes from the model.
+Every figure below comes from `signoff run` inside `.ci/run` on a clean clone with an empty HOME on 2026-12-20 (commit 8712191). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every transistor bench, and every other block from its schematic with junction areas and estimated wire loads. The model's figures come from the real-number model with the parameters that its bench characterized from those netlists at the same corner or sample. doc/datasheet.md has every row at every corner.
 
 | Row | Limit | Worst | Corner of the worst | Range over the runs | Source | Status |
 |---|---|---|---|---|---|---|
-| Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.05 dB | tt | | extracted bank and OTA | met |
-| Tone amplitude at every corner | within 1.5 dB | -0.74 dB | ff_hot | -0.74 to +0.03 dB | extracted bank and OTA | met |
-| Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.38 dB | tt sample 1 | -0.38 to +0.17 dB | extracted bank and OTA | met |
+| Notch after calibration, worst of no input, a -20 dBFS station at 85 MHz and a -20 dBFS in-channel tone | within 1.5% | -2.10% | ff_hot | -2.10% to +0.79% | model with the logic | missed at ff_hot, open |
+| Calibration settled after reset | at most 40 us | 33.74 us | every corner | | model with the logic | met |
+| Peak in-band SNDR after calibration, -12 to 0 dBFS at 80.2 MHz | at least 50 dB | 48.08 dB | ff_hot | 48.08 to 54.58 dB | model | missed at ff_hot, open |
+| Peak in-band SNDR, five fixed-seed mismatch samples | at least 50 dB | 51.18 dB | tt sample 5 | 51.18 to 53.99 dB | model | met |
+| Model against transistors, tone amplitude | within 1 dB | -0.40 dB | ff_hot | -0.40 to +0.13 dB | model and extracted bank and OTA | met |
+| Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.19 dB | tt | | extracted bank and OTA | met |
+| Tone amplitude at every corner | within 1.5 dB | -0.80 dB | ff_hot | -0.80 to -0.08 dB | extracted bank and OTA | met |
+| Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.45 dB | tt sample 1 | -0.45 to -0.07 dB | extracted bank and OTA | met |
 | Analog power after calibration, tones off | at most 5 mW | 4.05 mW | tt | | extracted bank and OTA | met |
-| Resonator Q at the codes that bracket 80 MHz, with every block on the nodes | at least 25 | 30.1 | ff_cold | 30.1 to 76.5 | extracted bank and OTA | met |
-| Input transconductor IM3, 79 and 81 MHz at -12 dBFS each | at most -42 dBc | -74.1 dBc | ss_cold | -82.0 to -74.1 dBc | schematic | met (stretch -50 dBc met) |
+| Resonator Q at the codes that bracket 80 MHz, with every block on the nodes | at least 25 | 29.8 | ff_cold | 29.8 to 73.2 | extracted bank and OTA | met |
+| Input transconductor IM3, 79 and 81 MHz at -12 dBFS each | at most -42 dBc | -67.3 dBc | ss_hot | -76.9 to -67.3 dBc | schematic | met (stretch -50 dBc met) |
+| Mute rejection at 85 MHz (the project's row) | at least 37 dB | 48.8 dB | ss_hot | 48.8 to 55.3 dB | schematic | met |
 | Comparator decision at 5 mV overdrive | at most 0.7 ns | 0.516 ns | ss_hot | 0.263 to 0.516 ns | schematic | met |
-| CMFB phase margin, worst loop, with the transconductor, sum_amp and DAC on the nodes | at least 45 degrees | 63.1 degrees | ss_cold | 63.1 to 72.4 degrees | extracted bank and OTA | met |
-| Start-up, supply ramp to every common-mode node within 20 mV | at most 2 us | 1.21 us | ss_cold | 0.19 to 1.21 us | extracted bank and OTA | met |
+| CMFB phase margin, worst loop, with the transconductor, sum_amp and DAC on the nodes | at least 45 degrees | 63.2 degrees | ss_cold | 63.2 to 72.4 degrees | extracted bank and OTA | met |
+| Start-up, supply ramp to every common-mode node within 20 mV | at most 2 us | 1.21 us | ss_hot | 0.18 to 1.21 us | extracted bank and OTA | met |
+| Logic bench failures and checks | 0 failures | 0 of 197440 checks | | | logic and model, Icarus | met |
+| Reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
+| Flow setup and hold slack, slow and fast corners with a 5% derate | at least 0 | 0.114 ns setup, 0.121 ns hold | slow, fast | | routed logic | met |
+| Flow route and DRC violations | 0 | 0 | | | routed logic | met |
 | DAC output conductance at node 1 over the node swing (the project's row) | at most 0.5 uS | 1.39 uS | ff_hot | 0.31 to 1.39 uS | schematic | missed at tt, ss_hot, ff_cold and ff_hot, open |
-| Bank C31/C0 alone (the project's row, signoff/resonator.toml) | at least 1.9 | 2.17 | ff_hot | 2.17 to 2.37 | extracted | met |
-| OTA Gm and lag at 80 MHz alone (the project's rows) | 290 to 418 uS, 2.2 to 4.3 degrees | 293 uS, 4.15 degrees | ss_hot | 293 to 402 uS, 2.38 to 4.15 degrees | extracted | met |
-| DRC and LVS of the bank and the OTA (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS |
-| Notch after calibration, calibration time, peak SNDR, model agreement | | | | | | open, model and logic not built |
-| Logic bench, reset test, flow slack and violations | | | | | | open, logic not built |
+| DRC and LVS of the bank and the OTA, and their own rows (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS |
 
-The bank code of each transistor run comes from an AC trim of the resonator with the transconductor, sum_amp and DAC on its nodes, at the same corner: 14 at tt, 11 at ss_cold, 3 at ss_hot, 28 at ff_cold and 17 at ff_hot. The frequency step at those codes is 1.28% (ff_cold) to 2.27% (ss_hot), with two spare codes at ss_hot and three at ff_cold. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
+The planted faults (a slipped degeneration resistor, a DAC unit drawn with the bias reference's fingers, the search keeping a bit on the wrong comparison, and one bit's gate wired to its neighbour in the bank layout) each fail their row in the same run. The bank codes that the model's calibration finds and the transistor runs use are 14 at tt, 11 at ss_cold, 3 at ss_hot, 27 at ff_cold and 18 at ff_hot. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
 
-The long transistor records of `make spectrum` (doc/spectrum.md) on this circuit read an in-band SNDR of 48.7 dB at -6 dBFS and 47.6 dB at -2 dBFS at tt, and 41.0 dB and 45.1 dB at ss_hot, limited by the aliased third harmonic (-51.2 to -45.1 dBc) and at ss_hot also by noise. The main cause is the charge on the DAC switch nodes, which follow node 1 and move with every bit change. Three recorded attempts (doc/design-notes.md) have not reached the 50 dB target, which stays open.
+The long transistor records of `make spectrum` (doc/spectrum.md, commit 4916bd9) read an in-band SNDR of 48.7 dB at -6 dBFS and 47.6 dB at -2 dBFS at tt, and 41.0 dB and 45.1 dB at ss_hot, limited by the aliased third harmonic (-51.2 to -45.1 dBc) and at ss_hot also by noise. The model carries the main cause, the charge on the DAC switch nodes, but still reads 3.4 to 9.9 dB more than those records, so the model's SNDR rows stand above what the transistors show, and the gap stays open.
 
 ## Open items
 
 Every item still open stands in signoff/pending with its best figure, and doc/design-notes.md keeps the failures met on the way. The main ones:
 
-- The DC operating point at ss_cold converges only through ngspice's transient fallback, which the trim then uses from its second code on.
-- Design targets still missed: loop distortion, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
-- At the crossed corners (doc/crossed-corners.md, `make crossed` on 2026-12-20 with the extracted bank and OTA) the resonator misses Q of 25 at five of eight corners, from -83.1 at ss_hv_hot to 24.2 at ff_lv_cold. The spread of the net lead over these corners is wider than any bank resistor can serve, and doc/design-notes.md gives the causes and the mends proposed.
+- The calibration misses the notch row at ff_hot (-2.10%), and with it the SNDR row (48.1 dB). The balance of the two test tones lies off the resonator pole by up to about 1% over the corners, and the search's 1024-cycle trials scatter more than the plan assumed.
+- The model reads more SNDR than the transistor spectra, and the mechanism still missing is not found.
+- Design targets still missed: loop distortion on transistors, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
+- The DC operating point at ss_cold sits on an edge: small changes of the circuit tip it between gmin stepping and ngspice's transient fallback.
+- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at five of eight corners.
 
 ## Benches
 
@@ -164,7 +172,7 @@ The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in 
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone took 18.8 minutes on 8 cores here, and its record summed to 130 minutes within the 190 CPU-minute budget, 105 of them in the eight whole-modulator runs (the slowest 14.3 minutes at ss_cold, against the bench's 60-minute time-out). A second whole run on commit ea1a3fb, which changed only documents, tests and a comment in the modulator deck, took 20.1 minutes and recorded 140 minutes (slowest modulator run 15.1 minutes), with the same verdicts. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone (commit 8712191) took 24.1 minutes on 8 cores here, and its record summed to 147 minutes within the 190 CPU-minute budget: 94 of them in the eight whole-modulator runs with their characterization (the slowest 13.0 minutes at ss_cold, against the bench's 60-minute time-out), 24 in the ten model runs, 10 in the transconductor bench with its fault and 7.5 in the flow. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
