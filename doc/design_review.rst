@@ -209,5 +209,5 @@ the mute, in the sign-off run of commit 8712191 (README results).
    * - D5
      - The plan's CPU table overran its own ceiling.
      - moderate
-     - Faults stay on short benches and CI records its own CPU time. The trim finds its code by binary search, the bank and OTA extractions are solved with KLU, and the whole-modulator transient runs with a 100 ps step ceiling. The sign-off run of 2026-12-20 on the extracted cells recorded 130 minutes of single-threaded ngspice time on 8 cores, within the 190-minute budget, and took 18.8 minutes.
+     - Faults stay on short benches and CI records its own CPU time. The trim finds its code by binary search, the bank and OTA extractions are solved with KLU, and the whole-modulator transient runs with a 100 ps step ceiling. With the model, its characterization in every model and modulator run, the logic's benches and the flow, the sign-off run of commit 8712191 recorded 147 CPU-minutes on 8 cores, within the 190-minute budget, and took 24.1 minutes. The faults rerun only typical-only copies of their rows, and the whole-modulator transient runs on the trapezoidal rule.
      - CI's CPU record (make cpu).
