@@ -4,6 +4,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 ## Whole modulator
 
+**CI over its CPU budget with the model.** With the characterization in every model and modulator run, the sign-off run of commit 22f0627 recorded 186 CPU-minutes before its faults and without its ss_cold modulator run, which stopped on the operating point (entry on the mute below), so the whole run would have passed 190. The resonator bench now reads every code in one deck instead of seven runs, the characterization's clocked deck and the whole-modulator transient run on the trapezoidal rule, the SNDR sweep takes four levels, and the planted DAC fault reruns a typical-only copy of the SNDR row. On four corners the trapezoidal transient took 600 to 630 s against 860 to 910 s for gear (copies outside CI, 2026-12-20), and the tone rows still hold. The sign-off run of commit 8712191 recorded 147 CPU-minutes.
+
 **Bank trimmed 8% off in the loop.** The first modulator run at tt took its code (14) from an AC trim of the resonator alone, with estimated loads on the nodes. Run with the real transconductor, sum_amp and DAC on the nodes, code 14 put the pole at 73.2 MHz. The loop then locked into a plain +1, +1, -1, -1 pattern with no code of magnitude 3, and the tone read -0.53 dB against the ideal STF. The AC trim now carries every block that hangs on the two nodes, and the same run at code 10 read -0.17 dB.
 
 **Trim with a DAC cell half on.** With the clock held, the middle comparator sits exactly balanced in the operating point, because its input and threshold are both zero. One DAC cell was then half on, with its cascode pressed into triode, and the trim read Q = 17 where the running loop sees about 40. The trim holds the DAC at code +1 through the flip-flops' 5.4 kohm load at CML levels instead.
