@@ -2,7 +2,7 @@
 
 `make spectrum CORNER=tt LEVEL=-6` runs the whole modulator on transistors at the bank code of the AC trim, with a tone at bin 513 of 2048 (80.156 MHz) for 2048 cycles after 64 cycles of settling. The output code is read one period after each rising edge and goes through a Hann window. The third harmonic aliases into the band at 79.53 MHz and the fifth at 80.78 MHz, so both count as distortion. The in-band SNDR takes every bin from 79 to 81 MHz. The SNR without harmonics takes the same band less the harmonics' bins, with those bins filled at the mean of the rest. With 2048 points the band holds only 13 bins, of which four are left for that estimate, so the SNR figure scatters by several dB from run to run while the SNDR and the harmonic levels do not.
 
-A run costs 70 to 120 CPU-minutes and is kept out of CI. Every run appends one row to the table below through scripts/spectrum_record.tcl, failures too. The commit is the one checked out when the run started. The two runs on commit 836f47c were stopped before they finished, to keep the final sign-off run of that day off a loaded machine, so they gave no result. Up to commit 836f47c every block was its schematic with junction areas and estimated wire loads. From commit 4916bd9 on, the bank and the OTA are their extracted layouts (Magic, capacitance only), and a run takes 90 to 100 minutes of one core. The five runs of commit be616d4 were made on the redesign with the DAC on ota2's fold nodes (design notes, DAC on the fold nodes, not yet in the circuit), which is not in circuits/. Two were stopped after about 70 minutes and the other three after about 80, before any finished, to free the machine for the sign-off runs, so they gave no result.
+A run costs 70 to 120 CPU-minutes and is kept out of CI. Every run appends one row to the table below through scripts/spectrum_record.tcl, failures too. The commit is the one checked out when the run started. The two runs on commit 836f47c were stopped before they finished, to keep the final sign-off run of that day off a loaded machine, so they gave no result. Up to commit 836f47c every block was its schematic with junction areas and estimated wire loads. From commit 4916bd9 on, the bank and the OTA are their extracted layouts (Magic, capacitance only), and a run takes 90 to 100 minutes of one core. The five runs of commit be616d4 were made on the redesign with the DAC on ota2's fold nodes (design notes, DAC on the fold nodes, not yet in the circuit), which is not in circuits/. Two were stopped after about 60 minutes and the other three after about 72, before any finished, to free the machine for the sign-off runs, so they gave no result.
 
 | Date | Commit | Corner | Level (dBFS) | Code | SNDR (dB) | SNR without harmonics (dB) | 3rd (dBc) | 5th (dBc) | Signal (dBFS) | Power (mW) | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
