@@ -218,7 +218,7 @@ This section records a redesign that was simulated but does not stand in circuit
 
 **Figures of the redesign.** Q at the bracketing codes read 162 (tt), 40.9 (ss_cold), 67.5 (ss_hot), 33.3 (ff_cold) and 45.8 (ff_hot), with two spare codes at either end and a step of 2.16% at ss_hot. The drawn OTA read 296 to 410 uS and 2.26 to 4.10 degrees, and `signoff run signoff/resonator.toml` passed on it. A main cell changed node 1's capacitance by -0.55 to -0.91 fF against the 8.5 fF (tt) and 20.8 fF (ff_hot) of the cells on node 1. The model read a peak SNDR of 56.7 dB (tt), 54.5 dB (ss_cold), 54.6 dB (ss_hot) and 54.4 dB (ff_hot), and a notch within -0.11% to +1.15% after calibration. The nodes bench put the DAC's share of node 1's conductance at 0.52 to 1.12 uS, against 0.5 uS, because ota2's cascode conducts differently with 3 Iu less in it. ota2's least cascode current over the sweeps was 74 uA (ss_hot) to 117 uA, and each OTA's output conductance 10 to 36 uS a side, highest at the hot corners.
 
-**Why it is not in the circuit.** Three things failed in the sign-off run of the redesign. The whole modulator found no operating point at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed with 'timestep too small' at node ibias. The old transconductor in its place, a DAC with the first 1 um switches, tone_en low at the start, gear integration, more gmin and source steps and a nodeset from the resonator's operating point did not converge either, within the time tried. An operating-point copy of the same deck fails at ss_cold with the circuit of the README's run too when every cell is its schematic, so the redesign has tipped the known edge of this operating point (pending, budget_ss_cold_operating_point) rather than broken one device, and the whole modulator needs a start that does not rest on it. The characterization's clocked run took 1220 s at ff_hot against 30 to 100 s at the other corners (218136 Newton iterations for 6427 time points), so the model bench at ff_cold ran out of its 30 minutes, and one mismatch sample stopped there with 'timestep too small'. Holding the DAC's fold ports at vdd - 0.25 V, as before the loop's levels, and gear integration were no faster. The tone at tt also read +0.69 dB from the ideal STF against 0.5 dB, with the model 0.64 dB below the transistors; a transconductor degeneration of 124.7 um (Gm_in 98.8 uS, -5.6%) would bring it to about +0.2 dB. Each of these is a row that the present circuit meets, so the redesign must meet them before it replaces it.
+**Why it is not in the circuit.** Three things failed in the sign-off run of the redesign. The whole modulator found no operating point at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed with 'timestep too small' at node ibias. The old transconductor in its place, a DAC with the first 1 um switches, tone_en low at the start, gear integration, more gmin and source steps and a nodeset from the resonator's operating point did not converge either, within the time tried. An operating-point copy of the same deck fails at ss_cold with the circuit of the README's run too when every cell is its schematic, so the redesign has tipped the known edge of this operating point (pending, budget_ss_cold_operating_point) rather than broken one device, and the whole modulator needs a start that does not rest on it. The startup bench, which ramps the supply from all nodes at 0 V with the clock held, settled the redesign in 0.28 to 1.39 us over the corners (1.39 us at ss_cold), so a modulator deck that starts the same way and lets the clock run after about 2.5 us would need no operating point, for about 3 more CPU-minutes a run. The characterization's clocked run took 1220 s at ff_hot against 30 to 100 s at the other corners (218136 Newton iterations for 6427 time points), so the model bench at ff_cold ran out of its 30 minutes, and one mismatch sample stopped there with 'timestep too small'. Holding the DAC's fold ports at vdd - 0.25 V, as before the loop's levels, and gear integration were no faster. The tone at tt also read +0.69 dB from the ideal STF against 0.5 dB, with the model 0.64 dB below the transistors; a transconductor degeneration of 124.7 um (Gm_in 98.8 uS, -5.6%) would bring it to about +0.2 dB. Each of these is a row that the present circuit meets, so the redesign must meet them before it replaces it.
 
 **A branch of 220 uA was the differential current.** The plan asked for about 220 uA a side so that each PMOS cascode keeps half its mean current at the combined peak of the OTA's own 88 uA and the DAC's 22.5 uA. The 88 uA is the differential output current (0.35 mS times 0.25 V), so a side carries 44 uA. With the DAC's 22.5 uA a side a cascode swings by 66.5 uA at most, and half the mean needs a branch of 133 uA. The redesign's branch is 135 uA.
 
