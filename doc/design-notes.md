@@ -216,13 +216,13 @@ This section records a redesign that was simulated but does not stand in circuit
 
 **The redesign.** The main DAC cells sink from ota2's fold nodes, and ota2's PMOS output cascodes pass each step on to node 1, so the cells' switches sit 0.2 to 0.3 V below vdd, stay saturated and no longer follow node 1. The OTA gets two ports on its fold nodes (fold_p is the one whose cascode drives outp), and the resonator brings ota2's out as the DAC's ports and ota1's to three hold cells of the same units with their switches held on, so both integrators carry the same 1.5 Iu a side on the same fold node. The PMOS return leaves the DAC, because ota2's fold sources carry the cells' mean. Sizes that held Q on extraction: fold sources 160/0.8 um on 32 fingers (263 uA), fixed sinks 48/1 um (120 uA), degeneration 12.8 um with an 8 fF cap_cmim (2.31 um square) across it, main and hold switches 2 um, the DAC's cascode-reference rppd 104 um (0.28 V), a bank resistor of 8.4 um (4.4 kohm) and a fixed pair of six units.
 
-**Figures of the redesign.** Q at the bracketing codes read 162 (tt), 40.9 (ss_cold), 67.5 (ss_hot), 33.3 (ff_cold) and 45.8 (ff_hot), with two spare codes at either end and a step of 2.16% at ss_hot. The drawn OTA read 296 to 410 uS and 2.26 to 4.10 degrees, and `signoff run signoff/resonator.toml` passed on it. A main cell changed node 1's capacitance by -0.55 to -0.91 fF against the 8.5 fF (tt) and 20.8 fF (ff_hot) of the cells on node 1. The model read a peak SNDR of 56.7 dB (tt), 54.5 dB (ss_cold), 54.6 dB (ss_hot) and 54.4 dB (ff_hot), and a notch within -0.11% to +1.15% after calibration. The nodes bench put the DAC's share of node 1's conductance at 0.52 to 1.12 uS, against 0.5 uS, because ota2's cascode conducts differently with 3 Iu less in it. ota2's least cascode current over the sweeps was 74 uA (ss_hot) to 117 uA, and each OTA's output conductance 10 to 36 uS a side, highest at the hot corners.
+**Figures of the redesign.** Q at the bracketing codes read 162 (tt), 40.9 (ss_cold), 67.5 (ss_hot), 33.3 (ff_cold) and 45.8 (ff_hot), with two spare codes at either end and a step of 2.16% at ss_hot. The drawn OTA read 296 to 410 uS and 2.26 to 4.10 degrees, and `signoff run signoff/resonator.toml` passed on it. A main cell changed node 1's capacitance by -0.55 to -0.91 fF against the 8.5 fF (tt) and 20.8 fF (ff_hot) of the cells on node 1. In that run the model read a peak SNDR of 56.7 dB (tt), 54.5 dB (ss_cold), 54.6 dB (ss_hot) and 54.4 dB (ff_hot), and a notch within -0.11% to +1.15% after calibration. The nodes bench of the same run put the DAC's share of node 1's conductance at 0.52 to 1.12 uS, against 0.5 uS, because ota2's cascode conducts differently with 3 Iu less in it. ota2's least cascode current over the sweeps was 74 uA (ss_hot) to 117 uA, and each OTA's output conductance 10 to 36 uS a side, highest at the hot corners.
 
-**Why it is not in the circuit.** Three things failed in the sign-off run of the redesign. The whole modulator found no operating point at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed with 'timestep too small' at node ibias. The old transconductor in its place, a DAC with the first 1 um switches, tone_en low at the start, gear integration, more gmin and source steps and a nodeset from the resonator's operating point did not converge either, within the time tried. An operating-point copy of the same deck fails at ss_cold with the circuit of the README's run too when every cell is its schematic, so the redesign has tipped the known edge of this operating point (pending, budget_ss_cold_operating_point) rather than broken one device, and the whole modulator needs a start that does not rest on it. The startup bench, which ramps the supply from all nodes at 0 V with the clock held, settled the redesign in 0.28 to 1.39 us over the corners (1.39 us at ss_cold), so a modulator deck that starts the same way and lets the clock run after about 2.5 us would need no operating point, for about 3 more CPU-minutes a run. The characterization's clocked run took 1220 s at ff_hot against 30 to 100 s at the other corners (218136 Newton iterations for 6427 time points), so the model bench at ff_cold ran out of its 30 minutes, and one mismatch sample stopped there with 'timestep too small'. Holding the DAC's fold ports at vdd - 0.25 V, as before the loop's levels, and gear integration were no faster. The tone at tt also read +0.69 dB from the ideal STF against 0.5 dB, with the model 0.64 dB below the transistors; a transconductor degeneration of 124.7 um (Gm_in 98.8 uS, -5.6%) would bring it to about +0.2 dB. Each of these is a row that the present circuit meets, so the redesign must meet them before it replaces it.
+**Why it is not in the circuit.** Three things failed in a `signoff run signoff/dibra.toml` of the redesign (commit be616d4, with long transistor runs beside it). The whole modulator found no operating point at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed with 'timestep too small' at node ibias. The old transconductor in its place, a DAC with the first 1 um switches, tone_en low at the start, gear integration, more gmin and source steps and a nodeset from the resonator's operating point did not converge either, within the time tried. An operating-point copy of the same deck fails at ss_cold with the circuit of the README's run too when every cell is its schematic, so the redesign has tipped the known edge of this operating point (pending, budget_ss_cold_operating_point) rather than broken one device, and the whole modulator needs a start that does not rest on it. The startup bench, which ramps the supply from all nodes at 0 V with the clock held, settled the redesign in 0.28 to 1.39 us over the corners (1.39 us at ss_cold), so a modulator deck that starts the same way and lets the clock run after about 2.5 us would need no operating point, for about 3 more CPU-minutes a run. The characterization's clocked run took 1220 s at ff_hot against 30 to 100 s at the other corners (218136 Newton iterations for 6427 time points), so the model bench at ff_cold ran out of its 30 minutes, and one mismatch sample stopped there with 'timestep too small'. Holding the DAC's fold ports at vdd - 0.25 V, as before the loop's levels, and gear integration were no faster. The tone at tt also read +0.69 dB from the ideal STF against 0.5 dB, with the model 0.64 dB below the transistors; a transconductor degeneration of 124.7 um (Gm_in 98.8 uS, -5.6%) would bring it to about +0.2 dB. Each of these is a row that the present circuit meets, so the redesign must meet them before it replaces it.
 
 **A branch of 220 uA was the differential current.** The plan asked for about 220 uA a side so that each PMOS cascode keeps half its mean current at the combined peak of the OTA's own 88 uA and the DAC's 22.5 uA. The 88 uA is the differential output current (0.35 mS times 0.25 V), so a side carries 44 uA. With the DAC's 22.5 uA a side a cascode swings by 66.5 uA at most, and half the mean needs a branch of 133 uA. The redesign's branch is 135 uA.
 
-**Output stacks with room at 1.08 V lost Q.** A first cut sized the stack for 222 uA at 0.45 to 1 uA a square, with sinks on a reference diode of their own and a 12 fF cap across the degeneration. Every margin came to about 30 mV (the NMOS cascode at ss_hot to 15 mV), but the output conductance stayed at 12.8 to 15.6 uS a side, because the lv NMOS reaches a gm/gds of only 16 to 30 at 0.3 V of drain, and the lag reached 4.8 degrees at ss_hot. A second cut at 170 uA with 0.39 um fold sources brought the lag down by about 2 degrees, and with the old drawing's capacitance scaled to its devices Q read 34 (tt), 121 (ss_hot) and 60 (ff_hot) but 19.3 (ss_cold) and 19.0 (ff_cold). Its output conductance was 12 to 13 uS a side at every corner, so the loss stayed flat while the lag rose by 0.8 to 1.3 degrees from cold to hot. That spread of about 20 mrad in the net lead is wider than the 16.7 mrad that Q of 30 allows. In the drawn stack the hot corners' sinks slip into triode and their conductance rises with the lag, which is what holds Q over the corners. A stack with room at 1.08 V therefore needs an output conductance near 1.5 uS (a gain-boosted NMOS cascode or another topology) before it can keep Q.
+**Output stacks with room at 1.08 V lost Q.** On the schematic, a first cut sized the stack for 222 uA at 0.45 to 1 uA a square, with sinks on a reference diode of their own and a 12 fF cap across the degeneration. Every margin came to about 30 mV (the NMOS cascode at ss_hot to 15 mV), but the output conductance stayed at 12.8 to 15.6 uS a side, because the lv NMOS reaches a gm/gds of only 16 to 30 at 0.3 V of drain, and the lag reached 4.8 degrees at ss_hot. A second cut at 170 uA with 0.39 um fold sources brought the lag down by about 2 degrees, and with the old drawing's capacitance scaled to its devices Q read 34 (tt), 121 (ss_hot) and 60 (ff_hot) but 19.3 (ss_cold) and 19.0 (ff_cold). Its output conductance was 12 to 13 uS a side at every corner, so the loss stayed flat while the lag rose by 0.8 to 1.3 degrees from cold to hot. That spread of about 20 mrad in the net lead is wider than the 16.7 mrad that Q of 30 allows. In the drawn stack the hot corners' sinks slip into triode and their conductance rises with the lag, which is what holds Q over the corners. A stack with room at 1.08 V therefore needs an output conductance near 1.5 uS (a gain-boosted NMOS cascode or another topology) before it can keep Q.
 
 **The drawn stack with the DAC's mean.** With the fold sources widened and the fixed sinks left at 110 uA, the steered sinks ran out of range at the hot corners, node 1 rose to 0.742 V at ff_hot, the PMOS cascodes left saturation at the top of the swing, and Q read 23 at ff_hot and -420 at tt. Fixed sinks of 120 uA brought node 1 to 0.682 V and Q to -154 (tt), 111, -757 (ss_hot), 49 and 74: the spread of the net lead fitted, but tt and ss_hot had no loss left. A larger bank resistor added lead mostly at the high codes where the cold corners calibrate, so a cap across the degeneration, whose zero gives about the same lead at every code, was added. The generator drew a 1.63 um cap_cmim as 2 um square. With 6 fF the OTA read 283.8 uS at ss_hot against its 290 uS bar, and the degeneration went to 12.8 um with six fixed units to hold the range, after which 8 fF gave the Q above.
 
