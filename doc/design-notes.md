@@ -212,13 +212,13 @@ The bank alone now reads C31/C0 of 2.17 to 2.37 and an MSB step within 0.007 LSB
 
 ## DAC on the fold nodes, not yet in the circuit
 
-This section records a redesign that was simulated but does not stand in circuits/ yet, because the whole modulator lost its operating point at ss_cold and the characterization's clocked run slowed down tenfold at the fast corners with it (below). The circuit in circuits/ is still the one whose figures the README gives. Every figure here is from `signoff sim` of one bench at the corners named on 2026-12-21, with both drawn cells extracted unless it says schematic, on a working copy of the redesign.
+This section records a redesign that was simulated but does not stand in circuits/ yet, because the whole modulator lost its operating point at ss_cold and the characterization's clocked run slowed down tenfold at the fast corners with it (below). The circuit in circuits/ is still the one whose figures the README gives. Every figure here is from `signoff sim` of one bench at the corners named, or from the sign-off run named below, on 2026-12-21, with both drawn cells extracted unless it says schematic or estimated, on a working copy of the redesign.
 
 **The redesign.** The main DAC cells sink from ota2's fold nodes, and ota2's PMOS output cascodes pass each step on to node 1, so the cells' switches sit 0.2 to 0.3 V below vdd, stay saturated and no longer follow node 1. The OTA gets two ports on its fold nodes (fold_p is the one whose cascode drives outp), and the resonator brings ota2's out as the DAC's ports and ota1's to three hold cells of the same units with their switches held on, so both integrators carry the same 1.5 Iu a side on the same fold node. The PMOS return leaves the DAC, because ota2's fold sources carry the cells' mean. Sizes that held Q on extraction: fold sources 160/0.8 um on 32 fingers (263 uA), fixed sinks 48/1 um (120 uA), degeneration 12.8 um with an 8 fF cap_cmim (2.31 um square) across it, main and hold switches 2 um, the DAC's cascode-reference rppd 104 um (0.28 V), a bank resistor of 8.4 um (4.4 kohm) and a fixed pair of six units.
 
-**Figures of the redesign.** Q at the bracketing codes read 162 (tt), 40.9 (ss_cold), 67.5 (ss_hot), 33.3 (ff_cold) and 45.8 (ff_hot), with two spare codes at either end and a step of 2.16% at ss_hot. The drawn OTA read 296 to 410 uS and 2.26 to 4.10 degrees, and `signoff run signoff/resonator.toml` passed on it. A main cell changed node 1's capacitance by -0.55 to -0.91 fF against the 8.5 fF (tt) and 20.8 fF (ff_hot) of the cells on node 1. In that run the model read a peak SNDR of 56.7 dB (tt), 54.5 dB (ss_cold), 54.6 dB (ss_hot) and 54.4 dB (ff_hot), and a notch within -0.11% to +1.15% after calibration. The nodes bench of the same run put the DAC's share of node 1's conductance at 0.52 to 1.12 uS, against 0.5 uS, because ota2's cascode conducts differently with 3 Iu less in it. ota2's least cascode current over the sweeps was 74 uA (ss_hot) to 117 uA, and each OTA's output conductance 10 to 36 uS a side, highest at the hot corners.
+**Figures of the redesign.** Q at the bracketing codes read 162 (tt), 40.9 (ss_cold), 67.5 (ss_hot), 33.3 (ff_cold) and 45.8 (ff_hot), with two spare codes at either end and a step of 2.16% at ss_hot. The drawn OTA read 296 to 410 uS and 2.26 to 4.10 degrees, and `signoff run signoff/resonator.toml` passed on it. In the characterization of the sign-off run below (tt, ss_cold, ss_hot and ff_hot), a main cell changed node 1's capacitance by -0.55 to -0.91 fF against the 8.5 fF (tt) and 20.8 fF (ff_hot) of the cells on node 1. In that run the model read a peak SNDR of 56.7 dB (tt), 54.5 dB (ss_cold), 54.6 dB (ss_hot) and 54.4 dB (ff_hot), and a notch within -0.11% to +1.15% after calibration. The nodes bench of the same run put the DAC's share of node 1's conductance at 0.52 to 1.12 uS, against 0.5 uS, because ota2's cascode conducts differently with 3 Iu less in it. ota2's least cascode current over the sweeps was 74 uA (ss_hot) to 117 uA, and each OTA's output conductance 10 to 36 uS a side, highest at the hot corners.
 
-**Why it is not in the circuit.** Three things failed in a `signoff run signoff/dibra.toml` of the redesign (commit be616d4, with long transistor runs beside it). The whole modulator found no operating point at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed with 'timestep too small' at node ibias. The old transconductor in its place, a DAC with the first 1 um switches, tone_en low at the start, gear integration, more gmin and source steps and a nodeset from the resonator's operating point did not converge either, within the time tried. An operating-point copy of the same deck fails at ss_cold with the circuit of the README's run too when every cell is its schematic, so the redesign has tipped the known edge of this operating point (pending, budget_ss_cold_operating_point) rather than broken one device, and the whole modulator needs a start that does not rest on it. The startup bench, which ramps the supply from all nodes at 0 V with the clock held, settled the redesign in 0.28 to 1.39 us over the corners (1.39 us at ss_cold), so a modulator deck that starts the same way and lets the clock run after about 2.5 us would need no operating point, for about 3 more CPU-minutes a run. The characterization's clocked run took 1220 s at ff_hot against 30 to 100 s at the other corners (218136 Newton iterations for 6427 time points), so the model bench at ff_cold ran out of its 30 minutes, and one mismatch sample stopped there with 'timestep too small'. Holding the DAC's fold ports at vdd - 0.25 V, as before the loop's levels, and gear integration were no faster. The tone at tt also read +0.69 dB from the ideal STF against 0.5 dB, with the model 0.64 dB below the transistors; a transconductor degeneration of 124.7 um (Gm_in 98.8 uS, -5.6%) would bring it to about +0.2 dB. Each of these is a row that the present circuit meets, so the redesign must meet them before it replaces it.
+**Why it is not in the circuit.** Three things failed in a `signoff run signoff/dibra.toml` of the redesign (commit be616d4, with long transistor runs beside it). The whole modulator found no operating point at ss_cold: gmin stepping, source stepping and ngspice's transient fallback all failed with 'timestep too small' at node ibias. The old transconductor in its place, a DAC with the first 1 um switches, tone_en low at the start, gear integration, more gmin and source steps and a nodeset from the resonator's operating point did not converge either: the old transconductor and the extra steps failed outright, and the others were still in the transient fallback after about seven minutes, when they were stopped. An operating-point copy of the same deck fails at ss_cold with the circuit of the README's run too when every cell is its schematic, so the redesign has tipped the known edge of this operating point (pending, budget_ss_cold_operating_point) rather than broken one device, and the whole modulator needs a start that does not rest on it. The startup bench, which ramps the supply from all nodes at 0 V with the clock held, settled the redesign in 0.28 to 1.39 us over the corners (1.39 us at ss_cold), so a modulator deck that starts the same way and lets the clock run after about 2.5 us would need no operating point, for about 3 more CPU-minutes a run. The characterization's clocked run took 1220 s at ff_hot against 30 to 100 s at the other corners (218136 Newton iterations for 6427 time points), so the model bench at ff_cold ran out of its 30 minutes, and in the same run the clocked deck of mismatch sample 4 at tt stopped with 'timestep too small'. Copies of the ff_hot deck with the DAC's fold ports at vdd - 0.25 V and the summing inputs at vdd/2, as before the loop's levels, with gear integration, or with 1 um switches were no faster over their first two minutes, and were stopped there. The tone at tt also read +0.69 dB from the ideal STF against 0.5 dB, with the model 0.64 dB below the transistors; a transconductor degeneration of 124.7 um reads Gm_in of 98.8 uS (-5.6%) in the transconductor bench at tt, which by that ratio would bring the tone to about +0.2 dB; the modulator was not rerun with it. Each of these is a row that the present circuit meets, so the redesign must meet them before it replaces it.
 
 **A branch of 220 uA was the differential current.** The plan asked for about 220 uA a side so that each PMOS cascode keeps half its mean current at the combined peak of the OTA's own 88 uA and the DAC's 22.5 uA. The 88 uA is the differential output current (0.35 mS times 0.25 V), so a side carries 44 uA. With the DAC's 22.5 uA a side a cascode swings by 66.5 uA at most, and half the mean needs a branch of 133 uA. The redesign's branch is 135 uA.
 
