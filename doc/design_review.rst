@@ -211,3 +211,8 @@ the mute, in the sign-off run of commit 8712191 (README results).
      - moderate
      - Faults stay on short benches and CI records its own CPU time. The trim finds its code by binary search, the bank and OTA extractions are solved with KLU, and the whole-modulator transient runs with a 100 ps step ceiling. With the model, its characterization in every model and modulator run, the logic's benches and the flow, the sign-off run of commit 8712191 recorded 147 CPU-minutes on 8 cores, within the 190-minute budget, and took 24.1 minutes. The faults rerun only typical-only copies of their rows, and the whole-modulator transient runs on the trapezoidal rule.
      - CI's CPU record (make cpu).
+   * - D6
+     - At ff, 1.08 V and 125 C the OTAs' output conductance doubles, Q falls to 11 and the tone reads -1.86 dB against 1.5 dB.
+     - serious
+     - No fix landed. Three attempts are in the design notes.
+     - make crossed and the pending list.

@@ -76,7 +76,7 @@ Every item still open stands in signoff/pending with its best figure, and doc/de
 - The model reads more SNDR than the transistor spectra, and the mechanism still missing is not found.
 - Design targets still missed: loop distortion on transistors, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The DC operating point at ss_cold sits on an edge: small changes of the circuit tip it between gmin stepping and ngspice's transient fallback.
-- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at five of eight corners.
+- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at six of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -1.86 dB from the ideal STF against the 1.5 dB of the tone row. Three attempts, recorded in the design notes, either miss the row or break another row.
 
 ## Benches
 
@@ -162,7 +162,7 @@ The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in 
 | `make layout`, `make layout-png` | the drawn cells into build/layout/, and their pictures into doc/ |
 | `make spectrum CORNER=tt LEVEL=-6` | a 2048-cycle transistor record of the whole modulator with its SNDR and aliased harmonics, appended to doc/spectrum.md (70 to 120 CPU-minutes, outside CI) |
 | `make aux_sweep` | IM3 against the auxiliary pair's tail current, into doc/aux-sweep.md (outside CI) |
-| `make crossed` | each block's shortest bench at the crossed corners of sweeps/crossed.toml, into doc/crossed-corners.md (outside CI) |
+| `make crossed` | each block's shortest bench at the crossed corners of sweeps/crossed.toml, and the whole modulator at the two crossings of 1.08 V and 125 C, into doc/crossed-corners.md (outside CI) |
 | `make scan CORNER=tt` | pole and signed Q of all 32 bank codes, into doc/code-scan.md (outside CI) |
 | `make reset`, `make flow` | the logic's reset test and its OpenROAD flow outside sign-off |
 | `make noise` | the input-referred noise estimate from .noise at every corner, into doc/noise.md (outside CI) |

@@ -232,7 +232,7 @@ This section records a redesign that was simulated but does not stand in circuit
 
 ## Crossed corners
 
-Figures in this section come from `make crossed` on 2026-12-20 and from diagnostic copies of its resonator and startup decks made the same day. The bank and the OTA are their extracted layouts (Magic, capacitance only), and every block around them is its schematic with estimated wire loads. The locked ss_hot and ff_hot trims used for comparison were run on the same circuit with `signoff sim signoff/dibra.toml resonator`. The record itself is doc/crossed-corners.md.
+Figures in this section come from `make crossed` on 2026-12-20 and from diagnostic copies of its resonator and startup decks made the same day. The bank and the OTA are their extracted layouts (Magic, capacitance only), and every block around them is its schematic with estimated wire loads. The locked ss_hot and ff_hot trims used for comparison were run on the same circuit with `signoff sim signoff/dibra.toml resonator`. doc/crossed-corners.md now holds the later run of 2026-12-21, which adds tt at 1.08 V and 125 C and the whole modulator (section on the tone at 1.08 V and 125 C below).
 
 To split the loss we took each corner's trim deck at the code that brackets 80 MHz, put a zero-volt source in series with every block on the two nodes and drove node 1 (then node 2) with an AC current at the pole frequency. Each block's real current over the node voltage, divided by the node's susceptance, gives its share of the lead in mrad. Summed over both nodes the shares come within 20% of 1/Q. Two drives also give the OTA's Gm, lag and output conductance as they are in the loop. Its Gm and lag agree with the ota_cell bench, its output conductance is about half of what an OTA alone with its outputs driven reads.
 
@@ -308,3 +308,21 @@ The logic bench's synthetic resonators, built from the design values, did not ma
 
 **Clocked deck stopped at node ibias.** At tt with reltol 1e-3, the clocked deck of the characterization stopped 40 ns in with 'timestep too small' at node ibias, while the comparator levels jumped at each stop of the transient. Each level is now smoothed over 0.1 ns by an RC, and the deck runs through at every corner tried (tt, ss_cold and two mismatch samples at tt).
 
+
+## Tone at 1.08 V and 125 C with fast transistors
+
+The -6 dBFS tone through the whole modulator at ff, 1.08 V and 125 C (ff_lv_hot in sweeps/crossed.toml) reads -1.86 dB from the ideal STF at the model's code 14, against the 1.5 dB of the tone row, and -1.10 dB at code 8 at tt, 1.08 V and 125 C (tt_lv_hot) (`signoff sim sweeps/crossed.toml modulator --corner ff_lv_hot,tt_lv_hot --samples 0`, 2026-12-21, on the circuit of commit 4b624c4, extracted bank and OTA). doc/crossed-corners.md keeps the same runs from `make crossed`. Except where an entry says otherwise, every figure below comes from copies of the resonator bench's trim deck and of the modulator bench's script run outside the repository on that circuit or on working copies of it, with the bank and the OTA extracted from each copy's own layout scripts (Magic, capacitance only) and every other block as its schematic, on 2026-12-21.
+
+**Cause.** The miss is the sum of two terms. Gm_in over the DAC unit (105.5 uS over 17.08 uA, from the model bench's characterization at that corner) sits 0.77 dB below the ideal STF, against 0.56 dB at ff_hot, because Gm_in falls 2.6% at 1.08 V. The resonator's Q of 11 at the calibrated code costs 1.09 dB more by 1/(2 - exp(-pi/2Q)), and the two add up to the -1.86 dB measured. Split into the admittances of every block on the two nodes at the pole (the trim deck at code 13, the DAC held as the trim holds it), each OTA's output conductance reads 18.4 to 18.8 uS a side at ff_lv_hot against 9.5 to 10.0 uS at ff_hot, 11.6 uS at ss_hot and 6.5 uS at tt. The NMOS half gives 15 uS of it. Its sinks sit 31 mV deeper in triode than at ff_hot (0.176 V against a saturation voltage of 0.21 V, 154 uS against 98 uS), because the replica current behind the cascode gate rises 8% from 1.08 to 1.32 V with the drain voltage of the NMOS mirror that feeds the PMOS reference, and the NMOS cascode, at five times its replica's density, keeps only 15 mV above saturation (75 uS against 46 uS). The transconductor's PMOS output cascode is in triode there as well (0.152 V against 0.193 V), which adds 11 mrad of loss and takes its IM3 to -57 dBc.
+
+At the five locked corners the sinks' triode conductance rises with temperature as the OTA's lag does, and the lag less the output conductance's share stays within 49 to 69 mrad, which holds Q. That balance rests on the slow corners running at 1.08 V and the fast ones at 1.32 V. At 1.08 V and 125 C the slow corner's lag is 20 mrad larger than the fast corner's and its bank code leaves 13 mrad less lead, while the same sink level gives the fast corner, with its higher currents, the higher output conductance. In the attempts below the two corners' net lead stayed about 48 mrad apart whatever the sink level, where Q of 25 allows 40.
+
+**Attempt 1, room for the output cascodes at 1.08 V.** The transconductor's fold nodes were held about 0.27 V below vdd by a V/R replica of its output cascode (5 uA into a 96 um rppd) instead of the weak diode, and the OTA's fold nodes were raised 40 mV by a 56 um top resistor. Q at ff_lv_hot rose from 11.1 to 13.8, at tt_lv_hot from 21 to 27 and at ss_bcs_hot from 17 to 23, and the locked corners read 29.5 (ff_cold) to 102. The modulator bench read -1.73 dB at ff_lv_hot (code 14) and -1.15 dB at tt_lv_hot (`signoff sim` of the copy's crossed configuration). The OTA's output conductance at ff_lv_hot stayed at 17.1 to 17.8 uS, and the drawn OTA read 286 uS and 4.32 degrees at ss_hot in its own bench, outside the rows of signoff/resonator.toml (290 uS, 4.3 degrees).
+
+**Attempt 2, the NMOS cascode at its replica's density.** Wider NMOS output cascodes (14, 20, 30 and 40 um at 0.8 um), with the sink level set again by the replica resistor or by a replica at the cascode's own density, keep 70 to 220 mV above saturation at 1.08 V. Whenever Q at ff_lv_hot passed about 20, Q at ss_hot went negative: 14 um read 18.0 against -247, 20 um 25.8 against -83, and 30 um with a matched replica read 13.2, 21.3 and 31.5 at ff_lv_hot against 76, -158 and -56 at ss_hot for replica resistors of 20, 24 and 28 um, because the sinks leave triode at ss_hot, where the lag is largest. The modulator bench's script read -1.73 dB at ff_lv_hot with the 20 um resistor (code 12) and -1.35 dB with the 24 um one (code 12), but the 24 um resistor leaves Q at ss_hot negative.
+
+**Attempt 3, lead that follows the passives.** This attempt combined the 30 um cascode with the 24 um replica resistor, a 9 fF capacitor across each OTA's degeneration (its lead follows R*C, so the slow corners with their wcs passives get more), the bank's unit resistor cut from 9.6 to 3.4 um (less lead that grows with the code), and the transconductor of attempt 1. The capacitor was added to the extracted OTA's netlist and not drawn. Q read 81 (tt), 38.6 (ss_cold), 145 (ss_hot), 33.4 (ff_cold), 54 (ff_hot), 20.3 (ff_lv_hot), 41 (tt_lv_hot), 65 (ss_bcs_hot) and -130 (ss_hv_hot), and the modulator bench's script read -1.32 dB at ff_lv_hot (code 15), which meets the row. The OTA alone then lags 1.78 degrees at ff_cold and 2.11 degrees at ss_cold (a copy of the OTA's own bench on that netlist), below the 2.2 degrees of the OTA's lag row in signoff/resonator.toml, which is a gate, so this attempt does not land either. That row's bars were derived from the spread of an OTA without such a lead, and this path needs the row settled before it can go on, with the capacitor drawn and every row run again.
+
+**A smaller lag needs a far smaller loss.** A 16/0.15 um PMOS output cascode and 70/0.4 um fold sources (with the PMOS mirrors at 0.4 um) cut the OTA's lag at tt from 2.87 to 0.84 degree and its spread over the corners from 1.55 to 0.64 degree (schematic OTA alone), but Q fell to 5 to 10 at every corner on the extracted cells, and to 6 to 15 with the bank's resistors almost removed, because the lag had been cancelling the loads of the sum_amp, the OTA inputs and the output stacks. Such an OTA needs an output conductance near 1.5 uS, as the entry on output stacks with room at 1.08 V found.
+
+None of the three attempts is in circuits/, the row stays open in the pending list, and the crossed corners' record keeps the fault at ff_lv_hot.
