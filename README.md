@@ -172,7 +172,7 @@ The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in 
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone (commit 8712191) took 24.1 minutes on 8 cores here, and its record summed to 147 minutes within the 190 CPU-minute budget: 94 of them in the eight whole-modulator runs with their characterization (the slowest 13.0 minutes at ss_cold, against the bench's 60-minute time-out), 24 in the ten model runs, 10 in the transconductor bench with its fault and 7.5 in the flow. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone with an empty HOME (commit 151f6ca, 2026-12-21, with nothing else running on the machine) took 43.4 minutes on 8 cores, and its record summed to 251 minutes, over the 190 CPU-minute budget: 145 of them in the eight whole-modulator runs with their characterization (the slowest 20.4 minutes at ss_cold, against the bench's 60-minute time-out), 42 in the ten model runs, 26 in the transconductor bench with its fault and 12.6 in the flow. The same circuit recorded 147 minutes in the run of commit 8712191 on 2026-12-20. Since then the degeneration fault reruns the IM3 row at every corner instead of at typical alone, and every other bench took 1.5 to 1.8 times its earlier CPU time, for a cause that was not looked into. The budget stands open in the pending list. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
