@@ -311,7 +311,7 @@ The logic bench's synthetic resonators, built from the design values, did not ma
 
 ## Tone at 1.08 V and 125 C with fast transistors
 
-The -6 dBFS tone through the whole modulator at ff, 1.08 V and 125 C (ff_lv_hot in sweeps/crossed.toml) reads -1.86 dB from the ideal STF at the model's code 14, against the 1.5 dB of the tone row, and -1.10 dB at code 8 at tt, 1.08 V and 125 C (tt_lv_hot) (`signoff sim sweeps/crossed.toml modulator --corner ff_lv_hot,tt_lv_hot --samples 0`, 2026-12-21, on the circuit of commit 4b624c4, extracted bank and OTA). doc/crossed-corners.md keeps the same runs from `make crossed`. Except where an entry says otherwise, every figure below comes from copies of the resonator bench's trim deck and of the modulator bench's script run outside the repository on that circuit or on working copies of it, with the bank and the OTA extracted from each copy's own layout scripts (Magic, capacitance only) and every other block as its schematic, on 2026-12-21.
+The -6 dBFS tone through the whole modulator at ff, 1.08 V and 125 C (ff_lv_hot in sweeps/crossed.toml) reads -1.86 dB from the ideal STF at the model's code 14, against the 1.5 dB of the tone row, and -1.10 dB at code 8 at tt, 1.08 V and 125 C (tt_lv_hot) (`make crossed` on 2026-12-21, on the circuit of commit 4b624c4 with the bank and the OTA extracted, doc/crossed-corners.md). An earlier `signoff sim` of the same bench at the two corners read the same figures. Except where an entry says otherwise, every figure below comes from copies of the resonator bench's trim deck and of the modulator bench's script run outside the repository on that circuit or on working copies of it, with the bank and the OTA extracted from each copy's own layout scripts (Magic, capacitance only) and every other block as its schematic, on 2026-12-21.
 
 **Cause.** The miss is the sum of two terms. Gm_in over the DAC unit (105.5 uS over 17.08 uA, from the model bench's characterization at that corner) sits 0.77 dB below the ideal STF, against 0.56 dB at ff_hot, because Gm_in falls 2.6% at 1.08 V. The resonator's Q of 11 at the calibrated code costs 1.09 dB more by 1/(2 - exp(-pi/2Q)), and the two add up to the -1.86 dB measured. Split into the admittances of every block on the two nodes at the pole (the trim deck at code 13, the DAC held as the trim holds it), each OTA's output conductance reads 18.4 to 18.8 uS a side at ff_lv_hot against 9.5 to 10.0 uS at ff_hot, 11.6 uS at ss_hot and 6.5 uS at tt. The NMOS half gives 15 uS of it. Its sinks sit 31 mV deeper in triode than at ff_hot (0.176 V against a saturation voltage of 0.21 V, 154 uS against 98 uS), because the replica current behind the cascode gate rises 8% from 1.08 to 1.32 V with the drain voltage of the NMOS mirror that feeds the PMOS reference, and the NMOS cascode, at five times its replica's density, keeps only 15 mV above saturation (75 uS against 46 uS). The transconductor's PMOS output cascode is in triode there as well (0.152 V against 0.193 V), which adds 11 mrad of loss and takes its IM3 to -57 dBc.
 
