@@ -41,6 +41,19 @@ if {[catch {
     dict set figures notch_after_pct [model::worst $notches]
     dict set figures settle_us [tcl::mathfunc::max {*}$settles]
 
+    # the whole top level's pole at the quiet run's code against the code table's, in bank
+    # steps there, with the clock held and the DAC held at code +1 as the table's deck holds it
+    set table [dict create]
+    foreach code [list [expr {$calibrated - 1}] $calibrated [expr {$calibrated + 1}]] {
+        if {$code >= 0 && $code < 32} {
+            dict set table $code [list [model::f0 $params $code] {}]
+        }
+    }
+    lassign [trim::top_level_pole $header $netlist [file join $folder top_level] $calibrated] top_f0
+    dict set figures table_pole_mhz [expr {[model::f0 $params $calibrated] / 1e6}]
+    dict set figures top_pole_mhz [expr {$top_f0 / 1e6}]
+    dict set figures top_pole_error_steps [trim::pole_error_steps $table $calibrated $top_f0]
+
     # SNDR sweep at the quiet run's code, a coherent tone at bin 2053 of 8192
     set image [model::compile [file join $folder record] record_tb]
     set points 8192

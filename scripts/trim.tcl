@@ -338,3 +338,129 @@ proc trim::nearest_code {dir header netlist {vdd {}} {ibias {}}} {
     set poles [trim::run [trim::resonator_prefix $header $netlist] [file join $dir trim] "v(n2p,n2n)"]
     return [trim::nearest $poles]
 }
+
+# The dibra subcircuit of circuits/dibra.sp as dibra_held, with the DAC's six inputs taken
+# off the comparators and brought out as ports dp0 dp1 dp2 dn0 dn1 dn2, so that a deck can
+# hold the DAC as the trim deck does. Every other block and wire load stays as drawn.
+proc trim::held_top_level {text} {
+    if {![regexp {(?n)^\.subckt dibra (.*)$} $text -> ports]
+        || ![regexp {(?s)(\.subckt dibra .*?\.ends dibra)} $text -> body]} {
+        error "trim: no dibra subcircuit in the top level"
+    }
+    set inputs {qp0 qp1 qp2 qn0 qn1 qn2}
+    set held {dp0 dp1 dp2 dn0 dn1 dn2}
+    set count [regsub -all -line "^xdac [join $inputs] " $body "xdac [join $held] " body]
+    if {$count != 1} {
+        error "trim: the top level has $count DAC instances driven from the comparators, expected 1"
+    }
+    set body [string map [list ".subckt dibra $ports" ".subckt dibra_held $ports [join $held]" \
+        ".ends dibra" ".ends dibra_held"] $body]
+    return $body
+}
+
+# Whole top level for the pole at one code: every block and wire load of circuits/dibra.sp,
+# the clock held low at the pin so that ck is low and ckb high, mute and tones low, and the
+# DAC's inputs held at code +1 as in the trim deck. The bank code comes from .param bit0
+# .. bit4 through the holding register's 500 ohm.
+proc trim::top_level_prefix {header netlist} {
+    set top [file join $trim::root circuits dibra.sp]
+    if {[catch {open $top r} handle]} {
+        error "trim: cannot read $top"
+    }
+    set text [read $handle]
+    close $handle
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist \
+            @RESONATOR@ [file join $trim::root circuits resonator.sp] @TOP@ $top \
+            @HELD@ [trim::held_top_level $text]] {top level with the DAC held
+.include @HEADER@
+.include @NETLIST@
+.include @RESONATOR@
+.include @TOP@
+.options num_threads=1
+
+@HELD@
+
+.param bit0=0 bit1=1 bit2=1 bit3=1 bit4=0
+
+vdd vdd 0 {vdd}
+ibench vdd ibias {ibias}
+
+* test signal, 50 ohm a side
+vsigp sigp 0 dc 0 ac 0.5
+vsign sign 0 dc 0 ac -0.5
+rsigp sigp vinp 50
+rsign sign vinn 50
+
+* clock held low through 50 ohm
+vclock clock_source 0 0
+rclock clock_source clk 50
+
+* bank code, mute and tones from the holding register's 500 ohm
+vb0 b0s 0 {bit0*vdd}
+vb1 b1s 0 {bit1*vdd}
+vb2 b2s 0 {bit2*vdd}
+vb3 b3s 0 {bit3*vdd}
+vb4 b4s 0 {bit4*vdd}
+rb0 b0s code0 500
+rb1 b1s code1 500
+rb2 b2s code2 500
+rb3 b3s code3 500
+rb4 b4s code4 500
+vlow_logic low_logic 0 0
+rtone0 low_logic tone0 500
+rtone1 low_logic tone1 500
+rtone_en low_logic tone_en 500
+rmute low_logic mute 500
+
+* DAC held at code +1
+vhigh high 0 {vdd}
+vlow low 0 {vdd-0.69}
+rdp0 high dp0 5.4k
+rdn0 low dn0 5.4k
+rdp1 high dp1 5.4k
+rdn1 low dn1 5.4k
+rdp2 low dp2 5.4k
+rdn2 high dn2 5.4k
+
+xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd 0 dp0 dp1 dp2 dn0 dn1 dn2 dibra_held
+
+* logic inputs on dout
+cdout0 dout0 0 10f
+cdout1 dout1 0 10f
+cdout2 dout2 0 10f
+}]
+}
+
+# Pole {f0 q} of node 2 in the whole top level at one code, on the code table's sweep
+proc trim::top_level_pole {header netlist dir code} {
+    file mkdir $dir
+    set data [file join $dir [format ac_code%02d.txt $code]]
+    file delete $data
+    trim::run_deck [file join $dir top_level.sp] \
+        [trim::deck [trim::top_level_prefix $header $netlist] $dir "v(xdibra.n2p,xdibra.n2n)" $code {} 30e6 200e6 171] \
+        [file join $dir top_level.log]
+    return [trim::pole_of_file $data]
+}
+
+# Distance of a pole f from the table's pole at code, in bank steps there: the mean of the
+# steps to the neighbouring codes in the table, a dict code -> {f0 q}
+proc trim::pole_error_steps {poles code f} {
+    if {![dict exists $poles $code]} {
+        error "trim: no pole for code $code in the table"
+    }
+    set center [lindex [dict get $poles $code] 0]
+    set steps {}
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {[dict exists $poles $neighbour]} {
+            lappend steps [expr {abs([lindex [dict get $poles $neighbour] 0] - $center)}]
+        }
+    }
+    if {[llength $steps] == 0} {
+        error "trim: no neighbour of code $code in the table"
+    }
+    set step [expr {[tcl::mathop::+ {*}$steps] / double([llength $steps])}]
+    if {$step == 0.0} {
+        error "trim: the bank does not step at code $code"
+    }
+    return [expr {($f - $center) / $step}]
+}

@@ -245,5 +245,49 @@ test measure-direct {a direct operating point at code 0 leaves the defaults} -bo
 rename trim::probe {}
 rename trim::probe_real trim::probe
 
+# the whole top level with its DAC held, from the circuit's own top level
+proc top_level_text {} {
+    set handle [open [file join $::root circuits dibra.sp] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test held-top-level-ports {the held copy brings the DAC's six inputs out as ports} -body {
+    set body [trim::held_top_level [top_level_text]]
+    list [regexp -line {^\.subckt dibra_held .* vdd vss dp0 dp1 dp2 dn0 dn1 dn2$} $body] \
+        [regexp -line {^xdac dp0 dp1 dp2 dn0 dn1 dn2 } $body] [regexp {qp0 qp1 qp2 qn0 qn1 qn2} $body] \
+        [regexp -line {^\.ends dibra_held$} $body]
+} -result {1 1 0 1}
+
+test held-top-level-keeps-blocks {the held copy keeps the comparators and the wire loads} -body {
+    set body [trim::held_top_level [top_level_text]]
+    list [regexp -all -line {^xcmp[0-2] } $body] [regexp -all -line {^cw_} $body]
+} -result [list 3 [regexp -all -line {^cw_} [lindex [regexp -inline {(?s)\.subckt dibra .*?\.ends dibra\M} [top_level_text]] 0]]]
+
+test held-top-level-no-dac {a top level whose DAC is not driven from the comparators fails} -body {
+    trim::held_top_level ".subckt dibra a b vdd vss\nxdac x y z vdd vss dac\n.ends dibra\n"
+} -returnCodes error -result {trim: the top level has 0 DAC instances driven from the comparators, expected 1}
+
+test held-top-level-none {text without the dibra subcircuit fails} -body {
+    trim::held_top_level ".subckt other a b\n.ends other\n"
+} -returnCodes error -result {trim: no dibra subcircuit in the top level}
+
+test pole-error-steps {a pole half-way to the next code up reads half a step} -body {
+    format %.4f [trim::pole_error_steps [dict create 13 {81.4e6 40} 14 {80.0e6 40} 15 {78.8e6 40}] 14 80.65e6]
+} -result 0.5000
+
+test pole-error-steps-end {at the end of the bank the one neighbour sets the step} -body {
+    format %.4f [trim::pole_error_steps [dict create 30 {62.0e6 40} 31 {61.0e6 40}] 31 60.75e6]
+} -result -0.2500
+
+test pole-error-steps-alone {a code without neighbours in the table fails} -body {
+    trim::pole_error_steps [dict create 14 {80.0e6 40}] 14 80.1e6
+} -returnCodes error -result {trim: no neighbour of code 14 in the table}
+
+test pole-error-steps-absent {a code missing from the table fails} -body {
+    trim::pole_error_steps [dict create 13 {81.4e6 40}] 14 80.1e6
+} -returnCodes error -result {trim: no pole for code 14 in the table}
+
 removeDirectory trim_cases
 cleanupTests
