@@ -1,4 +1,5 @@
 resonator common-mode loops, Middlebrook double injection
+.include circuits/dibra.sp
 .options num_threads=1
 
 * supply and the V/R current into the bias block
@@ -64,13 +65,8 @@ vtone1 tone1 0 0
 vtone_en tone_en 0 0
 xdac dp0 dp1 dp2 dn0 dn1 dn2 tone0 tone1 tone_en ck ckb n1p n1n sp sn vdd 0 b_dac dac
 
-* top-level route loads
-cwt1p n1p 0 15f
-cwt1n n1n 0 15f
-cwt2p n2p 0 10f
-cwt2n n2n 0 10f
-cwtsp sp 0 12f
-cwtsn sn 0 12f
+* the top level's wire loads on node 1, node 2 and the summing node
+xwires n1p n1n n2p n2n sp sn 0 loop_wires
 
 .control
 set wr_singlescale

@@ -1,4 +1,18 @@
 * DIBRA modulator top level
+
+* Estimated wire loads of the top-level routes on node 1, node 2 and the summing node.
+* The benches that build the loop's nodes without this top level (the resonator trim and
+* every deck made from it, the characterization and the stability bench) place this
+* subcircuit too, so that their poles are the top level's.
+.subckt loop_wires n1p n1n n2p n2n sp sn vss
+cw_n1p n1p vss 15f    ; route from the transconductor, ota2 and the DAC to the bank and the sum_amp
+cw_n1n n1n vss 15f
+cw_n2p n2p vss 10f    ; route from ota1 to the bank and the sum_amp
+cw_n2n n2n vss 10f
+cw_sp sp vss 12f      ; route from the sum_amp to the three comparators and the direct DAC cells
+cw_sn sn vss 12f
+.ends loop_wires
+
 .subckt dibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd vss
 
 * bias distribution
@@ -25,12 +39,7 @@ xout1 qp1 qn1 dout1 vdd vss out_driver
 xout2 qp2 qn2 dout2 vdd vss out_driver
 
 * estimated wire loads of the top-level routes
-cw_n1p n1p vss 15f
-cw_n1n n1n vss 15f
-cw_n2p n2p vss 10f
-cw_n2n n2n vss 10f
-cw_sp sp vss 12f
-cw_sn sn vss 12f
+xwires n1p n1n n2p n2n sp sn vss loop_wires
 cw_ref_hi ref_hi vss 8f
 cw_ref_mid ref_mid vss 8f
 cw_ref_lo ref_lo vss 8f

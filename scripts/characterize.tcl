@@ -364,9 +364,10 @@ proc characterize::blocks_deck {header netlist dir} {
     variable sweep_span
     variable sweep_step
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @DIR@ $dir \
-            @SPAN@ $sweep_span @STEP@ $sweep_step] {block characterization
+            @SPAN@ $sweep_span @STEP@ $sweep_step @TOP@ [file join $trim::root circuits dibra.sp]] {block characterization
 .include @HEADER@
 .include @NETLIST@
+.include @TOP@
 * KLU runs out of memory in the AC analyses of this deck once it carries nodesets, so
 * it uses ngspice's Sparse solver.
 .options num_threads=1 sparse
@@ -422,8 +423,9 @@ es1n cm s1n s1 0 0.5
 es2p s2p cm s2 0 0.5
 es2n cm s2n s2 0 0.5
 xsum s1p s1n s2p s2n sp sn vdd 0 b_sum sum_amp
-cw_sp sp 0 12f
-cw_sn sn 0 12f
+* the top level's wire loads on the summing node; node 1 and node 2 of the route sit on
+* the held common mode
+xwires cm cm cm cm sp sn 0 loop_wires
 
 * its loads: three comparators with the clock held and the DAC held at code +1
 xref ref_hi ref_mid ref_lo vdd 0 b_ref ref_ladder
@@ -600,7 +602,8 @@ proc characterize::clocked_deck {header netlist dir} {
     # Each level is set by a step of its source, smoothed over 0.1 ns, which the transient
     # takes more easily than a jump.
     set lines [list "comparators, DAC and summing loads with the clock running" \
-        ".include $header" ".include $netlist" ".options num_threads=1 $clocked_options" "" \
+        ".include $header" ".include $netlist" ".include [file join $trim::root circuits dibra.sp]" \
+        ".options num_threads=1 $clocked_options" "" \
         "vdd vdd 0 {vdd}" "vcm cm 0 {vdd/2}" "ibench vdd ibias {ibias}" \
         "xbias ibias b_gm b_aux b_ota1 b_ota2 b_sum b_ref b_dac b_cmp0 b_cmp1 b_cmp2 vdd 0 bias" "" \
         "* 320 MHz clock through 50 ohm with 50 ps edges, as at the modulator pin" \
@@ -629,7 +632,9 @@ proc characterize::clocked_deck {header netlist dir} {
         "xdac qp0 qp1 qp2 qn0 qn1 qn2 tone0 tone1 tone_en ck ckb n1p n1n sp sn vdd 0 b_dac dac" \
         "vn1p n1p cm 0" "vn1n n1n cm 0" "" \
         "* summing amplifier at rest as the load of the direct and tone cells" \
-        "xsum cm cm cm cm sp sn vdd 0 b_sum sum_amp" "cw_sp sp 0 12f" "cw_sn sn 0 12f" ""
+        "xsum cm cm cm cm sp sn vdd 0 b_sum sum_amp" \
+        "* the top level's wire loads on the summing node, node 1 and node 2 of the route on the held nodes" \
+        "xwires n1p n1n cm cm sp sn 0 loop_wires" ""
 
     # The deck sets each cycle's levels at a stop 0.6 ns after the previous falling edge,
     # where the previous decision can be read, and resumes.

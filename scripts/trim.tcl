@@ -268,17 +268,22 @@ proc trim::bench_files {bench {below {}}} {
 }
 
 # Resonator deck for the trim, with every block that hangs on the two nodes: the
-# transconductor, the sum_amp and the DAC, all biased from the bias block. The
-# loads of these blocks moved the pole by 8% against estimates, so the trim is
-# never taken on the resonator alone. The DAC is held at code +1 through the
-# flip-flops' 5.4 kohm load at CML levels, because comparators with the clock held
-# sit balanced in the operating point and leave one DAC cell half on.
+# transconductor, the sum_amp and the DAC, all biased from the bias block, and the
+# top level's wire loads on node 1, node 2 and the summing node, placed from the
+# loop_wires subcircuit of circuits/dibra.sp. The loads of these blocks moved the pole
+# by 8% against estimates, so the trim is never taken on the resonator alone, and
+# without the wire loads its poles stood 1.5 to 1.8% above the top level's. The DAC is
+# held at code +1 through the flip-flops' 5.4 kohm load at CML levels, because
+# comparators with the clock held sit balanced in the operating point and leave one
+# DAC cell half on.
 proc trim::resonator_prefix {header netlist} {
     return [string map [list @HEADER@ $header @NETLIST@ $netlist \
-            @RESONATOR@ [file join $trim::root circuits resonator.sp]] {resonator trim
+            @RESONATOR@ [file join $trim::root circuits resonator.sp] \
+            @TOP@ [file join $trim::root circuits dibra.sp]] {resonator trim
 .include @HEADER@
 .include @NETLIST@
 .include @RESONATOR@
+.include @TOP@
 .options num_threads=1
 
 .param bit0=0 bit1=1 bit2=1 bit3=1 bit4=0
@@ -329,6 +334,9 @@ xdac dp0 dp1 dp2 dn0 dn1 dn2 tone0 tone1 tone_en ck ckb n1p n1n sp sn vdd 0 b_da
 * three comparator inputs on the sum_amp outputs
 csp sp 0 45f
 csn sn 0 45f
+
+* the top level's wire loads
+xwires n1p n1n n2p n2n sp sn 0 loop_wires
 }]
 }
 

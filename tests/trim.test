@@ -289,5 +289,17 @@ test pole-error-steps-absent {a code missing from the table fails} -body {
     trim::pole_error_steps [dict create 13 {81.4e6 40}] 14 80.1e6
 } -returnCodes error -result {trim: no pole for code 14 in the table}
 
+test prefix-wire-loads {the trim deck places the top level's wire loads from circuits/dibra.sp} -body {
+    set text [trim::resonator_prefix header.spice netlist.spice]
+    list [regexp -line "^\\.include [file join $::root circuits dibra.sp]\$" $text] \
+        [regexp -all -line {^xwires n1p n1n n2p n2n sp sn 0 loop_wires$} $text]
+} -result {1 1}
+
+test top-level-wire-loads {the top level places the same subcircuit on its loop nodes} -body {
+    set text [top_level_text]
+    list [regexp -all -line {^xwires n1p n1n n2p n2n sp sn vss loop_wires$} $text] \
+        [regexp -all -line {^cw_(n1|n2|s)[pn] } [lindex [regexp -inline {(?s)\.subckt loop_wires .*?\.ends loop_wires} $text] 0]]
+} -result {1 6}
+
 removeDirectory trim_cases
 cleanupTests
