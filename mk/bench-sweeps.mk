@@ -21,18 +21,19 @@ scan:
 	    grep '^|' $$log; echo; grep '^negative Q' $$log; \
 	  else echo "Failed, no result: $$(grep -m1 -i 'error\|failed\|exited' build/scan_$(CORNER).txt)"; fi; } >> doc/code-scan.md
 
-# input-referred noise of the front end at every corner, an estimate from .noise
+# input-referred noise of the front end at every corner, an estimate from .noise, its
+# input-referred density integrated over 79 to 81 MHz by scripts/noise.tcl
 NOISE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 noise:
 	@mkdir -p build
 	@{ echo; echo "## $$(date -u +%Y-%m-%d), commit $(COMMIT)"; echo; \
-	  echo "| Corner | Code | Input noise, 79 to 81 MHz (uV rms) | SNR bound at 0 dBFS (dB) |"; echo "|---|---|---|---|"; } >> doc/noise.md
+	  echo "| Corner | Code | Input density at 80 MHz (nV/rtHz) | Input noise, 79 to 81 MHz (uV rms) | SNR bound at 0 dBFS (dB) |"; echo "|---|---|---|---|---|"; } >> doc/noise.md
 	@for corner in $(NOISE_CORNERS); do \
 	  log=build/noise/$$corner/spec/noise/$$corner/command.log; \
 	  signoff sim sweeps/noise.toml noise --corner $$corner --out build/noise/$$corner > build/noise_$$corner.txt 2>&1; \
 	  if grep -q '^input_noise_uvrms' $$log 2>/dev/null; then \
-	    echo "| $$corner | $$(sed -n 's/^noise_code = //p' $$log) | $$(sed -n 's/^input_noise_uvrms = //p' $$log) | $$(sed -n 's/^thermal_snr_full_scale_db = //p' $$log) |"; \
-	  else echo "| $$corner | failed, no result | | |"; fi >> doc/noise.md; \
+	    echo "| $$corner | $$(sed -n 's/^noise_code = //p' $$log) | $$(sed -n 's/^input_density_80mhz_nv = //p' $$log) | $$(sed -n 's/^input_noise_uvrms = //p' $$log) | $$(sed -n 's/^thermal_snr_full_scale_db = //p' $$log) |"; \
+	  else echo "| $$corner | failed, no result | | | |"; fi >> doc/noise.md; \
 	done
 
 # long records of the real-number model, one run at a time: make records, make records-samples SAMPLES=10
