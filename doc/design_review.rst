@@ -25,7 +25,7 @@ First review
      - The search kept a bank bit when P75 < P85. A set bit adds capacitance and lowers f0, so typical ran from code 15 to 31 (notch 19% low) and ff_cold to code 0.
      - serious
      - Keep a bit while P75 > P85, that is while the notch is still above 80 MHz. The bit polarity is part of the cap_bank description.
-     - rtl_bench (resonators whose right codes are 0, 13, 13.5 and 31) and the planted fault keep_bit_on_low, which it fails; model.notch_after_pct at every corner in the sign-off run of commit 8712191 (README results). The notch row is still missed at ff_cold and stands in the pending list.
+     - rtl_bench (resonators whose right codes are 0, 13, 13.5 and 31) and the planted fault keep_bit_on_low, which it fails; model.notch_after_pct at every corner in the sign-off run of commit 28ae003 (README results).
    * - 2
      - At a fixed code f0 moves by +24.7% at ff_cold and -19% at ss_hot. A bank ratio of 1.6 centred at code 15 reaches only +24%, and code + 1 from 31 wrapped to 0.
      - serious
@@ -60,7 +60,7 @@ First review
      - The first correlation started 0.4 us after reset, inside the 2 us start-up window.
      - minor
      - The search waits 640 cycles after reset.
-     - model.settle_us (33.74 us at every corner) and rtl_bench, in the sign-off run of commit 8712191 (README results).
+     - model.settle_us (33.74 us at every corner) and rtl_bench, in the sign-off run of commit 28ae003 (README results).
    * - 9
      - Two different figures were given for when dout is valid.
      - minor
@@ -70,7 +70,7 @@ First review
      - Table read, product and 16-bit add did not fit one cycle on slow cells.
      - minor
      - Table output and product registered, P formed serially during the wait.
-     - flow.setup_slack_ns and flow.hold_slack_ns at the slow and fast corners with a 5% derate, in the sign-off run of commit 8712191 (README results).
+     - flow.setup_slack_ns and flow.hold_slack_ns at the slow and fast corners with a 5% derate, in the sign-off run of commit 28ae003 (README results).
    * - 11
      - Q rested on an unbounded cancellation of OTA lag against output-conductance lead, and the switch resistance varies 2.2 times over temperature.
      - minor
@@ -98,7 +98,7 @@ Second review
      - A station at 85 MHz and -20 dBFS during start-up outweighs the test tones, so the search drops bits it should keep and ends 7% high. The only calibration input tested is 80 MHz, which the correlation rejects exactly.
      - serious
      - The transconductor is muted at its output until done (second reading, D1), and the model bench calibrates with no input, a -20 dBFS station at 85 MHz and a -20 dBFS tone at 80.37 MHz, through the mute rejection characterised on transistors.
-     - model.notch_after_pct (worst of the three cases) at every corner and five samples, in the sign-off run of commit 8712191 (README results); mute_rejection row.
+     - model.notch_after_pct (worst of the three cases) at every corner and five samples, in the sign-off run of commit 28ae003 (README results); mute_rejection row.
    * - 2
      - A forward-Euler update of the resonator at T/32 lowers 1/Q by 0.049, so a Q of 50 runs as -34 and the SNDR row hardly sees a poor resonator.
      - serious
@@ -108,7 +108,7 @@ Second review
      - At exactly 80 MHz every odd harmonic aliases onto the carrier, so DAC distortion counts as signal.
      - serious
      - The SNDR sweep uses a coherent tone at bin 2053 of 8192 (80.195 MHz), where the aliased third harmonic lands in band.
-     - model.peak_sndr_db at every corner and five samples, in the sign-off run of commit 8712191 (README results); scripts/sndr.py and its tests.
+     - model.peak_sndr_db at every corner and five samples, in the sign-off run of commit 28ae003 (README results); scripts/sndr.py and its tests.
    * - 4
      - The bank margin assumed exact 1/(RC) tracking, but the OTA's 1/Gm is a quarter 1/gm, which does not track 1/R over temperature. At ss_hot f0 at code 13 falls to about 0.755 of nominal, and code 0 cannot bring it back.
      - serious
@@ -130,7 +130,7 @@ Figures below are from schematic runs on 2026-12-20 unless they say
 otherwise: the resonator, DAC, stability and start-up benches through
 ``signoff sim`` at each corner, and the long records of ``make spectrum``
 (doc/spectrum.md). Cases C5, C6, D1 and D2 are covered by the model, the logic and
-the mute, in the sign-off run of commit 8712191 (README results).
+the mute, in the sign-off run of commit 28ae003 (README results).
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ the mute, in the sign-off run of commit 8712191 (README results).
      - A mute across the transconductor gates gives 12.9 dB at 85 MHz where 37 dB is needed, because of the 9.5 pF couplers.
      - serious
      - The mute acts at the transconductor. While mute is high, half of each main device drains into the other side's fold node, so each fold node carries half of each side's current, while the output cascodes, the common mode and the couplers stay as they are. A first form with crossed copies of the output cascodes read 81 to 133 dB on the schematic, but joined the two outputs through two cascodes and took the resonator's Q down to 8 at ss_hot while muted, which pulled the calibration. The form at the drains reads 53 to 57 dB on the schematic (transconductor bench, README results). Mismatch of the two halves limits it in silicon: the first form read at least 41.4 dB over 30 fixed seeds at ss_cold, and the drain form was not run with mismatch.
-     - mute_rejection row (transconductor bench at every corner); model bench calibration with the station at 85 MHz at every corner, in the sign-off run of commit 8712191 (README results).
+     - mute_rejection row (transconductor bench at every corner); model bench calibration with the station at 85 MHz at every corner, in the sign-off run of commit 28ae003 (README results).
    * - D2
      - Releasing a gate mute steps the gates by up to the input peak and overloads the quantizer.
      - serious
@@ -199,12 +199,12 @@ the mute, in the sign-off run of commit 8712191 (README results).
    * - D3
      - Half a bank step of 1.35% leaves no room in the 1.5% notch row.
      - serious
-     - A 16 fF unit and a fixed pair of 5 units give steps of 1.28% (ff_cold) to 1.99% at the calibrated codes and 2.27% at ss_hot on the extracted cells, with two spare codes at ss_hot and three at ff_cold. The last two correlations over 2048 cycles come with the logic.
-     - resonator bench step_pct and spare_codes at every corner; model.notch_after_pct; pending (budget_bank_step, notch_after_calibration at ff_cold).
+     - A 16 fF unit and a fixed pair of 5 units give steps of 1.30% (ff_cold) to 1.99% at the calibrated codes and 2.31% at ss_hot on the extracted cells with the top level's wire loads, with one spare code at ss_hot and four at ff_cold. The last two correlations over 2048 cycles come with the logic.
+     - resonator bench step_pct and spare_codes at every corner; model.notch_after_pct; pending (budget_bank_step).
    * - D4
      - About 1 fF between the OTA's two degeneration source nets would spend the Q margin.
      - serious
-     - Q of 30 or more on the extracted bank and OTA at every locked corner (30.1 and up). The drawn OTA routes each source net to its own half of the degeneration resistor and reads 0.08 fF between them.
+     - Q of 30 or more on the extracted bank and OTA at every locked corner (30.7 and up). The drawn OTA routes each source net to its own half of the degeneration resistor and reads 0.08 fF between them.
      - resonator bench q; the OTA's lag row in signoff/resonator.toml (2.38 to 4.15 degrees, met).
    * - D5
      - The plan's CPU table overran its own ceiling.
@@ -212,7 +212,12 @@ the mute, in the sign-off run of commit 8712191 (README results).
      - Faults stay on short benches and CI records its own CPU time. The trim finds its code by binary search, the bank and OTA extractions are solved with KLU, and the whole-modulator transient runs with a 100 ps step ceiling. With the model, its characterization in every model and modulator run, the logic's benches and the flow, the sign-off run of commit 8712191 recorded 147 CPU-minutes on 8 cores, within the 190-minute budget, and took 24.1 minutes. The faults rerun only typical-only copies of their rows, and the whole-modulator transient runs on the trapezoidal rule.
      - CI's CPU record (make cpu).
    * - D6
-     - At ff, 1.08 V and 125 C the OTAs' output conductance doubles, Q falls to 11 and the tone reads -1.86 dB against 1.5 dB.
+     - At ff, 1.08 V and 125 C the OTAs' output conductance doubles, Q falls to 11 and the tone reads -1.92 dB against 1.5 dB.
      - serious
      - No fix landed. Three attempts are in the design notes.
      - make crossed and the pending list.
+   * - D7
+     - The code table missed the top level's wire loads, one bank step high; make noise read ngspice's total, 4.5 times low.
+     - serious
+     - The trim decks place the top level's loop_wires; scripts/noise.tcl integrates the density.
+     - code_table_pole row; tests/noise.test.

@@ -20,6 +20,11 @@ set sources {
     flow "routed logic"
 }
 
+# rows whose figure comes from other than their bench's usual source
+set row_sources {
+    code_table_pole "whole top level on transistors, bank and OTA extracted, against the model's code table"
+}
+
 proc read_file {path} {
     if {![file isfile $path]} {
         error "no file $path"
@@ -113,6 +118,7 @@ foreach spec $specs {
     set name [dict get $spec name]
     set figure [dict get $spec figure]
     set bench [lindex [split $figure .] 0]
+    set source [expr {[dict exists $row_sources $name] ? [dict get $row_sources $name] : [dict get $sources $bench]}]
     set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
     set label $name
     if {[dict exists $spec stretch]} {
@@ -120,7 +126,7 @@ foreach spec $specs {
     }
     if {![dict exists $values $name]} {
         lappend missing $name
-        lappend lines "| $label | [limit_text $spec] | $unit |[string repeat { no figure |} [llength $corners]] | [dict get $sources $bench] |"
+        lappend lines "| $label | [limit_text $spec] | $unit |[string repeat { no figure |} [llength $corners]] | $source |"
         continue
     }
     set cells {}
@@ -144,7 +150,7 @@ foreach spec $specs {
     } else {
         set sample_text ""
     }
-    lappend lines "| $label | [limit_text $spec] | $unit | [join $cells { | }] | $sample_text | [dict get $sources $bench] |"
+    lappend lines "| $label | [limit_text $spec] | $unit | [join $cells { | }] | $sample_text | $source |"
 }
 lappend lines ""
 

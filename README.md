@@ -38,20 +38,20 @@ The resonator's two leaf cells are drawn in Magic Tcl from the kit's device gene
 
 ## Results
 
-Every figure below comes from `signoff run` inside `.ci/run` on a clean clone with an empty HOME on 2026-12-20 (commit 8712191). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every transistor bench, and every other block from its schematic with junction areas and estimated wire loads. The model's figures come from the real-number model with the parameters that its bench characterized from those netlists at the same corner or sample. doc/datasheet.md has every row at every corner.
+Every figure below comes from `signoff run signoff/dibra.toml` on a clean clone on 2026-12-21 (commit 28ae003). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every transistor bench, and every other block from its schematic with junction areas and estimated wire loads. The model's figures come from the real-number model with the parameters that its bench characterized from those netlists at the same corner or sample. doc/datasheet.md has every row at every corner.
 
 | Row | Limit | Worst | Corner of the worst | Range over the runs | Source | Status |
 |---|---|---|---|---|---|---|
-| Notch after calibration, worst of no input, a -20 dBFS station at 85 MHz and a -20 dBFS in-channel tone | within 1.5% | -2.10% | ff_hot | -2.10% to +0.79% | model with the logic | missed at ff_hot, open |
+| Notch after calibration, worst of no input, a -20 dBFS station at 85 MHz and a -20 dBFS in-channel tone | within 1.5% | -1.49% | tt | -1.49% to -0.45% | model with the logic | met |
 | Calibration settled after reset | at most 40 us | 33.74 us | every corner | | model with the logic | met |
-| Peak in-band SNDR after calibration, -12 to 0 dBFS at 80.2 MHz | at least 50 dB | 48.08 dB | ff_hot | 48.08 to 54.58 dB | model | missed at ff_hot, open |
-| Peak in-band SNDR, five fixed-seed mismatch samples | at least 50 dB | 51.18 dB | tt sample 5 | 51.18 to 53.99 dB | model | met |
-| Model against transistors, tone amplitude | within 1 dB | -0.40 dB | ff_hot | -0.40 to +0.13 dB | model and extracted bank and OTA | met |
+| Peak in-band SNDR after calibration, -12 to 0 dBFS at 80.2 MHz | at least 50 dB | 49.30 dB | ff_hot | 49.30 to 52.50 dB | model | missed at ff_cold and ff_hot, open |
+| Peak in-band SNDR, five fixed-seed mismatch samples | at least 50 dB | 52.60 dB | tt sample 4 | 52.60 to 55.30 dB | model | met |
+| Model against transistors, tone amplitude | within 1 dB | -0.35 dB | ss_hot | -0.35 to +0.18 dB | model and extracted bank and OTA | met |
 | Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.19 dB | tt | | extracted bank and OTA | met |
-| Tone amplitude at every corner | within 1.5 dB | -0.80 dB | ff_hot | -0.80 to -0.08 dB | extracted bank and OTA | met |
-| Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.45 dB | tt sample 1 | -0.45 to -0.07 dB | extracted bank and OTA | met |
+| Tone amplitude at every corner | within 1.5 dB | -0.78 dB | ff_hot | -0.78 to -0.00 dB | extracted bank and OTA | met |
+| Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.42 dB | tt sample 1 | -0.42 to -0.04 dB | extracted bank and OTA | met |
 | Analog power after calibration, tones off | at most 5 mW | 4.05 mW | tt | | extracted bank and OTA | met |
-| Resonator Q at the codes that bracket 80 MHz, with every block on the nodes | at least 25 | 29.8 | ff_cold | 29.8 to 73.2 | extracted bank and OTA | met |
+| Resonator Q at the codes that bracket 80 MHz, with every block and the top level's wire loads on the nodes | at least 25 | 30.7 | ff_cold | 30.7 to 83.2 | extracted bank and OTA | met |
 | Input transconductor IM3, 79 and 81 MHz at -12 dBFS each | at most -42 dBc | -67.3 dBc | ss_hot | -76.9 to -67.3 dBc | schematic | met (stretch -50 dBc met) |
 | Mute rejection at 85 MHz (the project's row) | at least 37 dB | 48.8 dB | ss_hot | 48.8 to 55.3 dB | schematic | met |
 | Comparator decision at 5 mV overdrive | at most 0.7 ns | 0.516 ns | ss_hot | 0.263 to 0.516 ns | schematic | met |
@@ -61,10 +61,11 @@ Every figure below comes from `signoff run` inside `.ci/run` on a clean clone wi
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
 | Flow setup and hold slack, slow and fast corners with a 5% derate | at least 0 | 0.114 ns setup, 0.121 ns hold | slow, fast | | routed logic | met |
 | Flow route and DRC violations | 0 | 0 | | | routed logic | met |
+| Whole top level's pole at the model's code against the code table's, in bank steps there (the project's row) | within 0.25 | +0.178 | ss_cold | +0.000 to +0.178 | whole top level, extracted bank and OTA, against the model's table | met |
 | DAC output conductance at node 1 over the node swing (the project's row) | at most 0.5 uS | 1.39 uS | ff_hot | 0.31 to 1.39 uS | schematic | missed at tt, ss_hot, ff_cold and ff_hot, open |
-| DRC and LVS of the bank and the OTA, and their own rows (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS |
+| DRC and LVS of the bank and the OTA, and their own rows (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS in the `.ci/run` of commit d81c663 on 2026-12-21; the cells and that configuration are unchanged since |
 
-The planted faults (a slipped degeneration resistor, a DAC unit drawn with the bias reference's fingers, the search keeping a bit on the wrong comparison, and one bit's gate wired to its neighbour in the bank layout) each fail their row in the same run. The bank codes that the model's calibration finds and the transistor runs use are 14 at tt, 11 at ss_cold, 3 at ss_hot, 27 at ff_cold and 18 at ff_hot. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
+The planted faults of signoff/dibra.toml (a slipped degeneration resistor, a DAC unit drawn with the bias reference's fingers, the search keeping a bit on the wrong comparison) each fail their row in the same run. The layout fault of signoff/resonator.toml (one bit's gate wired to its neighbour in the bank layout) fails LVS in CI's run of that configuration, which this run did not include. The bank codes that the model's calibration finds and the transistor runs use are 14 at tt, 10 at ss_cold, 2 at ss_hot, 27 at ff_cold and 16 at ff_hot. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
 
 The long transistor records of `make spectrum` (doc/spectrum.md, commit 4916bd9) read an in-band SNDR of 48.7 dB at -6 dBFS and 47.6 dB at -2 dBFS at tt, and 41.0 dB and 45.1 dB at ss_hot, limited by the aliased third harmonic (-51.2 to -45.1 dBc) and at ss_hot also by noise. The model carries the main cause, the charge on the DAC switch nodes, but still reads 3.4 to 9.9 dB more than those records, so the model's SNDR rows stand above what the transistors show, and the gap stays open.
 
@@ -72,11 +73,11 @@ The long transistor records of `make spectrum` (doc/spectrum.md, commit 4916bd9)
 
 Every item still open stands in signoff/pending with its best figure, and doc/design-notes.md keeps the failures met on the way. The main ones:
 
-- The calibration misses the notch row at ff_hot (-2.10%), and with it the SNDR row (48.1 dB). The balance of the two test tones lies off the resonator pole by up to about 1% over the corners, and the search's 1024-cycle trials scatter more than the plan assumed.
+- The model's peak SNDR misses 50 dB at ff_cold (49.65 dB) and ff_hot (49.30 dB), where the notch row holds (-0.75% and -0.88%); the cause is not found. At tt the calibration ends a step from the nearest code and holds the notch row by 0.008%, because the balance of the two test tones lies off the resonator pole by up to about 1% over the corners.
 - The model reads more SNDR than the transistor spectra, and the mechanism still missing is not found.
 - Design targets still missed: loop distortion on transistors, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The DC operating point at ss_cold sits on an edge: small changes of the circuit tip it between gmin stepping and ngspice's transient fallback.
-- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at six of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -1.86 dB from the ideal STF against the 1.5 dB of the tone row. Three attempts, recorded in the design notes, either miss the row or break another row.
+- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at four of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -1.92 dB from the ideal STF against the 1.5 dB of the tone row (make crossed on commit 28ae003). Three attempts, recorded in the design notes, either miss the row or break another row.
 
 ## Benches
 
@@ -85,13 +86,13 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | Bench | What it runs | What comes from the bench instead of the IP |
 |---|---|---|
 | modulator | characterizes the blocks and calibrates on the model with the logic (no input), then runs the whole dibra top level at that code, 64 + 256 cycles. Mute, tone_en and the calibration logic's tone bits are on from the start (mute from 0.1 ns, because the operating point at ss_cold fails with mute high) and released at cycle 32, as the logic does it, and the record starts at cycle 64 | supply, the V/R bias current, a 50 ohm per side signal source, a 320 MHz clock through 50 ohm with 50 ps edges, the code bits and the calibration outputs through 500 ohm (edges 100 ps after the rising clock edge, 50 ps long), 10 fF on each dout |
-| resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC on its nodes, every bank code in one run from one operating point; prints Q at the codes that bracket 80 MHz, the step there, the spare codes and the count of negative-Q codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
+| resonator | AC trim of the resonator with the bias block, transconductor, sum_amp and DAC and the top level's wire loads (the loop_wires subcircuit of circuits/dibra.sp) on its nodes, every bank code in one run from one operating point; prints Q at the codes that bracket 80 MHz, the step there, the spare codes and the count of negative-Q codes, and fails when 80 MHz lies outside the range | the DAC switches are held at code +1 by sources at CML levels through 5.4 kohm, and the three comparator inputs are 45 fF on each sum_amp output. With the clock held, the middle comparator sits balanced in the operating point and would leave a DAC cell half on |
 | transconductor | two tones into 50 ohm per side, 1 us settling and a 1 us record, with and without the auxiliary pair, then the mute rejection at 85 MHz from two AC runs, mute low and high | the outputs held at vdd/2 through zero-volt sense sources with the node capacitance to vss |
 | comparator | clock driver, three comparators, the reference ladder, the DAC and three output drivers | the input through 3 kohm per side and node 1 held at vdd/2 |
 | stability | both CMFB loops of the resonator at code 14 with the transconductor, sum_amp and DAC on the nodes, Middlebrook injection at the CMFB ports | the DAC held at code +1 and the comparator inputs as in the resonator bench |
 | dac | output conductance of the main cells at node 1 at codes +3 and -3, each side swept over its common mode +-125 mV | the switch gates at CML levels through 5.4 kohm, the node held by sources |
 | startup | the whole dibra top level, clock held, mute high as from reset, supply and bias current ramped together over 0.5 us from all nodes at 0 V | supply ramp and bias current |
-| model | characterizes the blocks, calibrates with the logic in Icarus three times (no input, a -20 dBFS station at 85 MHz, a -20 dBFS tone at 80.37 MHz) and sweeps a tone at bin 2053 of 8192 from -12 to 0 dBFS at the code found (doc/model.md) | the model stands for every block, with the parameters that the characterization reads from the transistors at the same corner or sample |
+| model | characterizes the blocks, calibrates with the logic in Icarus three times (no input, a -20 dBFS station at 85 MHz, a -20 dBFS tone at 80.37 MHz) and sweeps a tone at bin 2053 of 8192 from -12 to 0 dBFS at the code found (doc/model.md); then an AC run of the whole dibra top level at the code found without input, whose pole it sets against the code table's | the model stands for every block, with the parameters that the characterization reads from the transistors at the same corner or sample; in the top-level AC run the clock is held low and the DAC's inputs are held at code +1 through 5.4 kohm as in the resonator bench |
 | rtl_bench | the calibration logic around the model on synthetic resonators whose right codes are 0, 13, 13.5 and 31, checking the search, the chips, done, the release and y | no corner bears on it |
 | rtl_reset | the logic alone in Icarus, counting unknown outputs after reset | dout driven through the thermometer codes |
 | flow | the stock ORFS flow on the logic at the slow and fast corners, then the kit's minimal KLayout deck on the GDS | 2.5 ns input delay of dout, the DAC's falling-edge retiming as the tone outputs' reference |

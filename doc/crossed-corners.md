@@ -88,17 +88,17 @@ Row startup, not measured: 2 of 9 runs gave no value: at ss_hv_cold, ngspice: do
 
 | Corner | q | trim_code | trim_f0_mhz |
 |---|---|---|---|
-| ss_hv_cold | 34.26 | 12 | 79.47 |
-| ss_hv_hot | -89.84 | 4 | 80.657 |
-| ff_lv_cold | 23.96 | 26 | 80.158 |
-| ff_lv_hot | 11.07 | 13 | 79.729 |
-| ss_bcs_cold | 39.49 | 27 | 79.809 |
-| ss_bcs_hot | 17.18 | 13 | 80.255 |
-| ff_wcs_cold | 23.75 | 11 | 80.193 |
-| ff_wcs_hot | 39.61 | 4 | 79.811 |
-| tt_lv_hot | 20.98 | 7 | 79.589 |
+| ss_hv_cold | 37.15 | 11 | 79.595 |
+| ss_hv_hot | -71.48 | 3 | 80.822 |
+| ff_lv_cold | 25.2 | 25 | 79.967 |
+| ff_lv_hot | 11.14 | 12 | 79.537 |
+| ss_bcs_cold | 41.21 | 26 | 79.606 |
+| ss_bcs_hot | 17.54 | 12 | 80.05 |
+| ff_wcs_cold | 25.07 | 10 | 80.309 |
+| ff_wcs_hot | 42.92 | 3 | 79.983 |
+| tt_lv_hot | 21.79 | 6 | 79.543 |
 
-Row resonator_q, missed on the schematic: -89.84 (at least 25) at ss_hv_hot; 9 values from -89.84 to 39.61, 6 outside.
+Row resonator_q, missed on the schematic: -71.48 (at least 25) at ss_hv_hot; 9 values from -71.48 to 42.92, 4 outside.
 
 signoff sim ended with an error. Its output is kept in build/sweeps/crossed_resonator.log.
 
@@ -106,13 +106,13 @@ signoff sim ended with an error. Its output is kept in build/sweeps/crossed_reso
 
 | Corner | model_code | stf_error_db | model_stf_error_db | power_mw |
 |---|---|---|---|---|
-| ff_lv_hot | 14 | -1.8614 | -2.049 | 3.8583 |
-| tt_lv_hot | 8 | -1.0969 | -1.5202 | 3.3983 |
+| ff_lv_hot | 13 | -1.9245 | -2.2309 | 3.8583 |
+| tt_lv_hot | 6 | -1.106 | -1.4385 | 3.3985 |
 
-Row tone_amplitude, missed on the schematic: -1.8614 dB (at least -1.5, at most 1.5) at ff_lv_hot; 2 values from -1.8614 to -1.0969, 1 outside.
+Row tone_amplitude, missed on the schematic: -1.9245 dB (at least -1.5, at most 1.5) at ff_lv_hot; 2 values from -1.9245 to -1.106, 1 outside.
 
-Row model_agreement, met on the schematic: -0.4233 dB (at least -1, at most 1) at tt_lv_hot; 2 values from -0.4233 to -0.1876.
+Row model_agreement, met on the schematic: -0.3325 dB (at least -1, at most 1) at tt_lv_hot; 2 values from -0.3325 to -0.3064.
 
-Row tone_amplitude_low_supply_hot, missed on the schematic: -1.8614 dB (at least -1.5, at most 1.5) at ff_lv_hot; 2 values from -1.8614 to -1.0969, 1 outside.
+Row tone_amplitude_low_supply_hot, missed on the schematic: -1.9245 dB (at least -1.5, at most 1.5) at ff_lv_hot; 2 values from -1.9245 to -1.106, 1 outside.
 
 signoff sim ended with an error. Its output is kept in build/sweeps/crossed_modulator.log.

@@ -274,7 +274,7 @@ Every figure here is from flow/flow.tcl (the stock ORFS flow at the slow and fas
 
 The figures of this section come from the real-number model, not from transistors. The first two entries are runs of testbench/calibration_tb.sv and testbench/record_tb.sv on 2026-12-20 with the first logic, which drove the plain tone table, on either the hand-made tt file (tests/cases/params_tt_design.txt) or the one that the model bench characterized at tt (`signoff sim signoff/dibra.toml model --corner tt`, commit 0b7984f), as each entry says. The last entry names its own runs.
 
-**The test tones lock the loop.** With the first logic and the hand-made file, the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. The input-referred noise (about 68 uV rms in the channel at tt) is far too small to dither the pattern. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. Both tones have a period of 64 cycles and the loop is deterministic, so the loop must be kept from following the tone table during the search. The chipped tones below do that.
+**The test tones lock the loop.** With the first logic and the hand-made file, the tones on and no input, the model's output repeats every 64 cycles, and the 75 and 85 MHz tones come out of the loop with exactly the same amplitude (0.1256 of a code step) at both codes 14 (80.31 MHz) and 15 (78.95 MHz). Codes 13 and 16 read +9.2 and -9.2 dB. The search's last comparison then ties, and the logic keeps the code it found. Any input during the search that breaks the pattern, even 0.1 mV at 85 MHz, can tip a trial bit the wrong way. With a -20 dBFS station at 85 MHz muted by 40 dB the search ends on code 15, at -1.31%, against 14 and +0.38% without input. Whether the circuit's own noise (about 0.31 mV rms input-referred in the channel at tt, doc/noise.md) dithers the pattern was not simulated. In a copy of the model, 5 mV rms of noise at the comparators still left codes 14 and 15 tied, and 30 mV rms gave the graded readings +5.8, +1.0, -3.8 and -8.7 dB at codes 13 to 16. Both tones have a period of 64 cycles and the loop is deterministic, so the loop must be kept from following the tone table during the search. The chipped tones below do that.
 
 **Calibration 2.5% high at tt.** With the characterized tt file the search ends on code 12 (82.0 MHz) in all three runs, against the 1.5% row. The locking above is worse there: codes 12 and 13 give the same output, with the 85 MHz tone 0.32 dB above the 75 MHz tone at both, so the trial at code 12 reads P75 < P85, the search drops bit 2 and ends on 11, and the final measurements move it up to 12. The file's loop delay, 0.290 ns, is timed from the falling edge at the clock pin, while the comparators sample on the internal clock, which rises 62.5 ps after the pin (a copy of the characterization's clocked deck with ck saved). The model samples at the pin's edge, so it runs with 62.5 ps more excess delay than the circuit. With loop_delay_s set to 0.227 ns in a copy of the file, all three calibrations end on code 14 (79.2 MHz, -1.0%). The characterization now times the loop delay from the comparators' clock (0.229 ns at tt). That result still hung on the pattern the loop fell into, which the chipped tones below remove.
 
@@ -326,3 +326,19 @@ At the five locked corners the sinks' triode conductance rises with temperature 
 **A smaller lag needs a far smaller loss.** A 16/0.15 um PMOS output cascode and 70/0.4 um fold sources (with the PMOS mirrors at 0.4 um) cut the OTA's lag at tt from 2.87 to 0.84 degree and its spread over the corners from 1.55 to 0.64 degree (schematic OTA alone), but Q fell to 5 to 10 at every corner on the extracted cells, and to 6 to 15 with the bank's resistors almost removed, because the lag had been cancelling the loads of the sum_amp, the OTA inputs and the output stacks. Such an OTA needs an output conductance near 1.5 uS, as the entry on output stacks with room at 1.08 V found.
 
 None of the three attempts is in circuits/, the row stays open in the pending list, and the crossed corners' record keeps the fault at ff_lv_hot.
+
+## Code table without the top level's wire loads
+
+**The table stood a bank step above the circuit.** The model's code table, the resonator bench, `make noise` and `make scan` all take their poles from the trim deck, which placed the transconductor, the resonator, the sum_amp and the DAC on the loop's nodes but not the top level's wire loads on node 1 (15 fF a side), node 2 (10 fF) and the summing node (12 fF). Every pole of the table, and so the model's resonator at each code, stood 1.5 to 1.8% above the circuit's at the same code, about one bank step. The model then calibrated to a code about one step above the one the circuit needed, every transistor run at the model's code ran that far off, and the notch row was judged on a resonator that was not the circuit's. No bench compared the table with the whole top level at the same code, and the modulator bench, which runs the whole top level, reads only the tone amplitude, which holds a code away from the best.
+
+The model bench now runs the whole dibra top level (every block and wire load, the clock held low, the DAC's inputs held at +1 as the trim deck holds them) at its calibrated code and prints the pole's distance from the table's pole at that code in bank steps, which the row code_table_pole of signoff/dibra.toml holds within a quarter step at every corner. On the old trim deck it read -1.006 steps at tt, code 14: 78.823 MHz against 80.213 MHz (`signoff sim signoff/dibra.toml model --corner tt --samples 0`, 2026-12-21, scripts of commit 3308536, schematic with the extracted bank and OTA).
+
+**Fix.** The six loads form the subcircuit loop_wires in circuits/dibra.sp, which the top level places, and so do the trim deck, the stability bench and the characterization's block and clocked decks, so the decks cannot drift from the top level. The circuit is unchanged. In the sign-off run of commit 28ae003 (`signoff run signoff/dibra.toml` on a clean clone, 2026-12-21, schematic with the extracted bank and OTA) the row reads +0.013 (tt), +0.178 (ss_cold), +0.000 (ss_hot), +0.027 (ff_cold) and +0.007 (ff_hot) steps, and -0.031 to +0.037 over the five samples at tt.
+
+The model's calibration now ends on codes 14 (tt), 10 (ss_cold), 2 (ss_hot), 27 (ff_cold) and 16 (ff_hot), against 14, 11, 3, 27 and 18 on the old table. The notch row holds at every corner, from -1.49% (tt) to -0.45% (ss_hot), and the miss at ff_hot (-2.10%) is gone. At tt the calibration ends on code 14 without input, a step below the trim's nearest code 13 (+0.21%), and on 13 with the station and with the in-channel tone, so the row holds there by 0.008%. The peak SNDR of the model reads 49.65 dB at ff_cold, where it read 51.39 dB on the old table at the same code, and 49.30 dB at ff_hot, so that row now misses at two corners. The resonator's Q at the codes that bracket 80 MHz rises to 30.7 to 83.2, and the bank step at ss_hot to 2.31% with one spare code below the bracketing pair. At the crossed corners (`make crossed` on commit 28ae003, doc/crossed-corners.md) the trim's Q misses 25 at four corners instead of six (ff_lv_cold now reads 25.2 and ff_wcs_cold 25.1), and the whole modulator's tone reads -1.92 dB at ff, 1.08 V and 125 C (code 13) and -1.11 dB at tt, 1.08 V and 125 C (code 6), against -1.86 and -1.10 dB on the old table; the attempts of the section on that corner were made on the old table.
+
+## The noise total
+
+**ngspice's integrated total read 4.5 times low.** scripts/noise.tcl took the channel's noise from inoise_total of ngspice's noise2 plot. On the trim deck at tt and code 13 (the run of `make noise` on commit 28ae003 and a copy of its deck outside the repository, 2026-12-21, schematic with the extracted bank and OTA) that total reads 68.9 uV, while the same run's input-referred density, 217.5 nV/rtHz at 80 MHz and nearly flat, integrates over 79 to 81 MHz to 307.6 uV. The output density at node 2 over the deck's differential AC gain (26.7 at 80 MHz) integrates to 307.9 uV, so the density is right and the total is not; onoise_total is likewise 0.31 of its own density's integral. Why ngspice's total disagrees on a 41-point linear sweep was not looked into. No bench had compared the total with the density, and the datasheet carried 68.9 uV rms and an SNR bound of 72.3 dB at tt.
+
+**Fix.** scripts/noise.tcl writes the input-referred density and integrates its square over the band itself, and fails on a density that is missing, empty, garbled, not rising in frequency, not positive or not spanning the band. `make noise` on commit 28ae003 reads 273 (ff_cold) to 350 uV rms (ss_hot) and 308 uV at tt, an SNR bound at full scale of 58.2 to 60.3 dB (doc/noise.md).

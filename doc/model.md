@@ -87,7 +87,7 @@ tests/cases/params_tt_design.txt is a hand-made file from the loop's design valu
 
 ## Benches
 
-**model** (scripts/model.tcl) characterizes the blocks at the corner into a parameter file and prints the notch at the reset code 16 against 80 MHz (notch_before_pct). It then runs the calibration logic with the model from reset to done three times: with no input, with a -20 dBFS station at 85 MHz, and with a -20 dBFS tone at 80.37 MHz, which is not coherent with the correlator. 0 dBFS is 0.4 V differential peak. notch_after_pct is the notch of the worst final code of the three, with its sign, settle_us the longest time from reset to done, and mean_code_after_done the mean output code over 1024 cycles after done in the run without input. At the code of that run, a coherent tone at bin 2053 of 8192 (80.195 MHz) is swept from -12 to 0 dBFS in 4 dB steps with mute low and the tones off. Each level records 8192 codes after 512 cycles, and scripts/sndr.py reads the in-band SNDR with a Hann window, where the aliased third harmonic at 79.41 MHz counts as distortion. peak_sndr_db is the best level. The elapsed time of the Icarus runs goes to icarus.log in the run folder as cpu_seconds, which the CPU record adds to the bench.
+**model** (scripts/model.tcl) characterizes the blocks at the corner into a parameter file and prints the notch at the reset code 16 against 80 MHz (notch_before_pct). It then runs the calibration logic with the model from reset to done three times: with no input, with a -20 dBFS station at 85 MHz, and with a -20 dBFS tone at 80.37 MHz, which is not coherent with the correlator. 0 dBFS is 0.4 V differential peak. notch_after_pct is the notch of the worst final code of the three, with its sign, settle_us the longest time from reset to done, and mean_code_after_done the mean output code over 1024 cycles after done in the run without input. At the code of that run, a coherent tone at bin 2053 of 8192 (80.195 MHz) is swept from -12 to 0 dBFS in 4 dB steps with mute low and the tones off. Each level records 8192 codes after 512 cycles, and scripts/sndr.py reads the in-band SNDR with a Hann window, where the aliased third harmonic at 79.41 MHz counts as distortion. peak_sndr_db is the best level. Last, an AC run of the whole dibra top level at the code of the run without input (the clock held low and the DAC's inputs held at code +1 through 5.4 kohm, as the trim deck that makes the code table holds them) reads node 2's pole on the table's sweep: table_pole_mhz and top_pole_mhz are the two poles, and top_pole_error_steps is their difference over the mean step from that code to its neighbours in the table, which the row code_table_pole of signoff/dibra.toml holds within a quarter. The elapsed time of the Icarus runs goes to icarus.log in the run folder as cpu_seconds, which the CPU record adds to the bench.
 
 The procedures of scripts/model_run.tcl serve other benches as well. `model::calibrate` returns the final code, settling and mean code of one calibration, and `model::tone_record` returns 256 codes of a tone at a given code in the way the transistor modulator bench runs it (mute and both tones on from the start, released at cycle 32, decisions of cycles 64 to 319). Its tone signs are the plain table, which is what the logic drives then, because both chips are +1 over the first table period after reset.
 

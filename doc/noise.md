@@ -5,3 +5,13 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 The SNR bound sets the full-scale sine (0.4 V differential peak) against this noise alone, with no quantization noise and no distortion.
 
 The tables of earlier runs read ngspice's integrated total (inoise_total), which came out about 4.5 times below the integral of the same run's own density, and are withdrawn (design notes, the noise total).
+
+## 2026-12-21, commit 28ae003
+
+| Corner | Code | Input density at 80 MHz (nV/rtHz) | Input noise, 79 to 81 MHz (uV rms) | SNR bound at 0 dBFS (dB) |
+|---|---|---|---|---|
+| tt | 13 | 217.49 | 307.575 | 59.27 |
+| ss_cold | 10 | 206.56 | 292.122 | 59.72 |
+| ss_hot | 2 | 247.39 | 349.871 | 58.15 |
+| ff_cold | 26 | 193.25 | 273.293 | 60.30 |
+| ff_hot | 15 | 230.06 | 325.353 | 58.78 |
