@@ -67,14 +67,14 @@ Every figure below comes from `signoff run signoff/dibra.toml` on a clean clone 
 
 The planted faults of signoff/dibra.toml (a slipped degeneration resistor, a DAC unit drawn with the bias reference's fingers, the search keeping a bit on the wrong comparison) each fail their row in the same run. The layout fault of signoff/resonator.toml (one bit's gate wired to its neighbour in the bank layout) fails LVS in CI's run of that configuration, which this run did not include. The bank codes that the model's calibration finds and the transistor runs use are 14 at tt, 10 at ss_cold, 2 at ss_hot, 27 at ff_cold and 16 at ff_hot. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
 
-The long transistor records of `make spectrum` (doc/spectrum.md, commit 4916bd9) read an in-band SNDR of 48.7 dB at -6 dBFS and 47.6 dB at -2 dBFS at tt, and 41.0 dB and 45.1 dB at ss_hot, limited by the aliased third harmonic (-51.2 to -45.1 dBc) and at ss_hot also by noise. The model carries the main cause, the charge on the DAC switch nodes, but still reads 3.4 to 9.9 dB more than those records, so the model's SNDR rows stand above what the transistors show, and the gap stays open.
+The long transistor records of `make spectrum` on commit 28ae003 (doc/spectrum.md, 2026-12-21, at the model's codes 14 and 2) read an in-band SNDR of 48.3 dB at -6 dBFS and 47.0 dB at -2 dBFS at tt, and 46.7 dB and 50.9 dB at ss_hot, limited by the aliased third and fifth harmonics (-57.6 to -48.8 dBc). The model, run by the same bench at the same code and stimulus, agrees within 0.2 dB at tt and -6 dBFS and at ss_hot and -2 dBFS, but reads 3.6 dB more at ss_hot and -6 dBFS and 9.4 dB more at tt and -2 dBFS, so the model's SNDR rows can stand above what the transistors show, and the gap stays open.
 
 ## Open items
 
 Every item still open stands in signoff/pending with its best figure, and doc/design-notes.md keeps the failures met on the way. The main ones:
 
 - The model's peak SNDR misses 50 dB at ff_cold (49.65 dB) and ff_hot (49.30 dB), where the notch row holds (-0.75% and -0.88%); the cause is not found. At tt the calibration ends a step from the nearest code and holds the notch row by 0.008%, because the balance of the two test tones lies off the resonator pole by up to about 1% over the corners.
-- The model reads more SNDR than the transistor spectra, and the mechanism still missing is not found.
+- The model reads up to 9.4 dB more SNDR than the transistor spectra of the same commit (tt, -2 dBFS), and the mechanism still missing is not found.
 - Design targets still missed: loop distortion on transistors, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The DC operating point at ss_cold sits on an edge: small changes of the circuit tip it between gmin stepping and ngspice's transient fallback.
 - At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at four of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -1.92 dB from the ideal STF against the 1.5 dB of the tone row (make crossed on commit 28ae003). Three attempts, recorded in the design notes, either miss the row or break another row.

@@ -337,6 +337,8 @@ The model bench now runs the whole dibra top level (every block and wire load, t
 
 The model's calibration now ends on codes 14 (tt), 10 (ss_cold), 2 (ss_hot), 27 (ff_cold) and 16 (ff_hot), against 14, 11, 3, 27 and 18 on the old table. The notch row holds at every corner, from -1.49% (tt) to -0.45% (ss_hot), and the miss at ff_hot (-2.10%) is gone. At tt the calibration ends on code 14 without input, a step below the trim's nearest code 13 (+0.21%), and on 13 with the station and with the in-channel tone, so the row holds there by 0.008%. The peak SNDR of the model reads 49.65 dB at ff_cold, where it read 51.39 dB on the old table at the same code, and 49.30 dB at ff_hot, so that row now misses at two corners. The resonator's Q at the codes that bracket 80 MHz rises to 30.7 to 83.2, and the bank step at ss_hot to 2.31% with one spare code below the bracketing pair. At the crossed corners (`make crossed` on commit 28ae003, doc/crossed-corners.md) the trim's Q misses 25 at four corners instead of six (ff_lv_cold now reads 25.2 and ff_wcs_cold 25.1), and the whole modulator's tone reads -1.92 dB at ff, 1.08 V and 125 C (code 13) and -1.11 dB at tt, 1.08 V and 125 C (code 6), against -1.86 and -1.10 dB on the old table; the attempts of the section on that corner were made on the old table.
 
+**Spectra at the model's code on the same commit.** `make spectrum` at tt and ss_hot, -6 and -2 dBFS, on commit 28ae003 ran at the model's codes 14 and 2 and read 48.29, 47.04, 46.68 and 50.91 dB on transistors against 48.15, 56.41, 50.30 and 51.08 dB on the model at the same code and stimulus (doc/spectrum.md). The four rows of the runs table had first been recorded as failed with no code: scripts/spectrum_record.tcl still looked for trim_code, which the bench stopped printing when it moved to the model's code (commit 083b4bf). It now reads model_code and puts each row at the end of the runs table rather than at the end of the file.
+
 ## The noise total
 
 **ngspice's integrated total read 4.5 times low.** scripts/noise.tcl took the channel's noise from inoise_total of ngspice's noise2 plot. On the trim deck at tt and code 13 (the run of `make noise` on commit 28ae003 and a copy of its deck outside the repository, 2026-12-21, schematic with the extracted bank and OTA) that total reads 68.9 uV, while the same run's input-referred density, 217.5 nV/rtHz at 80 MHz and nearly flat, integrates over 79 to 81 MHz to 307.6 uV. The output density at node 2 over the deck's differential AC gain (26.7 at 80 MHz) integrates to 307.9 uV, so the density is right and the total is not; onoise_total is likewise 0.31 of its own density's integral. Why ngspice's total disagrees on a 41-point linear sweep was not looked into. No bench had compared the total with the density, and the datasheet carried 68.9 uV rms and an SNR bound of 72.3 dB at tt.
