@@ -267,6 +267,32 @@ proc trim::bench_files {bench {below {}}} {
     return [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $dir]
 }
 
+# Bank code from .param bit0 .. bit4 at the rails through the holding register's 500 ohm,
+# onto the nodes named by pin with the bit appended
+proc trim::code_sources {pin} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "vb$bit b${bit}s 0 {bit$bit*vdd}"
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "rb$bit b${bit}s $pin$bit 500"
+    }
+    return "[join $lines \n]\n"
+}
+
+# The DAC's six inputs held at code +1, at CML levels through the flip-flops' 5.4 kohm
+proc trim::dac_hold {} {
+    return {vhigh high 0 {vdd}
+vlow low 0 {vdd-0.69}
+rdp0 high dp0 5.4k
+rdn0 low dn0 5.4k
+rdp1 high dp1 5.4k
+rdn1 low dn1 5.4k
+rdp2 low dp2 5.4k
+rdn2 high dn2 5.4k
+}
+}
+
 # Resonator deck for the trim, with every block that hangs on the two nodes: the
 # transconductor, the sum_amp and the DAC, all biased from the bias block, and the
 # top level's wire loads on node 1, node 2 and the summing node, placed from the
@@ -279,7 +305,8 @@ proc trim::bench_files {bench {below {}}} {
 proc trim::resonator_prefix {header netlist} {
     return [string map [list @HEADER@ $header @NETLIST@ $netlist \
             @RESONATOR@ [file join $trim::root circuits resonator.sp] \
-            @TOP@ [file join $trim::root circuits dibra.sp]] {resonator trim
+            @TOP@ [file join $trim::root circuits dibra.sp] @CODE@ [trim::code_sources b] \
+            @HOLD@ [trim::dac_hold]] {resonator trim
 .include @HEADER@
 .include @NETLIST@
 .include @RESONATOR@
@@ -301,30 +328,12 @@ rsign sign vinn 50
 xgm vinp vinn n1p n1n vdd 0 b_gm b_aux 0 transconductor
 
 * bank code at the rails
-vb0 b0s 0 {bit0*vdd}
-vb1 b1s 0 {bit1*vdd}
-vb2 b2s 0 {bit2*vdd}
-vb3 b3s 0 {bit3*vdd}
-vb4 b4s 0 {bit4*vdd}
-rb0 b0s b0 500
-rb1 b1s b1 500
-rb2 b2s b2 500
-rb3 b3s b3 500
-rb4 b4s b4 500
-
+@CODE@
 xres n1p n1n n2p n2n b0 b1 b2 b3 b4 vdd 0 b_ota1 b_ota2 resonator
 xsum n1p n1n n2p n2n sp sn vdd 0 b_sum sum_amp
 
 * DAC held at code +1
-vhigh high 0 {vdd}
-vlow low 0 {vdd-0.69}
-rdp0 high dp0 5.4k
-rdn0 low dn0 5.4k
-rdp1 high dp1 5.4k
-rdn1 low dn1 5.4k
-rdp2 low dp2 5.4k
-rdn2 high dn2 5.4k
-vck ck 0 0
+@HOLD@vck ck 0 0
 vckb ckb 0 {vdd}
 vtone0 tone0 0 0
 vtone1 tone1 0 0
@@ -379,7 +388,8 @@ proc trim::top_level_prefix {header netlist} {
     close $handle
     return [string map [list @HEADER@ $header @NETLIST@ $netlist \
             @RESONATOR@ [file join $trim::root circuits resonator.sp] @TOP@ $top \
-            @HELD@ [trim::held_top_level $text]] {top level with the DAC held
+            @HELD@ [trim::held_top_level $text] @CODE@ [trim::code_sources code] \
+            @HOLD@ [trim::dac_hold]] {top level with the DAC held
 .include @HEADER@
 .include @NETLIST@
 .include @RESONATOR@
@@ -404,32 +414,14 @@ vclock clock_source 0 0
 rclock clock_source clk 50
 
 * bank code, mute and tones from the holding register's 500 ohm
-vb0 b0s 0 {bit0*vdd}
-vb1 b1s 0 {bit1*vdd}
-vb2 b2s 0 {bit2*vdd}
-vb3 b3s 0 {bit3*vdd}
-vb4 b4s 0 {bit4*vdd}
-rb0 b0s code0 500
-rb1 b1s code1 500
-rb2 b2s code2 500
-rb3 b3s code3 500
-rb4 b4s code4 500
-vlow_logic low_logic 0 0
+@CODE@vlow_logic low_logic 0 0
 rtone0 low_logic tone0 500
 rtone1 low_logic tone1 500
 rtone_en low_logic tone_en 500
 rmute low_logic mute 500
 
 * DAC held at code +1
-vhigh high 0 {vdd}
-vlow low 0 {vdd-0.69}
-rdp0 high dp0 5.4k
-rdn0 low dn0 5.4k
-rdp1 high dp1 5.4k
-rdn1 low dn1 5.4k
-rdp2 low dp2 5.4k
-rdn2 high dn2 5.4k
-
+@HOLD@
 xdibra vinp vinn clk ibias code0 code1 code2 code3 code4 tone0 tone1 tone_en mute dout0 dout1 dout2 vdd 0 dp0 dp1 dp2 dn0 dn1 dn2 dibra_held
 
 * logic inputs on dout
