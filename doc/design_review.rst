@@ -221,3 +221,8 @@ the mute, in the sign-off run of commit 28ae003 (README results).
      - serious
      - The trim decks place the top level's loop_wires; scripts/noise.tcl integrates the density.
      - code_table_pole row; tests/noise.test.
+   * - D8
+     - Four statements claimed more than their runs: start-up of every node, a held code silent on temperature, noise from ngspice's total, the middle comparator as the quantizer's.
+     - moderate
+     - Each statement narrowed or replaced.
+     - README results and benches; datasheet.

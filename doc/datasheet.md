@@ -69,7 +69,7 @@ The calibration starts when rst_n is released and needs nothing from the user ex
 | powers and the last decision | 44 | |
 | done | 10798 in all, 33.7 us | held |
 
-The two test tones are the sign bits of a 64-entry sine table read at steps of 15 and 17, so they fall at 75 and 85 MHz. Each tone enters the summing amplifier at about a quarter of the threshold spacing and is shaped by the loop's noise transfer, so the power of each tone left in the output code tells on which side of 80 MHz the notch lies. A set bank bit adds capacitance and lowers the notch, so the search keeps a bit while the 75 MHz power is the larger. Once done rises the tones are off, the code is held and y carries the converted input. An 80 MHz input (and DC) cancels exactly in every 64-cycle window of the correlators, so an input applied early does no harm, but the mute makes that case moot.
+The two test tones are the sign bits of a 64-entry sine table read at steps of 15 and 17, so they fall at 75 and 85 MHz. Each tone enters the summing amplifier at about a quarter of the threshold spacing and is shaped by the loop's noise transfer, so the power of each tone left in the output code tells on which side of 80 MHz the notch lies. A set bank bit adds capacitance and lowers the notch, so the search keeps a bit while the 75 MHz power is the larger. Once done rises the tones are off, the code is held and y carries the converted input. The code is held until the next reset and does not follow the die temperature, so the notch moves away from 80 MHz as the die warms or cools after calibration, and rst_n starts a new calibration. An 80 MHz input (and DC) cancels exactly in every 64-cycle window of the correlators, so an input applied early does no harm, but the mute makes that case moot.
 
 The output y follows dout from the first cycle after reset. It carries the tones and no input until done rises, so a user should discard it until then.
 
@@ -116,6 +116,8 @@ Power of the analog blocks after calibration, tones off (mW), transistors with t
 | 4.05 | 3.051 | 3.017 | 5.461 | 5.174 |
 
 <!-- end of figures -->
+
+The start-up figures cover the nodes that the start-up bench watches (the README's table of benches). The summing amplifier's AC-coupled input gates are not among them, and after a fast supply ramp they miss 2 us at tt, ss_cold and ss_hot. The comparator_decision figures are of the middle comparator alone; the outer two decide about their own thresholds and were not measured.
 
 ## Noise
 

@@ -344,3 +344,15 @@ The model's calibration now ends on codes 14 (tt), 10 (ss_cold), 2 (ss_hot), 27 
 **ngspice's integrated total read 4.5 times low.** scripts/noise.tcl took the channel's noise from inoise_total of ngspice's noise2 plot. On the trim deck at tt and code 13 (the run of `make noise` on commit 28ae003 and a copy of its deck outside the repository, 2026-12-21, schematic with the extracted bank and OTA) that total reads 68.9 uV, while the same run's input-referred density, 217.5 nV/rtHz at 80 MHz and nearly flat, integrates over 79 to 81 MHz to 307.6 uV. The output density at node 2 over the deck's differential AC gain (26.7 at 80 MHz) integrates to 307.9 uV, so the density is right and the total is not; onoise_total is likewise 0.31 of its own density's integral. Why ngspice's total disagrees on a 41-point linear sweep was not looked into. No bench had compared the total with the density, and the datasheet carried 68.9 uV rms and an SNR bound of 72.3 dB at tt.
 
 **Fix.** scripts/noise.tcl writes the input-referred density and integrates its square over the band itself, and fails on a density that is missing, empty, garbled, not rising in frequency, not positive or not spanning the band. `make noise` on commit 28ae003 reads 273 (ff_cold) to 350 uV rms (ss_hot) and 308 uV at tt, an SNR bound at full scale of 58.2 to 60.3 dB (doc/noise.md).
+
+## Statements that claimed more than the benches show
+
+Four statements of the README and the datasheet were false or claimed more than their runs hold for. They were corrected in the documents alone; nothing below was simulated in this repository, and the figures come with the request that reported them (2026-12-21, runs outside the repository).
+
+**Start-up of every node.** The results row and the datasheet read as if every common-mode node settled within 20 mV in at most 1.21 us. The start-up bench watches node 1, node 2, the summing node, ref_mid, the two CMFB nodes, bit 0's plates and three bias lines, but not the summing amplifier's AC-coupled input gates, which are biased through about 0.7 Mohm behind 1 pF. After a 10 ns supply ramp from all nodes at 0 V their common mode was reported to take 2.7 us at tt, 3.1 us at ss_cold and 4.1 us at ss_hot. The claims now name the nodes watched and say that those gates miss 2 us after a fast ramp.
+
+**The held code and the temperature.** The datasheet said that the code is held after calibration, but not that it does not follow the die temperature. At tt and 1.2 V the pole was reported to move about 0.09% a degree, so a die that warms by about 17 degrees after calibration takes the notch outside 1.5%. The specification asks only for a start-up calibration; the datasheet's Calibration section now says that the code is held until the next reset.
+
+**Noise figures.** The figures from ngspice's integrated total are withdrawn and replaced by those of the mended `make noise` (the noise total, above).
+
+**The comparator row.** The comparator bench times only the middle comparator (xcmp1); the outer two decide about their own thresholds and were reported to decide more slowly at the slow corners, within 0.7 ns. The README's results row and bench table and a sentence under the datasheet's table now say that the figures are the middle comparator's.
