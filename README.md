@@ -56,7 +56,7 @@ Every figure below comes from `signoff run signoff/dibra.toml` on a clean clone 
 | Mute rejection at 85 MHz (the project's row) | at least 37 dB | 48.8 dB | ss_hot | 48.8 to 55.3 dB | schematic | met |
 | Comparator decision at 5 mV overdrive, the middle comparator (xcmp1) only | at most 0.7 ns | 0.516 ns | ss_hot | 0.263 to 0.516 ns | schematic | met |
 | CMFB phase margin, worst loop, with the transconductor, sum_amp and DAC on the nodes | at least 45 degrees | 63.2 degrees | ss_cold | 63.2 to 72.4 degrees | extracted bank and OTA | met |
-| Start-up, supply ramp to every common-mode node that the start-up bench watches within 20 mV; the sum_amp's AC-coupled input gates are not watched and miss 2 us after a fast ramp | at most 2 us | 1.21 us | ss_hot | 0.18 to 1.21 us | extracted bank and OTA | met |
+| Start-up, supply ramp to every common-mode node that the start-up bench watches within 20 mV; the sum_amp's AC-coupled input gates are not watched, and were reported to miss 2 us after a 10 ns ramp (not simulated in this repository, design notes) | at most 2 us | 1.21 us | ss_hot | 0.18 to 1.21 us | extracted bank and OTA | met |
 | Logic bench failures and checks | 0 failures | 0 of 197440 checks | | | logic and model, Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
 | Flow setup and hold slack, slow and fast corners with a 5% derate | at least 0 | 0.114 ns setup, 0.121 ns hold | slow, fast | | routed logic | met |

@@ -117,7 +117,7 @@ Power of the analog blocks after calibration, tones off (mW), transistors with t
 
 <!-- end of figures -->
 
-The start-up figures cover the nodes that the start-up bench watches (the README's table of benches). The summing amplifier's AC-coupled input gates are not among them, and after a fast supply ramp they miss 2 us at tt, ss_cold and ss_hot. The comparator_decision figures are of the middle comparator alone; the outer two decide about their own thresholds and were not measured.
+The start-up figures cover the nodes that the start-up bench watches (the README's table of benches). The summing amplifier's AC-coupled input gates are not among them, and after a 10 ns supply ramp they were reported to miss 2 us at tt, ss_cold and ss_hot; that was not simulated in this repository. The comparator_decision figures are of the middle comparator alone; the outer two decide about their own thresholds and were not measured.
 
 ## Noise
 
