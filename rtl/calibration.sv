@@ -3,10 +3,16 @@
 // tone's sine and cosine over whole table periods, which gives the power of each tone left
 // in the output, and the two are equal when the noise notch sits midway at 80 MHz. A
 // successive-approximation search sets the bank bits from the MSB down and keeps each bit
-// while the 75 MHz power is the larger, and two longer measurements then keep whichever of
-// the found code and the next code up is the better balanced. Each tone and its references
-// are multiplied by a pseudo-random sign that changes once a table period, so that the loop
-// cannot settle into a pattern that repeats with the table.
+// while the 75 MHz power is the larger. The balance of the two powers can lie a code or more
+// from the resonator's pole, so a last step drives both tone cells with an fs/4 tone, the
+// table's signs at every sixteenth entry (+, +, -, -), which enters where the quantization
+// noise does. The part of it left in the output in phase with the tone changes sign where
+// the resonator's pole crosses 80 MHz and grows with the pole's distance from it, while the
+// part in quadrature follows the resonator's loss. The in-phase part is measured at the
+// found code and then one code at a time towards 80 MHz, as its sign says, until the sign
+// turns, and of the last two codes the one where it is smaller is kept.
+// Each tone and its references are multiplied by a pseudo-random sign that changes once a
+// table period, so that the loop cannot settle into a pattern that repeats with the table.
 
 `timescale 1ns / 1ps
 
@@ -25,9 +31,11 @@ module calibration (
     localparam int START_CYCLES = 640;
     localparam int SETTLE_CYCLES = 128;
     localparam int SEARCH_CYCLES = 1024;
-    localparam int FINAL_CYCLES = 2048;
+    // the last step measures at most this many codes
+    localparam int CENTRE_WINDOWS = 5;
+    localparam int LAST_STEP = 4 + CENTRE_WINDOWS;
 
-    // A sum reaches at most 2048 x 3 x 7 = 43008, which fits 17 bits signed.
+    // A sum reaches at most 1024 x 3 x 7 = 21504, which fits 17 bits signed.
     localparam int SUM_WIDTH = 17;
 
     typedef enum logic [1:0] {START, SETTLE, CORRELATE, FINISH} state_t;
@@ -77,24 +85,32 @@ module calibration (
     endfunction
 
     // tone phases
+    // The fs/4 tone reads the table at 16 n, so its phase is n mod 4 and its sign the upper
+    // bit of that.
     logic [5:0] phase75;
     logic [5:0] phase85;
+    logic [1:0] quarter;
     logic [5:0] next75;
     logic [5:0] next85;
+    logic [1:0] next_quarter;
 
     assign next75 = phase75 + 6'd15;
     assign next85 = phase85 + 6'd17;
+    assign next_quarter = quarter + 2'd1;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase75 <= 6'd0;
             phase85 <= 6'd0;
+            quarter <= 2'd0;
         end else if (tone_en) begin
             phase75 <= next75;
             phase85 <= next85;
+            quarter <= next_quarter;
         end else begin
             phase75 <= 6'd0;
             phase85 <= 6'd0;
+            quarter <= 2'd0;
         end
     end
 
@@ -119,36 +135,51 @@ module calibration (
         else chips <= CHIP_SEED;
     end
 
-    // tone outputs
-    // The chipped signs are registered from the next phase and chip, so that each output
-    // comes straight from a flip-flop as before.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) tone <= 2'b00;
-        else if (tone_en) tone <= {next85[5] ^ next_chips[8], next75[5] ^ next_chips[0]};
-        else tone <= 2'b00;
-    end
-
     // sequence
+    // Steps 0 to 4 try bank bits 4 to 0, and steps 5 to LAST_STEP measure the fs/4 tone's
+    // in-phase part at one code each; the step after the last waits for its decision. The
+    // last step ends early, on its decision, once the sign has turned.
     state_t      state;
     logic [10:0] count;
     logic [10:0] last;
-    logic [2:0]  step;
+    logic [3:0]  step;
+    logic        centre;
+    logic        stop;
 
-    // step 0 to 4 tries bank bits 4 to 0, step 5 measures the found code and step 6 the next
-    // code up; step 7 waits for the last power
+    // the fs/4 tone from the end of the last trial's window until done
+    assign centre = step >= 4'd5;
+
     always_comb begin
         case (state)
             START: last = 11'(START_CYCLES - 1);
             SETTLE: last = 11'(SETTLE_CYCLES - 1);
-            default: last = step < 3'd5 ? 11'(SEARCH_CYCLES - 1) : 11'(FINAL_CYCLES - 1);
+            default: last = 11'(SEARCH_CYCLES - 1);
         endcase
+    end
+
+    // tone outputs
+    // The chipped signs are registered from the next phase and chip, so that each output
+    // comes straight from a flip-flop. In the last step both cells carry the fs/4 tone with
+    // the 75 MHz tone's chip, from the edge on which the step begins, which starts a table
+    // period.
+    logic next_centre;
+
+    assign next_centre = centre || (state == CORRELATE && count == last && step == 4'd4);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) tone <= 2'b00;
+        else if (!tone_en) tone <= 2'b00;
+        else if (next_centre) tone <= {2{next_quarter[1] ^ next_chips[0]}};
+        else tone <= {next85[5] ^ next_chips[8], next75[5] ^ next_chips[0]};
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= START;
             count <= 11'd0;
-            step <= 3'd0;
+            step <= 4'd0;
+        end else if (stop) begin
+            state <= FINISH;
         end else if (state != FINISH) begin
             if (count == last) begin
                 count <= 11'd0;
@@ -156,9 +187,9 @@ module calibration (
                     START: state <= SETTLE;
                     SETTLE: state <= CORRELATE;
                     default: begin
-                        if (step == 3'd6) state <= FINISH;
+                        if (step == 4'(LAST_STEP)) state <= FINISH;
                         else state <= SETTLE;
-                        step <= step + 3'd1;
+                        step <= step + 4'd1;
                     end
                 endcase
             end else begin
@@ -172,6 +203,7 @@ module calibration (
     // values are read, then its products are formed, then summed, and the cycle after that
     // the last carry reaches the top of each sum.
     logic sampled;
+    logic sampled_centre;
     logic multiplied;
     logic summed;
     logic carried;
@@ -184,11 +216,13 @@ module calibration (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             sampled <= 1'b0;
+            sampled_centre <= 1'b0;
             multiplied <= 1'b0;
             summed <= 1'b0;
             carried <= 1'b0;
         end else begin
             sampled <= state == CORRELATE;
+            sampled_centre <= centre;
             multiplied <= sampled;
             summed <= multiplied;
             carried <= summed;
@@ -227,12 +261,16 @@ module calibration (
         end
     end
 
-    // correlators: sine and cosine at 75 MHz, sine and cosine at 85 MHz
+    // correlators: sine and cosine at 75 MHz, sine and cosine at 85 MHz; in the last step
+    // the first correlates with the fs/4 tone's own signs at the table's full magnitude and
+    // the other three are held at zero
     logic [3:0] square_bit;
+    logic [3:0] sum_sign;
 
     for (genvar lane = 0; lane < 4; lane++) begin : correlator
         logic [5:0]           phase;
         logic                 chip;
+        logic                 used;
         logic [3:0]           reference;
         logic                 negative;
         logic [4:0]           magnitude;
@@ -254,6 +292,7 @@ module calibration (
         // the cosine is read 16 entries on
         assign phase = (lane < 2 ? phase75 : phase85) + (lane % 2 == 1 ? 6'd16 : 6'd0);
         assign chip = lane < 2 ? chips[0] : chips[8];
+        assign used = sampled && (lane == 0 || !sampled_centre);
 
         // table read, then the product in sign and magnitude
         // The output code is 2 y - 3, whose magnitude is 3 where both bits of y are equal.
@@ -264,9 +303,10 @@ module calibration (
                 negative <= 1'b0;
                 magnitude <= 5'd0;
             end else begin
-                reference <= sine(phase) ^ {chip, 3'b000};
-                negative <= sampled && (reference[3] ^ ~y[1]);
-                if (!sampled) magnitude <= 5'd0;
+                reference <= (lane == 0 && centre ? {quarter[1], 3'd7} : sine(phase))
+                    ^ {chip, 3'b000};
+                negative <= used && (reference[3] ^ ~y[1]);
+                if (!used) magnitude <= 5'd0;
                 else if (y[1] == y[0])
                     magnitude <= {1'b0, reference[2:0], 1'b0} + {2'b00, reference[2:0]};
                 else magnitude <= {2'b00, reference[2:0]};
@@ -304,6 +344,7 @@ module calibration (
         // the 19 zero bits that end each square flush its state to zero, so it needs no
         // enable and no clear.
         assign sign = sum[SUM_WIDTH-1];
+        assign sum_sign[lane] = sign;
         assign ones = sum ^ {SUM_WIDTH{sign}};
         assign column_sum = partial_sum ^ partial_carry ^ (ones & {SUM_WIDTH{bit_out}});
         assign column_carry = (partial_sum & partial_carry)
@@ -343,7 +384,8 @@ module calibration (
         end
     end
 
-    // P75 - P85, one bit a cycle
+    // P75 - P85, one bit a cycle; in the last step only the first square is left, the square
+    // of the fs/4 tone's in-phase sum
     // The two 85 MHz squares are subtracted as their complements plus two, carried in at
     // the start. Every serial word is 36 bits, wide enough for any sum or difference here.
     logic [2:0] difference_total;
@@ -366,70 +408,74 @@ module calibration (
     end
 
     // judging the difference
-    // The found code's difference D0 is kept. The next code's D1 is the closer to balance
-    // exactly when D1 - D0 and D1 + D0 are both nonzero and of opposite signs, so both are
-    // formed serially and only their signs and zero flags are kept.
+    // In the search only the sign of P75 - P85 and whether it is zero are kept. In the last
+    // step each code's in-phase sum keeps its sign, and its square streams into a candidate
+    // register while the square less the previous code's is formed serially; the new square
+    // is the smaller exactly when that difference is negative.
     logic [2:0]  measured;
-    logic [35:0] found_difference;
+    logic [35:0] previous_square;
+    logic [35:0] candidate;
     logic        difference_sign;
     logic        difference_nonzero;
+    logic        in_phase_sign;
     logic        below_sign;
-    logic        below_nonzero;
     logic        below_carry;
-    logic        beyond_sign;
-    logic        beyond_nonzero;
-    logic        beyond_carry;
     logic        below_bit;
-    logic        beyond_bit;
 
-    assign measured = step - 3'd1;
-    assign below_bit = difference_bit ^ ~found_difference[0] ^ below_carry;
-    assign beyond_bit = difference_bit ^ found_difference[0] ^ beyond_carry;
+    assign measured = 3'(step - 4'd1);
+    assign below_bit = difference_bit ^ ~previous_square[0] ^ below_carry;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            found_difference <= '0;
+            previous_square <= '0;
+            candidate <= '0;
             difference_sign <= 1'b0;
             difference_nonzero <= 1'b0;
+            in_phase_sign <= 1'b0;
             below_sign <= 1'b0;
-            below_nonzero <= 1'b0;
             below_carry <= 1'b0;
-            beyond_sign <= 1'b0;
-            beyond_nonzero <= 1'b0;
-            beyond_carry <= 1'b0;
         end else if (load_squares) begin
             difference_nonzero <= 1'b0;
-            below_nonzero <= 1'b0;
+            in_phase_sign <= sum_sign[0];
             below_carry <= 1'b1;
-            beyond_nonzero <= 1'b0;
-            beyond_carry <= 1'b0;
         end else if (judging) begin
-            found_difference <= {measured == 3'd6 ? found_difference[0] : difference_bit,
-                                 found_difference[35:1]};
+            // the previous square turns round once while the new one is judged against it
+            previous_square <= {previous_square[0], previous_square[35:1]};
+            candidate <= {difference_bit, candidate[35:1]};
             difference_sign <= difference_bit;
             difference_nonzero <= difference_nonzero | difference_bit;
             below_sign <= below_bit;
-            below_nonzero <= below_nonzero | below_bit;
-            below_carry <= (difference_bit & ~found_difference[0])
-                | ((difference_bit ^ ~found_difference[0]) & below_carry);
-            beyond_sign <= beyond_bit;
-            beyond_nonzero <= beyond_nonzero | beyond_bit;
-            beyond_carry <= (difference_bit & found_difference[0])
-                | ((difference_bit ^ found_difference[0]) & beyond_carry);
+            below_carry <= (difference_bit & ~previous_square[0])
+                | ((difference_bit ^ ~previous_square[0]) & below_carry);
+        end else if (decide) begin
+            previous_square <= candidate;
         end
     end
 
     // search
     // The reset code 16 is already the first trial, so setting bit 4 changes nothing and the
     // first settling wait follows the start-up wait on the same code.
+    // In the last step a negative in-phase sum means a pole above 80 MHz, so the walk goes to
+    // higher codes (more capacitance); found is the last code measured before the current one.
     logic       above;
-    logic       closer;
+    logic       first;
+    logic       upward;
+    logic       turned;
+    logic       smaller;
+    logic       at_end;
+    logic       walk_up;
     logic [4:0] trial_bit;
     logic [4:0] kept;
     logic [4:0] found;
 
     assign above = !difference_sign && difference_nonzero;
-    assign closer = below_nonzero && beyond_nonzero && (below_sign ^ beyond_sign);
+    assign first = step == 4'd6;
+    assign walk_up = first ? in_phase_sign : upward;
+    assign turned = !first && in_phase_sign != upward;
+    assign smaller = below_sign;
+    assign at_end = walk_up ? code == 5'd31 : code == 5'd0;
+    assign stop = decide && centre && step != 4'd5
+        && (turned || at_end || step == 4'(LAST_STEP + 1));
     assign trial_bit = 5'b10000 >> measured;
     assign kept = (above ? code : code & ~trial_bit) | (trial_bit >> 1);
 
@@ -437,20 +483,26 @@ module calibration (
         if (!reset_n) begin
             code <= 5'd16;
             found <= 5'd16;
+            upward <= 1'b0;
             tone_en <= 1'b1;
             mute <= 1'b1;
             done <= 1'b0;
         end else if (decide) begin
-            if (measured < 3'd5) begin
+            if (!centre || step == 4'd5) begin
                 code <= kept;
-                if (measured == 3'd4) found <= kept;
-            end else if (measured == 3'd5) begin
-                code <= found == 5'd31 ? 5'd31 : found + 5'd1;
             end else begin
-                if (!closer) code <= found;
-                tone_en <= 1'b0;
-                mute <= 1'b0;
-                done <= 1'b1;
+                if (first) upward <= in_phase_sign;
+                if (stop) begin
+                    // keep the current code unless the sign turned and the previous code's
+                    // square is the smaller
+                    if (turned && !smaller) code <= found;
+                    tone_en <= 1'b0;
+                    mute <= 1'b0;
+                    done <= 1'b1;
+                end else begin
+                    code <= walk_up ? code + 5'd1 : code - 5'd1;
+                end
+                found <= code;
             end
         end
     end

@@ -58,7 +58,8 @@ proc model::write_design_params {path corner banks {comment {}}} {
     puts $handle "sum_pole_hz 5.5e8"
     puts $handle "dac_unit_a -15e-6 -15e-6 -15e-6"
     puts $handle "direct_unit_v -0.0155 -0.0155 -0.0155"
-    puts $handle "tone_unit_v 0.0375 0.0375"
+    # the tone cells pull the summing output the same way as the direct cells
+    puts $handle "tone_unit_v -0.0375 -0.0375"
     puts $handle "comparator_threshold_v -0.15 0 0.15"
     puts $handle "loop_delay_s 1.2e-10"
     puts $handle "dac_switch_c_f 0"

@@ -36,8 +36,9 @@ set failures 0
 set checks 0
 if {[catch {
     set image [model::compile $work rtl_bench 1]
-    # 13.5 puts 80 MHz midway between codes 13 and 14
-    foreach right {0 13 31 13.5} {
+    # 13.5 puts 80 MHz midway between codes 13 and 14, where either passes; at 13.2, 13.8 and
+    # 25.75 only the nearest code passes
+    foreach right {0 13 31 13.5 13.2 13.8 25.75} {
         set params [synthetic [file join $work params_right_$right.txt] $right]
         set output [model::simulate $image $params [list +right=$right] "rtl_bench at code $right"]
         puts $output

@@ -6,6 +6,9 @@ module rtl_bench;
   localparam real FIRST_EDGE_PS = 1000.0;
   localparam int RESET_CYCLES = 8;
   localparam int TONE_PERIOD = 64;
+  // The logic's schedule: the 75 and 85 MHz tones from the first table period through the
+  // start-up wait and the five trials (640 + 5 x (128 + 1024) cycles), the fs/4 tone after.
+  localparam int CENTRE_FROM = 6400;
   // the calibration row allows 40 us, 12800 cycles
   localparam int DONE_LIMIT = 12800;
 
@@ -86,16 +89,23 @@ module rtl_bench;
             $sformatf("tone_en %b mute %b done %b before done", tone_en, mute, done));
       if (released >= 0) check(cycle - released <= DONE_LIMIT, "no done within 40 us of reset");
       // Each tone's sign follows the table or its inverse over every table period, which
-      // starts two edges after release, and the first period is not inverted.
+      // starts two edges after release, and the first period is not inverted. In the last
+      // step both tones carry the table at 16 n with one sign a period.
       if (released >= 0 && cycle >= released + 2) begin
-        table_sign = {tone_sign(cycle - released - 2, 17), tone_sign(cycle - released - 2, 15)};
+        if (cycle - released - 2 < CENTRE_FROM)
+          table_sign = {tone_sign(cycle - released - 2, 17), tone_sign(cycle - released - 2, 15)};
+        else table_sign = {2{tone_sign(cycle - released - 2, 16)}};
         if ((cycle - released - 2) % TONE_PERIOD == 0) begin
           chip = tone ^ table_sign;
           if (periods == 0) check(chip === 2'b00, $sformatf("first table period inverted, chips %b", chip));
-          periods++;
-          inverted75 += chip[0];
-          inverted85 += chip[1];
-          unequal += chip[0] ^ chip[1];
+          if (cycle - released - 2 < CENTRE_FROM) begin
+            periods++;
+            inverted75 += chip[0];
+            inverted85 += chip[1];
+            unequal += chip[0] ^ chip[1];
+          end else begin
+            check(chip[0] === chip[1], $sformatf("fs/4 tones of unequal sign, chips %b", chip));
+          end
         end
         check(tone === (table_sign ^ chip),
               $sformatf("tone signs %b, expected %b inside a table period", tone, table_sign ^ chip));
@@ -107,8 +117,8 @@ module rtl_bench;
         final_code = code;
         $display("rtl_bench: done %0d cycles after reset, code %0d, resonator at 80 MHz on code %.2f",
                  cycle - released, code, right);
-        check(real'(code) >= right - 1.0 && real'(code) <= right + 1.0,
-              $sformatf("final code %0d, more than one step from %.2f", code, right));
+        check(real'(code) >= right - 0.5 && real'(code) <= right + 0.5,
+              $sformatf("final code %0d, not the code nearest %.2f", code, right));
         // the chips must take both signs on each tone, and differ between the tones
         check(inverted75 > 0 && inverted75 < periods && inverted85 > 0 && inverted85 < periods && unequal > 0,
               $sformatf("tones inverted in %0d and %0d of %0d table periods, %0d unequal", inverted75,

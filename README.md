@@ -73,11 +73,11 @@ The long transistor records of `make spectrum` on commit 28ae003 (doc/spectrum.m
 
 Every item still open stands in signoff/pending with its best figure, and doc/design-notes.md keeps the failures met on the way. The main ones:
 
-- The model's peak SNDR misses 50 dB at ff_cold (49.65 dB) and ff_hot (49.30 dB), where the notch row holds (-0.75% and -0.88%); the cause is not found. At tt the calibration ends a step from the nearest code and holds the notch row by 0.008%, because the balance of the two test tones lies off the resonator pole by up to about 1% over the corners.
+- The model's peak SNDR misses 50 dB at ff_hot, with 48.82 dB at code 15, the code nearest 80 MHz (+0.60%), on the bench's four input levels. A copy of the sweep on nine levels read 51.00 dB at -1 dBFS there. The model carries no thermal noise, and its figure moves by a few dB from level to level.
 - The model reads up to 9.4 dB more SNDR than the transistor spectra of the same commit (tt, -2 dBFS), and the mechanism still missing is not found.
 - Design targets still missed: loop distortion on transistors, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The DC operating point at ss_cold sits on an edge: small changes of the circuit tip it between gmin stepping and ngspice's transient fallback.
-- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at four of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -1.92 dB from the ideal STF against the 1.5 dB of the tone row (make crossed on commit 28ae003). Three attempts, recorded in the design notes, either miss the row or break another row.
+- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at four of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -2.11 dB from the ideal STF at code 12, the code nearest 80 MHz, against the 1.5 dB of the tone row (make crossed, 2026-12-22). Three attempts, recorded in the design notes, either miss the row or break another row.
 
 ## Benches
 
@@ -100,16 +100,16 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 ## Calibration logic
 
-The calibration logic (rtl/calibration.sv) retunes the resonator's bank after reset. It drives the signs of two test tones, 75 MHz and 85 MHz (15/64 and 17/64 of the clock), into the summing amplifier and correlates the output code with each tone's sine and cosine over whole periods of a 64-entry table. The powers P75 and P85 left in the output are equal when the notch sits at 80 MHz, and a set bank bit adds capacitance and lowers the notch, so a successive-approximation search keeps each bit while P75 > P85. A search that only moves one way can end a step off, so two longer measurements of the found code and the next code up then keep the one with the smaller |P75 - P85|. The input stays muted and the tones on until done rises.
+The calibration logic (rtl/calibration.sv) retunes the resonator's bank after reset. It drives the signs of two test tones, 75 MHz and 85 MHz (15/64 and 17/64 of the clock), into the summing amplifier and correlates the output code with each tone's sine and cosine over whole periods of a 64-entry table. A set bank bit adds capacitance and lowers the notch, so a successive-approximation search keeps each bit while the power P75 left in the output is larger than P85. The balance of the two powers lies up to three codes from the resonator's pole at some corners, so a last step reads the pole itself. Both tone cells then carry an fs/4 tone, the table's signs at every sixteenth entry (+, +, -, -), which enters where the quantization noise does. The output is correlated with that tone's own signs. The part left in phase with the tone is negative with the pole above 80 MHz and positive below it, and grows with the pole's distance. The part in quadrature follows the resonator's loss. The last step measures the in-phase part at the found code. It then steps one code at a time in the direction of its sign, until the sign turns or five codes have been measured. Of the last two codes it keeps the one with the smaller in-phase part. The input stays muted and the tones on until done rises.
 
-Both tones repeat every 64 cycles, and with the input muted a deterministic loop driven by them falls into a pattern of the same period, in which neighbouring codes can read the same P75 - P85. We therefore multiply each tone by a chip of +1 or -1 that holds over one table period and changes from period to period, and multiply both correlator references of that tone by the same chip. The chips come from a 9-bit LFSR (x^9 + x^5 + 1, seed 0x066) that steps as each table period starts, with tap 0 for the 75 MHz tone and tap 8 for the 85 MHz tone. Every correlation window starts on a table period, and each period of the product on its own sums to zero for an 80 MHz input or DC, so both are still rejected exactly. Both taps of the seed are low, so the first 64 cycles after reset carry the plain table, which the transistor modulator bench drives for cycles 0 to 31.
+Both tones repeat every 64 cycles, and with the input muted a deterministic loop driven by them falls into a pattern of the same period, in which neighbouring codes can read the same P75 - P85. We therefore multiply each tone by a chip of +1 or -1 that holds over one table period and changes from period to period, and multiply both correlator references of that tone by the same chip. The chips come from a 9-bit LFSR (x^9 + x^5 + 1, seed 0x066) that steps as each table period starts, with tap 0 for the 75 MHz tone and tap 8 for the 85 MHz tone. The fs/4 tone carries tap 0 on both cells. Every correlation window starts on a table period, and each period of the product on its own sums to zero for an 80 MHz input or DC, so both are still rejected exactly. Both taps of the seed are low, so the first 64 cycles after reset carry the plain table, which the transistor modulator bench drives for cycles 0 to 31.
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk, rst_n | in | 1 | 320 MHz clock, asynchronous active-low reset |
 | dout | in | 3 | thermometer code from the quantizer, registered on the rising edge |
 | code | out | 5 | bank code, 16 at reset |
-| tone, tone_en | out | 2, 1 | tone signs (tone[0] at 75 MHz, tone[1] at 85 MHz, high in the negative half-wave, inverted over a table period whose chip is -1), tone enable |
+| tone, tone_en | out | 2, 1 | tone signs (tone[0] at 75 MHz and tone[1] at 85 MHz during the search, both the fs/4 tone in the last step, high in the negative half-wave, inverted over a table period whose chip is -1), tone enable |
 | mute | out | 1 | transconductor mute, high from reset until done |
 | done | out | 1 | code held |
 | y | out | 2 | output code, offset binary: 0, 1, 2, 3 for -3, -1, +1, +3 (the number of ones in dout, registered every cycle) |
@@ -118,10 +118,9 @@ Both tones repeat every 64 cycles, and with the input muted a deterministic loop
 |---|---|---|
 | start-up wait | 640 | 16 |
 | bits 4 to 0, each | 128 wait, 1024 correlation | the code so far with the bit under trial set |
-| found code | 128 wait, 2048 correlation | the search result |
-| next code up | 128 wait, 2048 correlation | the search result + 1, at most 31 |
+| last step, two to five codes, each | 128 wait, 1024 correlation | the search result, then one code a step in the direction of the in-phase sign, within 0 to 31 |
 
-The reset code 16 is already the first trial, so the start-up wait runs straight into the first settling wait on the same code. The table holds round(7 |sin(2 pi (m + 0.5)/64)|) with a separate sign bit, so entry m + 32 is exactly minus entry m and an 80 MHz input (and DC) cancels over each table period. The chipped tone signs are registered from the next phase and the next LFSR state, so each tone output still comes straight from a flip-flop, and in the references the chip is one XOR on the sign bit. Each power is formed bit-serially while the next wait runs. A serial-parallel multiplier squares each of the four sums and a serial adder forms P75 - P85 in 44 cycles, so each new trial code is applied 44 cycles into its wait and the loop settles for 84 cycles (262 ns) before the next correlation. The reset is released through two flip-flops, and done rises 10798 cycles (33.7 us) after rst_n goes high: 2 + 10752 + 44.
+The reset code 16 is already the first trial, so the start-up wait runs straight into the first settling wait on the same code. The table holds round(7 |sin(2 pi (m + 0.5)/64)|) with a separate sign bit, so entry m + 32 is exactly minus entry m and an 80 MHz input (and DC) cancels over each table period. The chipped tone signs are registered from the next phase and the next LFSR state, so each tone output still comes straight from a flip-flop, and in the references the chip is one XOR on the sign bit. Each power is formed bit-serially while the next wait runs. A serial-parallel multiplier squares each of the four sums and a serial adder forms P75 - P85 in 44 cycles, so each new trial code is applied 44 cycles into its wait and the loop settles for 84 cycles (262 ns) before the next correlation. In the last step the first correlator takes the fs/4 tone's signs at the table's full magnitude and the other three are held at zero, so the same serial path gives the square of the in-phase sum. That square is judged against the previous code's, and the sum's sign is kept. The reset is released through two flip-flops, and done rises 8750 to 12206 cycles (27.3 to 38.1 us) after rst_n goes high: 2 + 640 + 5 x 1152 + k x 1152 + 44 for k = 2 to 5 codes measured in the last step.
 
 The reset test (tests/rtl_reset_tb.sv, run by scripts/rtl_reset.tcl as the bench rtl_reset) holds rst_n low for eight cycles with dout driven, releases it and counts the output bits that are X or Z over the next 32 cycles while dout steps through the thermometer codes. The bench flow (flow/flow.tcl) runs the stock ORFS flow on the platform ihp-sg13g2 into the bench's own folder, with both corners repaired (slow 1.08 V 125 C, fast 1.32 V -40 C) and a 5% derate in flow/constraint.sdc. It reads the worst setup and hold slack of each corner from a report that the flow writes after extraction, and adds the detailed router's violations to the markers of the kit's minimal KLayout DRC deck on the final GDS. That deck runs with its density rules switched off, because they judge a chip after fill and sign-off, too, leaves them out of a plain block. `make reset` and `make flow` run the two outside sign-off.
 

@@ -300,6 +300,35 @@ The logic bench's synthetic resonators, built from the design values, did not ma
 
 **Balance point off the pole (third attempt).** With the muted resonator in the model, the loop delay timed from the comparators' clock, the mute moved to the main pair's drains and the DAC switch charge in the model, the model bench (`signoff sim signoff/dibra.toml model --corner C`, 2026-12-20, commit 55dee11) ends within the notch row at tt (+0.27%), ss_cold (-0.83%), ss_hot (-0.62%) and ff_cold (+0.79%), and at five mismatch samples at tt (-0.65% to +1.00%), but at ff_hot on code 18 (-2.10%) without input and with the in-channel tone, and on code 17 with the station. At ff_hot the first trial, at code 16 (+0.84%), decides either way from run to run: on the parameters of an earlier run, the quiet calibration dropped bit 4 there and ended on 16, and the in-channel one kept it and ended on 18. The 1024-cycle correlations therefore scatter by more than the 0.18% that the plan assumed, and at ff_cold an earlier run put the balance of P75 and P85 near -1.2% instead of at the pole. The ideal loop's noise transfer 1 + z^-2 is symmetric about its zero, so equal powers at 75 and 85 MHz mean a notch at 80 MHz, but the characterized loop has a summing pole near 470 MHz, k2 off by several percent and an excess delay of about 0.23 ns, which give the noise transfer poles away from the origin and tilt it. The tilt changes over the corners, so no fixed correction in the logic takes it out. Half a bank step (0.64% at ff_cold, 1.14% at ss_hot) comes on top. The missed calibration also costs SNDR, 48.1 dB at ff_hot against 51.3 to 54.6 dB elsewhere. Both rows stay open in the pending list, with the three attempts of this section (the plain table, the chipped tones, and this one).
 
+## Calibration at the crossed corners
+
+Every figure here comes from the real-number model with the calibration logic, on parameter files that the model bench characterized from the extracted bank and OTA and the schematics of the other blocks, with the top level's wire loads. The runs are `signoff sim sweeps/crossed.toml model --corner C --samples 0` and `signoff sim signoff/dibra.toml model --corner C` on 2026-12-22, and copies of testbench/calibration_tb.sv outside the repository. The copies ran the bench's three calibrations on those files, or held the bank at one code and printed the four correlator sums of each window. Each run of the model is deterministic. A copy reproduced the bench's final codes wherever both ran.
+
+**A code low at 1.32 V and -40 C, and at 1.08 V and 125 C with fast transistors.** With the logic of commit 2c5555f, the model bench read notch_after_pct -1.99% at tt_hv_cold (code 18 with the station, 17 otherwise) and -2.09% at ff_lv_hot (code 13 in all three cases). The codes nearest 80 MHz there are 17 (-0.40%) and 12 (-0.58%). The copies on the parameter files of the other crossed corners found three more misses: ff_lv_cold ended on 23 (+2.53%) against 25 (-0.04%), ss_bcs_hot on 11 with the station (+1.65%), and ff_wcs_cold on 11 with the station (-1.54%). No bench had run the calibration at a crossed corner. The row notch_after_calibration_crossed of sweeps/crossed.toml now holds it at tt_hv_cold and ff_lv_hot, and make crossed runs it.
+
+**Cause.** The balance P75 = P85 lies away from the pole, by up to three codes at ff_lv_cold, and near the pole the ratio hardly moves. At ff_lv_hot (Q of 11) codes 11, 12 and 13 all read P75/P85 between -1 and +1 dB, and the seven windows of one code scatter by about 0.8 dB. At tt_hv_cold codes 16 and 17 read about +0.5 dB, code 18 -1.3 dB and code 19 -8 dB. A chip inverts a tone once a table period, and that spreads each tone over about 5 MHz (fs/64) either side of its frequency. The two powers therefore weigh the noise transfer over 70 to 80 and 80 to 90 MHz, not at 75 and 85 MHz, and any tilt of the transfer across that span moves the balance. The last comparison, of the found code with the next code up, can neither move down nor move further than one code.
+
+**First attempt, the least fs/4 power.** Before the logic was built, the plan chose a last step that drives both tone cells with an fs/4 tone and keeps the code of least residual power among found - 1, found and found + 1. That residual's power is flat where Q is low. At ff_lv_hot codes 11 to 14 read within 0.5 to 1 dB of each other, with chips of 64, 128, 256 or 512 cycles. Without chips the loop locked into a pattern of period 4, and every window of one code read the same sums. With 1536-cycle windows and the plan's choice, the calibration still ended on 13 at ff_lv_hot with the station and with the in-channel tone (-2.09%). At tt_hv_cold it ended on 16 (+1.26%) without input.
+
+**Fix, the in-phase part of the fs/4 tone.** The part of that residual in phase with the tone changes sign where the pole crosses 80 MHz, and the part in quadrature follows the loss. Correlated against the tone's own signs at the table's full magnitude over 1024 cycles, the in-phase sum reads -92 and +143 at codes 15 and 16 at ff_hot (means of five windows), and -126 and +98 at codes 11 and 12 at ff_lv_hot. It rises by 220 to 410 a code, and the windows of one code scatter by up to about 80. At the seven corners scanned the sum is zero with the pole 0.02% (ff_hot) to 0.58% (ff_cold) above 80 MHz, so it tracks the pole however the balance of the two tones lies. The last step measures it at the found code. It then steps one code at a time towards 80 MHz, as the sign says, until the sign turns or five codes have been measured. Of the last two codes it keeps the one whose sum has the smaller square (rtl/calibration.sv). Its result, worst of the three calibrations:
+
+| Runs | Final codes (no input, station, in-channel tone) | notch_after_pct, worst | Before |
+|---|---|---|---|
+| tt, ss_cold, ss_hot, ff_cold, ff_hot (model bench) | 13, 13, 13; 10, 10, 9; 2, 2, 2; 26, 26, 26; 15, 15, 15 | +0.21%, +1.30%, -0.45%, +0.55%, +0.60% | -1.49%, -0.69%, -0.45%, -0.75%, -0.88% |
+| tt_hv_cold, ff_lv_hot (copies on the model bench's files) | 17, 17, 17; 12, 12, 11 | -0.40%, +0.98% | -1.99%, -2.09% |
+| ff_lv_cold, ff_wcs_cold, ff_wcs_hot, ss_bcs_hot, ss_hv_cold, ss_hv_hot, tt_lv_hot (copies) | 25; 10; 3; 12; 11, 10, 11; 3; 6 | -0.04%, +0.39%, -0.02%, +0.06%, +1.45%, +1.03%, -0.57% | +2.53%, -1.54%, -0.02%, +1.65%, -0.51%, -1.23%, -0.57% |
+| five mismatch samples at tt (copies) | | -0.01% to +1.16% | -0.01% to +1.16% |
+
+The model bench did not run at ss_hv_cold, where its whole-top-level AC run stopped with 'timestep too small', nor at ss_bcs_cold, where the characterization stopped the same way. Both are the edge of the ss operating point that the pending list keeps. The copy at ss_hv_cold ran on the parameter file that the characterization had written before the stop. The calibration now ends 8750 to 12206 cycles after reset (27.3 to 38.1 us), as the walk measures two to five codes. The runs above read 27.3 to 30.9 us.
+
+**Tone polarity of the hand-made parameters.** scripts/model_run.tcl and tests/cases/params_tt_design.txt gave the tone cells +0.0375 V a cell. The characterization reads -0.035 V at every corner, the same sign as the direct cells. The powers of the search do not depend on that sign, but the in-phase part does. On the old sign, the logic bench's synthetic resonators drove the walk away from 80 MHz, and it ended five codes off. Both files now carry -0.0375 V.
+
+**Peak SNDR at the new codes.** The model's peak SNDR reads 53.76 dB at tt (code 13, was 51.74 dB at code 14) and 53.15 dB at ff_cold (code 26, was 49.65 dB at code 27), which meets 50 dB there. At ff_hot it reads 48.82 dB (code 15, was 49.30 dB at code 16). On the bench's four levels the peak at ff_hot falls at 0 dBFS either way. A copy of the sweep on nine levels (-12, -10, -8, -6, -4, -3, -2, -1 and 0 dBFS) read 51.00 dB at -1 dBFS at code 15 and 50.44 dB at code 16. Code 15 read the higher figure at six of the nine levels. The noiseless loop's figure moves by a few dB from level to level, as doc/model.md says.
+
+**At the crossed corners.** `make crossed` on this change (2026-12-22, doc/crossed-corners.md) reads notch_after_pct -0.40% at tt_hv_cold and +0.98% at ff_lv_hot. The model's peak SNDR there reads 52.92 dB (code 17, as before) and 46.46 dB (code 12, was 45.09 dB at code 13). The whole modulator's -6 dBFS tone at ff_lv_hot now runs at code 12 and reads -2.11 dB from the ideal STF, against -1.92 dB at code 13 before. At tt_lv_hot it stays at code 6 and -1.11 dB. Code 12 is the code nearest 80 MHz there. The tone row stays open at that corner, as the section on that corner records.
+
+**Logic.** The last step adds a 36-bit candidate register, a four-step counter and the walk's direction. The correlators and the serial squarer stay as they were. In the last step the first correlator takes the tone's signs and the other three are held at zero. Synthesis gives 2472 cells, 407 of them flip-flops. The flow (`signoff sim signoff/dibra.toml flow`, 2026-12-22) reads a setup slack of 0.130 ns at the slow corner on the path from the mute flip-flop to the tone_en port, a hold slack of 0.121 ns and no violation. The logic bench now holds the final code to the code nearest the pole (within half a step) at seven synthetic resonators, including 13.2, 13.8 and 25.75. A planted fault that keeps the farther of the last two codes fails it.
+
 ## Characterization
 
 **Outer thresholds 8% wide at ss_cold with the tones on.** The first version of the characterization searched the comparator thresholds with tone_en high, and the outer thresholds read +-0.1602 V at ss_cold against the ladder's +-0.1478 V (+-0.1515 V against +-0.1501 V at tt). The tone cells' 25 uA then flows in the sum_amp loads, which most likely moves the sum_amp's output common mode away from the ladder's; this was not split further. The search now runs with tone_en low and reads +-0.1479 V at ss_cold and +-0.1502 V at tt. During the calibration, with the tones on, the outer thresholds stay about that much wider at ss_cold.

@@ -83,7 +83,7 @@ One entry a line, a name followed by its values, blanks between them, SI units a
 | comparator_threshold_v | 3 | switching level of each comparator, offset included |
 | loop_delay_s | 1 | from the falling edge to the middle of the DAC step |
 
-tests/cases/params_tt_design.txt is a hand-made file from the loop's design values and the tt bank scan (Bank code scan, tt section), not a simulation. It carries Gm_in = 104.3 uS, OTAs of ±350 uS, k1 = -0.25, k2 = -1.25, a 0.55 GHz pole, Iu = -15 uA, direct cells of -15.5 mV, tone cells of 37.5 mV, thresholds at -150, 0 and +150 mV and a loop delay of 0.12 ns. Its transfers are cubics i = gm v (1 - c v^2), with c = 0.03 V^-2 for the transconductor and 0.1 V^-2 for the OTAs. The signs follow the loop: a bit of 1 pulls node 1 down, so the sampled response from the code to the quantizer is +Δ/2 z^-2/(1 + z^-2) and the input comes out with a positive sign. A test in tests/test_model.py holds the model to this. With a lossless pole at 80 MHz and linear transfers, the response to a code step reads 0, 1, 0, -1, 0, 1 in units of Δ/2 per code within 0.05, and with the direct cells' sign swapped the first sample moves by more than 0.1.
+tests/cases/params_tt_design.txt is a hand-made file from the loop's design values and the tt bank scan (Bank code scan, tt section), not a simulation. It carries Gm_in = 104.3 uS, OTAs of ±350 uS, k1 = -0.25, k2 = -1.25, a 0.55 GHz pole, Iu = -15 uA, direct cells of -15.5 mV, tone cells of -37.5 mV (the same sign as the direct cells, as the characterization reads them), thresholds at -150, 0 and +150 mV and a loop delay of 0.12 ns. Its transfers are cubics i = gm v (1 - c v^2), with c = 0.03 V^-2 for the transconductor and 0.1 V^-2 for the OTAs. The signs follow the loop: a bit of 1 pulls node 1 down, so the sampled response from the code to the quantizer is +Δ/2 z^-2/(1 + z^-2) and the input comes out with a positive sign. A test in tests/test_model.py holds the model to this. With a lossless pole at 80 MHz and linear transfers, the response to a code step reads 0, 1, 0, -1, 0, 1 in units of Δ/2 per code within 0.05, and with the direct cells' sign swapped the first sample moves by more than 0.1.
 
 ## Benches
 
@@ -91,18 +91,18 @@ tests/cases/params_tt_design.txt is a hand-made file from the loop's design valu
 
 The procedures of scripts/model_run.tcl serve other benches as well. `model::calibrate` returns the final code, settling and mean code of one calibration, and `model::tone_record` returns 256 codes of a tone at a given code in the way the transistor modulator bench runs it (mute and both tones on from the start, released at cycle 32, decisions of cycles 64 to 319). Its tone signs are the plain table, which is what the logic drives then, because both chips are +1 over the first table period after reset.
 
-**rtl_bench** (scripts/rtl_bench.tcl, testbench/rtl_bench.sv) runs the calibration logic around the model on four synthetic resonators, with a 1.7% step a code and the tt scan's Q carried along, negative at the codes far above 80 MHz. Their pole is at 80 MHz on code 0, 13 and 31, and midway between codes 13 and 14 (13.5). It counts one check for every rule on every cycle and prints failures and checks:
+**rtl_bench** (scripts/rtl_bench.tcl, testbench/rtl_bench.sv) runs the calibration logic around the model on seven synthetic resonators, with a 1.7% step a code and the tt scan's Q carried along, negative at the codes far above 80 MHz. Their pole is at 80 MHz on code 0, 13 and 31, midway between codes 13 and 14 (13.5), and at 13.2, 13.8 and 25.75, where only the nearest code passes. It counts one check for every rule on every cycle and prints failures and checks:
 
 | Check | When |
 |---|---|
 | code is 16 | in reset and on the first edge after it |
 | y equals the number of ones in dout one edge earlier | every cycle, in reset as well |
 | tone_en and mute high, done low | every cycle before done |
-| each tone sign follows the table, or its inverse, over a whole table period | every cycle before done |
+| each tone sign follows the table, or its inverse, over a whole table period: 75 and 85 MHz until 6400 cycles after the first table period starts (the start-up wait and the five trials), the fs/4 tone on both with one chip after | every cycle before done |
 | the first table period after reset is not inverted | once |
 | done within 40 us of reset | every cycle before done |
-| final code within one step of the pole's code (13 or 14 for the resonator at 13.5) | once, at done |
-| each tone inverted in some table periods and not in others, and the two tones' chips differ in at least one | once, at done |
+| final code within half a step of the pole's code (13 or 14 for the resonator at 13.5) | once, at done |
+| each tone inverted in some table periods of the search and not in others, and the two tones' chips differ in at least one | once, at done |
 | tone_en and mute low | every cycle after done |
 | code held | 2048 cycles after done |
 
