@@ -38,17 +38,17 @@ The resonator's two leaf cells are drawn in Magic Tcl from the kit's device gene
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dibra.toml` on a clean clone on 2026-12-21 (commit 28ae003). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every transistor bench, and every other block from its schematic with junction areas and estimated wire loads. The model's figures come from the real-number model with the parameters that its bench characterized from those netlists at the same corner or sample. doc/datasheet.md has every row at every corner.
+Every figure below comes from `signoff run signoff/dibra.toml` in `.ci/run` on a clean clone on 2026-12-22 (commit 2fe5345). The bank and the OTA are simulated from their extracted layouts (Magic, capacitance only) in every transistor bench, and every other block from its schematic with junction areas and estimated wire loads. The model's figures come from the real-number model with the parameters that its bench characterized from those netlists at the same corner or sample. doc/datasheet.md has every row at every corner.
 
 | Row | Limit | Worst | Corner of the worst | Range over the runs | Source | Status |
 |---|---|---|---|---|---|---|
-| Notch after calibration, worst of no input, a -20 dBFS station at 85 MHz and a -20 dBFS in-channel tone | within 1.5% | -1.49% | tt | -1.49% to -0.45% | model with the logic | met |
-| Calibration settled after reset | at most 40 us | 33.74 us | every corner | | model with the logic | met |
-| Peak in-band SNDR after calibration, -12 to 0 dBFS at 80.2 MHz | at least 50 dB | 49.30 dB | ff_hot | 49.30 to 52.50 dB | model | missed at ff_cold and ff_hot, open |
-| Peak in-band SNDR, five fixed-seed mismatch samples | at least 50 dB | 52.60 dB | tt sample 4 | 52.60 to 55.30 dB | model | met |
+| Notch after calibration, worst of no input, a -20 dBFS station at 85 MHz and a -20 dBFS in-channel tone | within 1.5% | +1.30% | ss_cold | -0.45% to +1.30% | model with the logic | met |
+| Calibration settled after reset | at most 40 us | 30.94 us | tt, ff_hot | 27.34 to 30.94 us | model with the logic | met |
+| Peak in-band SNDR after calibration, -12 to 0 dBFS at 80.2 MHz | at least 50 dB | 48.82 dB | ff_hot | 48.82 to 53.76 dB | model | missed at ff_hot, open |
+| Peak in-band SNDR, five fixed-seed mismatch samples | at least 50 dB | 51.47 dB | tt sample 5 | 51.47 to 55.30 dB | model | met |
 | Model against transistors, tone amplitude | within 1 dB | -0.35 dB | ss_hot | -0.35 to +0.18 dB | model and extracted bank and OTA | met |
-| Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.19 dB | tt | | extracted bank and OTA | met |
-| Tone amplitude at every corner | within 1.5 dB | -0.78 dB | ff_hot | -0.78 to -0.00 dB | extracted bank and OTA | met |
+| Tone amplitude at tt (-6 dBFS, 80 MHz, 256 cycles after 64, against the ideal STF) | within 0.5 dB | -0.05 dB | tt | | extracted bank and OTA | met |
+| Tone amplitude at every corner | within 1.5 dB | -0.72 dB | ff_hot | -0.72 to -0.00 dB | extracted bank and OTA | met |
 | Tone amplitude, three fixed-seed mismatch samples | within 1.5 dB | -0.42 dB | tt sample 1 | -0.42 to -0.04 dB | extracted bank and OTA | met |
 | Analog power after calibration, tones off | at most 5 mW | 4.05 mW | tt | | extracted bank and OTA | met |
 | Resonator Q at the codes that bracket 80 MHz, with every block and the top level's wire loads on the nodes | at least 25 | 30.7 | ff_cold | 30.7 to 83.2 | extracted bank and OTA | met |
@@ -57,17 +57,17 @@ Every figure below comes from `signoff run signoff/dibra.toml` on a clean clone 
 | Comparator decision at 5 mV overdrive, the middle comparator (xcmp1) only | at most 0.7 ns | 0.516 ns | ss_hot | 0.263 to 0.516 ns | schematic | met |
 | CMFB phase margin, worst loop, with the transconductor, sum_amp and DAC on the nodes | at least 45 degrees | 63.2 degrees | ss_cold | 63.2 to 72.4 degrees | extracted bank and OTA | met |
 | Start-up, supply ramp to every common-mode node that the start-up bench watches within 20 mV; the sum_amp's AC-coupled input gates are not watched, and were reported to miss 2 us after a 10 ns ramp (not simulated in this repository, design notes) | at most 2 us | 1.21 us | ss_hot | 0.18 to 1.21 us | extracted bank and OTA | met |
-| Logic bench failures and checks | 0 failures | 0 of 197440 checks | | | logic and model, Icarus | met |
+| Logic bench failures and checks | 0 failures | 0 of 283809 checks | | | logic and model, Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
-| Flow setup and hold slack, slow and fast corners with a 5% derate | at least 0 | 0.114 ns setup, 0.121 ns hold | slow, fast | | routed logic | met |
+| Flow setup and hold slack, slow and fast corners with a 5% derate | at least 0 | 0.130 ns setup, 0.121 ns hold | slow, fast | | routed logic | met |
 | Flow route and DRC violations | 0 | 0 | | | routed logic | met |
 | Whole top level's pole at the model's code against the code table's, in bank steps there (the project's row) | within 0.25 | +0.178 | ss_cold | +0.000 to +0.178 | whole top level, extracted bank and OTA, against the model's table | met |
 | DAC output conductance at node 1 over the node swing (the project's row) | at most 0.5 uS | 1.39 uS | ff_hot | 0.31 to 1.39 uS | schematic | missed at tt, ss_hot, ff_cold and ff_hot, open |
-| DRC and LVS of the bank and the OTA, and their own rows (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS in the `.ci/run` of commit d81c663 on 2026-12-21; the cells and that configuration are unchanged since |
+| DRC and LVS of the bank and the OTA, and their own rows (signoff/resonator.toml) | zero errors, match | | | | drawn cells | met, SIGNOFF PASS in the same `.ci/run` |
 
-The planted faults of signoff/dibra.toml (a slipped degeneration resistor, a DAC unit drawn with the bias reference's fingers, the search keeping a bit on the wrong comparison) each fail their row in the same run. The layout fault of signoff/resonator.toml (one bit's gate wired to its neighbour in the bank layout) fails LVS in CI's run of that configuration, which this run did not include. The bank codes that the model's calibration finds and the transistor runs use are 14 at tt, 10 at ss_cold, 2 at ss_hot, 27 at ff_cold and 16 at ff_hot. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
+The planted faults of signoff/dibra.toml (a slipped degeneration resistor, a DAC unit drawn with the bias reference's fingers, the search keeping a bit on the wrong comparison, the last step keeping the farther of its last two codes) each fail their row in the same run. The layout fault of signoff/resonator.toml (one bit's gate wired to its neighbour in the bank layout) fails LVS in the same `.ci/run`. The bank codes that the model's calibration finds and the transistor runs use are 13 at tt, 10 at ss_cold, 2 at ss_hot, 26 at ff_cold and 15 at ff_hot, the codes nearest 80 MHz in the code table. The power at the ff corners is 5.2 to 5.5 mW; the specification sets power at typical only.
 
-The long transistor records of `make spectrum` on commit 28ae003 (doc/spectrum.md, 2026-12-21, at the model's codes 14 and 2) read an in-band SNDR of 48.3 dB at -6 dBFS and 47.0 dB at -2 dBFS at tt, and 46.7 dB and 50.9 dB at ss_hot, limited by the aliased third and fifth harmonics (-57.6 to -48.8 dBc). The model, run by the same bench at the same code and stimulus, agrees within 0.2 dB at tt and -6 dBFS and at ss_hot and -2 dBFS, but reads 3.6 dB more at ss_hot and -6 dBFS and 9.4 dB more at tt and -2 dBFS, so the model's SNDR rows can stand above what the transistors show, and the gap stays open.
+The long transistor records of `make spectrum` on commit 28ae003 (doc/spectrum.md, 2026-12-21, at the model's codes 14 and 2) read an in-band SNDR of 48.3 dB at -6 dBFS and 47.0 dB at -2 dBFS at tt, and 46.7 dB and 50.9 dB at ss_hot, limited by the aliased third and fifth harmonics (-57.6 to -48.8 dBc). The model, run by the same bench at the same code and stimulus, agrees within 0.2 dB at tt and -6 dBFS and at ss_hot and -2 dBFS, but reads 3.6 dB more at ss_hot and -6 dBFS and 9.4 dB more at tt and -2 dBFS, so the model's SNDR rows can stand above what the transistors show, and the gap stays open. The model's calibration now ends on code 13 at tt, so the tt spectra ran a code above it; make spectrum was not run on commit 2fe5345.
 
 ## Open items
 
@@ -124,15 +124,15 @@ The reset code 16 is already the first trial, so the start-up wait runs straight
 
 The reset test (tests/rtl_reset_tb.sv, run by scripts/rtl_reset.tcl as the bench rtl_reset) holds rst_n low for eight cycles with dout driven, releases it and counts the output bits that are X or Z over the next 32 cycles while dout steps through the thermometer codes. The bench flow (flow/flow.tcl) runs the stock ORFS flow on the platform ihp-sg13g2 into the bench's own folder, with both corners repaired (slow 1.08 V 125 C, fast 1.32 V -40 C) and a 5% derate in flow/constraint.sdc. It reads the worst setup and hold slack of each corner from a report that the flow writes after extraction, and adds the detailed router's violations to the markers of the kit's minimal KLayout DRC deck on the final GDS. That deck runs with its density rules switched off, because they judge a chip after fill and sign-off, too, leaves them out of a plain block. `make reset` and `make flow` run the two outside sign-off.
 
-`signoff sim signoff/dibra.toml rtl_reset` and `signoff sim signoff/dibra.toml flow` on the logic with the chipped tones (commit 0a5c93c) on 2026-12-20 read:
+The benches rtl_reset and flow in the `.ci/run` of commit 2fe5345 (the logic with the last step on the fs/4 tone) on 2026-12-22 read:
 
 | Figure | Value |
 |---|---|
 | unknown_outputs | 0 |
-| setup_slack_ns (worst, slow corner) | 0.114, tone_en to its port |
+| setup_slack_ns (worst, slow corner) | 0.130, from the mute flip-flop to the tone_en port |
 | hold_slack_ns (worst, fast corner) | 0.121 |
 | violations | 0 |
-| CPU time of the flow | 444 s, KLayout's DRC included |
+| CPU time of the flow | 450 s, KLayout's DRC included |
 
 The routed block leaves no detailed-route violation and no DRC marker. The density rules are not run on it. With them the bare block breaks nine (Activ's global density and coverage, Metal1 to Metal4's global density and Metal1 to Metal3's coverage) even with the flow's metal fill, because ORFS places no Activ fill, so they are left to the chip that places the block. The flow's CPU time is above the 5 CPU-minutes planned for it, and about 200 s of it is detailed routing.
 
@@ -172,7 +172,7 @@ The first version's five runs took 79 s at tt, 91 s at ss_cold (34 s of them in 
 
 The configurations in sweeps/ include signoff/dibra.toml and add corners or long benches, so CI, which runs only signoff/, never runs them.
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone with an empty HOME (commit 151f6ca, 2026-12-21, with nothing else running on the machine) took 43.4 minutes on 8 cores, and its record summed to 251 minutes, over the 190 CPU-minute budget: 145 of them in the eight whole-modulator runs with their characterization (the slowest 20.4 minutes at ss_cold, against the bench's 60-minute time-out), 42 in the ten model runs, 26 in the transconductor bench with its fault and 12.6 in the flow. The same circuit recorded 147 minutes in the run of commit 8712191 on 2026-12-20. Since then the degeneration fault reruns the IM3 row at every corner instead of at typical alone, and every other bench took 1.5 to 1.8 times its earlier CPU time, for a cause that was not looked into. The budget stands open in the pending list. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, ngspice 45 with the kit's OSDI models, Magic and a Python 3 with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, Tcl 8.6 and Python 3 with NumPy. doc/plots.py also needs matplotlib, which CI does not run. `.ci/run` installs Tcl, make and NumPy and checks for the rest. The CPU record that CI prints sums the elapsed time of each single-threaded ngspice run and the time that the bench scripts log for Icarus and for the flow (cpu_seconds), so on a machine loaded beyond its cores it reads above the CPU time. The last whole `.ci/run` on a clean clone with an empty HOME (commit 2fe5345, 2026-12-22, with nothing else running on the machine) took 26.6 minutes on 8 cores, and its record summed to 154.6 minutes, within the 190 CPU-minute budget: 88.6 of them in the eight whole-modulator runs with their characterization (the slowest 12.3 minutes at ff_cold, against the bench's 60-minute time-out), 25.5 in the ten model runs, 16.0 in the transconductor bench with its fault and 7.5 in the flow. The runs of commits 151f6ca, 143c6a4 and 9923e40 on 2026-12-21, on the same circuit, recorded 251, 245.1 and 274.2 minutes under the same conditions. The cause of that spread was not looked into, so the budget stays open in the pending list. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
 ## Layout of the repository
 

@@ -302,7 +302,7 @@ The logic bench's synthetic resonators, built from the design values, did not ma
 
 ## Calibration at the crossed corners
 
-Every figure here comes from the real-number model with the calibration logic, on parameter files that the model bench characterized from the extracted bank and OTA and the schematics of the other blocks, with the top level's wire loads. The runs are `signoff sim sweeps/crossed.toml model --corner C --samples 0` and `signoff sim signoff/dibra.toml model --corner C` on 2026-12-22, and copies of testbench/calibration_tb.sv outside the repository. The copies ran the bench's three calibrations on those files, or held the bank at one code and printed the four correlator sums of each window. Each run of the model is deterministic. A copy reproduced the bench's final codes wherever both ran.
+Every figure here comes from the real-number model with the calibration logic, on parameter files that the model bench characterized from the extracted bank and OTA and the schematics of the other blocks, with the top level's wire loads. The runs are `signoff sim sweeps/crossed.toml model --corner C --samples 0` and `signoff sim signoff/dibra.toml model --corner C` on 2026-12-22, before commit 2fe5345 and on its tree,, and copies of testbench/calibration_tb.sv outside the repository. The copies ran the bench's three calibrations on those files, or held the bank at one code and printed the four correlator sums of each window. Each run of the model is deterministic. A copy reproduced the bench's final codes wherever both ran.
 
 **A code low at 1.32 V and -40 C, and at 1.08 V and 125 C with fast transistors.** With the logic of commit 2c5555f, the model bench read notch_after_pct -1.99% at tt_hv_cold (code 18 with the station, 17 otherwise) and -2.09% at ff_lv_hot (code 13 in all three cases). The codes nearest 80 MHz there are 17 (-0.40%) and 12 (-0.58%). The copies on the parameter files of the other crossed corners found three more misses: ff_lv_cold ended on 23 (+2.53%) against 25 (-0.04%), ss_bcs_hot on 11 with the station (+1.65%), and ff_wcs_cold on 11 with the station (-1.54%). No bench had run the calibration at a crossed corner. The row notch_after_calibration_crossed of sweeps/crossed.toml now holds it at tt_hv_cold and ff_lv_hot, and make crossed runs it.
 
@@ -317,7 +317,7 @@ Every figure here comes from the real-number model with the calibration logic, o
 | tt, ss_cold, ss_hot, ff_cold, ff_hot (model bench) | 13, 13, 13; 10, 10, 9; 2, 2, 2; 26, 26, 26; 15, 15, 15 | +0.21%, +1.30%, -0.45%, +0.55%, +0.60% | -1.49%, -0.69%, -0.45%, -0.75%, -0.88% |
 | tt_hv_cold, ff_lv_hot (copies on the model bench's files) | 17, 17, 17; 12, 12, 11 | -0.40%, +0.98% | -1.99%, -2.09% |
 | ff_lv_cold, ff_wcs_cold, ff_wcs_hot, ss_bcs_hot, ss_hv_cold, ss_hv_hot, tt_lv_hot (copies) | 25; 10; 3; 12; 11, 10, 11; 3; 6 | -0.04%, +0.39%, -0.02%, +0.06%, +1.45%, +1.03%, -0.57% | +2.53%, -1.54%, -0.02%, +1.65%, -0.51%, -1.23%, -0.57% |
-| five mismatch samples at tt (copies) | | -0.01% to +1.16% | -0.01% to +1.16% |
+| five mismatch samples at tt (model bench in the sign-off run of commit 2fe5345; before, copies) | | -0.01% to +1.16% | -0.77% to +1.16% |
 
 The model bench did not run at ss_hv_cold, where its whole-top-level AC run stopped with 'timestep too small', nor at ss_bcs_cold, where the characterization stopped the same way. Both are the edge of the ss operating point that the pending list keeps. The copy at ss_hv_cold ran on the parameter file that the characterization had written before the stop. The calibration now ends 8750 to 12206 cycles after reset (27.3 to 38.1 us), as the walk measures two to five codes. The runs above read 27.3 to 30.9 us.
 
@@ -325,7 +325,7 @@ The model bench did not run at ss_hv_cold, where its whole-top-level AC run stop
 
 **Peak SNDR at the new codes.** The model's peak SNDR reads 53.76 dB at tt (code 13, was 51.74 dB at code 14) and 53.15 dB at ff_cold (code 26, was 49.65 dB at code 27), which meets 50 dB there. At ff_hot it reads 48.82 dB (code 15, was 49.30 dB at code 16). On the bench's four levels the peak at ff_hot falls at 0 dBFS either way. A copy of the sweep on nine levels (-12, -10, -8, -6, -4, -3, -2, -1 and 0 dBFS) read 51.00 dB at -1 dBFS at code 15 and 50.44 dB at code 16. Code 15 read the higher figure at six of the nine levels. The noiseless loop's figure moves by a few dB from level to level, as doc/model.md says.
 
-**At the crossed corners.** `make crossed` on this change (2026-12-22, doc/crossed-corners.md) reads notch_after_pct -0.40% at tt_hv_cold and +0.98% at ff_lv_hot. The model's peak SNDR there reads 52.92 dB (code 17, as before) and 46.46 dB (code 12, was 45.09 dB at code 13). The whole modulator's -6 dBFS tone at ff_lv_hot now runs at code 12 and reads -2.11 dB from the ideal STF, against -1.92 dB at code 13 before. At tt_lv_hot it stays at code 6 and -1.11 dB. Code 12 is the code nearest 80 MHz there. The tone row stays open at that corner, as the section on that corner records.
+**At the crossed corners.** `make crossed` on the tree of commit 2fe5345 (2026-12-22, doc/crossed-corners.md) reads notch_after_pct -0.40% at tt_hv_cold and +0.98% at ff_lv_hot. The model's peak SNDR there reads 52.92 dB (code 17, as before) and 46.46 dB (code 12, was 45.09 dB at code 13). The whole modulator's -6 dBFS tone at ff_lv_hot now runs at code 12 and reads -2.11 dB from the ideal STF, against -1.92 dB at code 13 before. At tt_lv_hot it stays at code 6 and -1.11 dB. Code 12 is the code nearest 80 MHz there. The tone row stays open at that corner, as the section on that corner records.
 
 **Logic.** The last step adds a 36-bit candidate register, a four-step counter and the walk's direction. The correlators and the serial squarer stay as they were. In the last step the first correlator takes the tone's signs and the other three are held at zero. Synthesis gives 2472 cells, 407 of them flip-flops. The flow (`signoff sim signoff/dibra.toml flow`, 2026-12-22) reads a setup slack of 0.130 ns at the slow corner on the path from the mute flip-flop to the tone_en port, a hold slack of 0.121 ns and no violation. The logic bench now holds the final code to the code nearest the pole (within half a step) at seven synthetic resonators, including 13.2, 13.8 and 25.75. A planted fault that keeps the farther of the last two codes fails it.
 
