@@ -93,7 +93,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 | dac | output conductance of the main cells at node 1 at codes +3 and -3, each side swept over its common mode +-125 mV | the switch gates at CML levels through 5.4 kohm, the node held by sources |
 | startup | the whole dibra top level, clock held, mute high as from reset, supply and bias current ramped together over 0.5 us from all nodes at 0 V; it watches the common mode of node 1, node 2 and the summing node, ref_mid, the two CMFB nodes, bit 0's bank plates and the bias lines of the transconductor, ota1 and the DAC, and not the sum_amp's AC-coupled input gates | supply ramp and bias current |
 | model | characterizes the blocks, calibrates with the logic in Icarus three times (no input, a -20 dBFS station at 85 MHz, a -20 dBFS tone at 80.37 MHz) and sweeps a tone at bin 2053 of 8192 from -12 to 0 dBFS at the code found (doc/model.md); then an AC run of the whole dibra top level at the code found without input, whose pole it sets against the code table's | the model stands for every block, with the parameters that the characterization reads from the transistors at the same corner or sample; in the top-level AC run the clock is held low and the DAC's inputs are held at code +1 through 5.4 kohm as in the resonator bench |
-| rtl_bench | the calibration logic around the model on synthetic resonators whose right codes are 0, 13, 13.5 and 31, checking the search, the chips, done, the release and y | no corner bears on it |
+| rtl_bench | the calibration logic around the model on synthetic resonators whose right codes are 0, 13, 13.2, 13.5, 13.8, 25.75 and 31, checking the search and its last step (the final code within half a step of the right code), the tones and chips, done, the release and y | no corner bears on it |
 | rtl_reset | the logic alone in Icarus, counting unknown outputs after reset | dout driven through the thermometer codes |
 | flow | the stock ORFS flow on the logic at the slow and fast corners, then the kit's minimal KLayout deck on the GDS | 2.5 ns input delay of dout, the DAC's falling-edge retiming as the tone outputs' reference |
 | bank_cells, ota_cell (signoff/resonator.toml) | the bank alone at codes 0, 15, 16 and 31, and the OTA alone at 80 MHz, each on its own extraction once drawn | 50 ohm drive about vdd/2, and for the OTA the V/R current into the bias block |
