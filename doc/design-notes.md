@@ -302,13 +302,13 @@ The logic bench's synthetic resonators, built from the design values, did not ma
 
 ## Calibration at the crossed corners
 
-Every figure here comes from the real-number model with the calibration logic, on parameter files that the model bench characterized from the extracted bank and OTA and the schematics of the other blocks, with the top level's wire loads. The runs are `signoff sim sweeps/crossed.toml model --corner C --samples 0` and `signoff sim signoff/dibra.toml model --corner C` on 2026-12-22, before commit 2fe5345 and on its tree,, and copies of testbench/calibration_tb.sv outside the repository. The copies ran the bench's three calibrations on those files, or held the bank at one code and printed the four correlator sums of each window. Each run of the model is deterministic. A copy reproduced the bench's final codes wherever both ran.
+Every figure here comes from the real-number model with the calibration logic, on parameter files that the model bench characterized from the extracted bank and OTA and the schematics of the other blocks, with the top level's wire loads. The runs are `signoff sim sweeps/crossed.toml model --corner C --samples 0` and `signoff sim signoff/dibra.toml model --corner C` on 2026-12-22, before commit 2fe5345 and on its tree, and copies of testbench/calibration_tb.sv outside the repository. The copies ran the bench's three calibrations on those files, or held the bank at one code and printed the four correlator sums of each window. Each run of the model is deterministic. A copy reproduced the bench's final codes wherever both ran.
 
 **A code low at 1.32 V and -40 C, and at 1.08 V and 125 C with fast transistors.** With the logic of commit 2c5555f, the model bench read notch_after_pct -1.99% at tt_hv_cold (code 18 with the station, 17 otherwise) and -2.09% at ff_lv_hot (code 13 in all three cases). The codes nearest 80 MHz there are 17 (-0.40%) and 12 (-0.58%). The copies on the parameter files of the other crossed corners found three more misses: ff_lv_cold ended on 23 (+2.53%) against 25 (-0.04%), ss_bcs_hot on 11 with the station (+1.65%), and ff_wcs_cold on 11 with the station (-1.54%). No bench had run the calibration at a crossed corner. The row notch_after_calibration_crossed of sweeps/crossed.toml now holds it at tt_hv_cold and ff_lv_hot, and make crossed runs it.
 
 **Cause.** The balance P75 = P85 lies away from the pole, by up to three codes at ff_lv_cold, and near the pole the ratio hardly moves. At ff_lv_hot (Q of 11) codes 11, 12 and 13 all read P75/P85 between -1 and +1 dB, and the seven windows of one code scatter by about 0.8 dB. At tt_hv_cold codes 16 and 17 read about +0.5 dB, code 18 -1.3 dB and code 19 -8 dB. A chip inverts a tone once a table period, and that spreads each tone over about 5 MHz (fs/64) either side of its frequency. The two powers therefore weigh the noise transfer over 70 to 80 and 80 to 90 MHz, not at 75 and 85 MHz, and any tilt of the transfer across that span moves the balance. The last comparison, of the found code with the next code up, can neither move down nor move further than one code.
 
-**First attempt, the least fs/4 power.** Before the logic was built, the plan chose a last step that drives both tone cells with an fs/4 tone and keeps the code of least residual power among found - 1, found and found + 1. That residual's power is flat where Q is low. At ff_lv_hot codes 11 to 14 read within 0.5 to 1 dB of each other, with chips of 64, 128, 256 or 512 cycles. Without chips the loop locked into a pattern of period 4, and every window of one code read the same sums. With 1536-cycle windows and the plan's choice, the calibration still ended on 13 at ff_lv_hot with the station and with the in-channel tone (-2.09%). At tt_hv_cold it ended on 16 (+1.26%) without input.
+**First attempt, the least fs/4 power.** Before the logic was built, the plan chose a last step that drives both tone cells with an fs/4 tone and keeps the code of least residual power among found - 1, found and found + 1. That residual's power is flat where Q is low. At ff_lv_hot the mean powers of codes 11 to 14 lie within 1 dB of each other, with chips of 64, 128, 256 or 512 cycles. Without chips the loop locked into a pattern of period 4, and at most codes every window read the same sums. With 1536-cycle windows and the plan's choice, the calibration still ended on 13 at ff_lv_hot with the station and with the in-channel tone (-2.09%). At tt_hv_cold it ended on 16 (+1.26%) without input.
 
 **Fix, the in-phase part of the fs/4 tone.** The part of that residual in phase with the tone changes sign where the pole crosses 80 MHz, and the part in quadrature follows the loss. Correlated against the tone's own signs at the table's full magnitude over 1024 cycles, the in-phase sum reads -92 and +143 at codes 15 and 16 at ff_hot (means of five windows), and -126 and +98 at codes 11 and 12 at ff_lv_hot. It rises by 220 to 410 a code, and the windows of one code scatter by up to about 80. At the seven corners scanned the sum is zero with the pole 0.02% (ff_hot) to 0.58% (ff_cold) above 80 MHz, so it tracks the pole however the balance of the two tones lies. The last step measures it at the found code. It then steps one code at a time towards 80 MHz, as the sign says, until the sign turns or five codes have been measured. Of the last two codes it keeps the one whose sum has the smaller square (rtl/calibration.sv). Its result, worst of the three calibrations:
 
@@ -327,7 +327,7 @@ The model bench did not run at ss_hv_cold, where its whole-top-level AC run stop
 
 **At the crossed corners.** `make crossed` on the tree of commit 2fe5345 (2026-12-22, doc/crossed-corners.md) reads notch_after_pct -0.40% at tt_hv_cold and +0.98% at ff_lv_hot. The model's peak SNDR there reads 52.92 dB (code 17, as before) and 46.46 dB (code 12, was 45.09 dB at code 13). The whole modulator's -6 dBFS tone at ff_lv_hot now runs at code 12 and reads -2.11 dB from the ideal STF, against -1.92 dB at code 13 before. At tt_lv_hot it stays at code 6 and -1.11 dB. Code 12 is the code nearest 80 MHz there. The tone row stays open at that corner, as the section on that corner records.
 
-**Logic.** The last step adds a 36-bit candidate register, a four-step counter and the walk's direction. The correlators and the serial squarer stay as they were. In the last step the first correlator takes the tone's signs and the other three are held at zero. Synthesis gives 2472 cells, 407 of them flip-flops. The flow (`signoff sim signoff/dibra.toml flow`, 2026-12-22) reads a setup slack of 0.130 ns at the slow corner on the path from the mute flip-flop to the tone_en port, a hold slack of 0.121 ns and no violation. The logic bench now holds the final code to the code nearest the pole (within half a step) at seven synthetic resonators, including 13.2, 13.8 and 25.75. A planted fault that keeps the farther of the last two codes fails it.
+**Logic.** The last step adds a 36-bit candidate register, a fourth bit to the step counter and the walk's direction. The correlators and the serial squarer stay as they were. In the last step the first correlator takes the tone's signs and the other three are held at zero. Synthesis gives 2472 cells, 407 of them flip-flops. The flow (`signoff sim signoff/dibra.toml flow`, 2026-12-22) reads a setup slack of 0.130 ns at the slow corner on the path from the mute flip-flop to the tone_en port, a hold slack of 0.121 ns and no violation. The logic bench now holds the final code to the code nearest the pole (within half a step) at seven synthetic resonators, including 13.2, 13.8 and 25.75. A planted fault that keeps the farther of the last two codes fails it.
 
 ## Characterization
 
