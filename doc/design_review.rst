@@ -199,7 +199,7 @@ the mute, in the sign-off run of commit 28ae003 (README results).
    * - D3
      - Half a bank step of 1.35% leaves no room in the 1.5% notch row.
      - serious
-     - A 16 fF unit and a fixed pair of 5 units give steps of 1.30% (ff_cold) to 1.99% at the calibrated codes and 2.31% at ss_hot on the extracted cells with the top level's wire loads, with one spare code at ss_hot and four at ff_cold. The logic's last step walks to the code whose pole lies nearest 80 MHz.
+     - A 16 fF unit and a fixed pair of 5 units give steps of 1.30% (ff_cold) to 1.99% at the calibrated codes and 2.31% at ss_hot on the extracted cells with the top level's wire loads, with one spare code at ss_hot and four at ff_cold. The logic's last step walks the code towards 80 MHz on an fs/4 tone.
      - resonator bench step_pct and spare_codes at every corner; model.notch_after_pct; pending (budget_bank_step).
    * - D4
      - About 1 fF between the OTA's two degeneration source nets would spend the Q margin.

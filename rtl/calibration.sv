@@ -6,8 +6,8 @@
 // while the 75 MHz power is the larger. The balance of the two powers can lie a code or more
 // from the resonator's pole, so a last step drives both tone cells with an fs/4 tone, the
 // table's signs at every sixteenth entry (+, +, -, -), which enters where the quantization
-// noise does. The part of it left in the output in phase with the tone changes sign where
-// the resonator's pole crosses 80 MHz and grows with the pole's distance from it, while the
+// noise does. The part of it left in the output in phase with the tone changes sign with
+// the pole within 0.6% of 80 MHz in the model and grows with the pole's distance, while the
 // part in quadrature follows the resonator's loss. The in-phase part is measured at the
 // found code and then one code at a time towards 80 MHz, as its sign says, until the sign
 // turns, and of the last two codes the one where it is smaller is kept.

@@ -77,7 +77,7 @@ Every item still open stands in signoff/pending with its best figure, and doc/de
 - The model reads up to 9.4 dB more SNDR than the transistor spectra of the same commit (tt, -2 dBFS), and the mechanism still missing is not found.
 - Design targets still missed: loop distortion on transistors, DAC output conductance, the bank step at ss_hot, OTA and transconductor output conductance, the sum_amp pole, comparator offset, and negative Q at codes far above 80 MHz.
 - The DC operating point at ss_cold sits on an edge: small changes of the circuit tip it between gmin stepping and ngspice's transient fallback.
-- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at four of nine corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -2.11 dB from the ideal STF at code 12, the code nearest 80 MHz, against the 1.5 dB of the tone row (make crossed, 2026-12-22). Three attempts, recorded in the design notes, either miss the row or break another row.
+- At the crossed corners (doc/crossed-corners.md) the resonator misses Q of 25 at four of ten corners. At ff, 1.08 V and 125 C its Q of 11 takes the -6 dBFS tone to -2.11 dB from the ideal STF at code 12, the code nearest 80 MHz, against the 1.5 dB of the tone row (make crossed, 2026-12-22). Three attempts, recorded in the design notes, either miss the row or break another row.
 
 ## Benches
 
@@ -100,7 +100,7 @@ Every bench takes its bias from the IP's bias block, fed by the bench's V/R curr
 
 ## Calibration logic
 
-The calibration logic (rtl/calibration.sv) retunes the resonator's bank after reset. It drives the signs of two test tones, 75 MHz and 85 MHz (15/64 and 17/64 of the clock), into the summing amplifier and correlates the output code with each tone's sine and cosine over whole periods of a 64-entry table. A set bank bit adds capacitance and lowers the notch, so a successive-approximation search keeps each bit while the power P75 left in the output is larger than P85. The balance of the two powers lies up to three codes from the resonator's pole at some corners, so a last step reads the pole itself. Both tone cells then carry an fs/4 tone, the table's signs at every sixteenth entry (+, +, -, -), which enters where the quantization noise does. The output is correlated with that tone's own signs. The part left in phase with the tone is negative with the pole above 80 MHz and positive below it, and grows with the pole's distance. The part in quadrature follows the resonator's loss. The last step measures the in-phase part at the found code. It then steps one code at a time in the direction of its sign, until the sign turns or five codes have been measured. Of the last two codes it keeps the one with the smaller in-phase part. The input stays muted and the tones on until done rises.
+The calibration logic (rtl/calibration.sv) retunes the resonator's bank after reset. It drives the signs of two test tones, 75 MHz and 85 MHz (15/64 and 17/64 of the clock), into the summing amplifier and correlates the output code with each tone's sine and cosine over whole periods of a 64-entry table. A set bank bit adds capacitance and lowers the notch, so a successive-approximation search keeps each bit while the power P75 left in the output is larger than P85. The balance of the two powers lies up to three codes from the resonator's pole at some corners, so a last step reads the pole itself. Both tone cells then carry an fs/4 tone, the table's signs at every sixteenth entry (+, +, -, -), which enters where the quantization noise does. The output is correlated with that tone's own signs. The part left in phase with the tone is negative with the pole above 80 MHz and positive below it, and grows with the pole's distance; in the model its sign turns with the pole 0.02 to 0.58% above 80 MHz, so with the pole near the midpoint of two codes the code kept can be the one above 80 MHz. The part in quadrature follows the resonator's loss. The last step measures the in-phase part at the found code. It then steps one code at a time in the direction of its sign, until the sign turns or five codes have been measured. Of the last two codes it keeps the one with the smaller in-phase part. The input stays muted and the tones on until done rises.
 
 Both tones repeat every 64 cycles, and with the input muted a deterministic loop driven by them falls into a pattern of the same period, in which neighbouring codes can read the same P75 - P85. We therefore multiply each tone by a chip of +1 or -1 that holds over one table period and changes from period to period, and multiply both correlator references of that tone by the same chip. The chips come from a 9-bit LFSR (x^9 + x^5 + 1, seed 0x066) that steps as each table period starts, with tap 0 for the 75 MHz tone and tap 8 for the 85 MHz tone. The fs/4 tone carries tap 0 on both cells. Every correlation window starts on a table period, and each period of the product on its own sums to zero for an 80 MHz input or DC, so both are still rejected exactly. Both taps of the seed are low, so the first 64 cycles after reset carry the plain table, which the transistor modulator bench drives for cycles 0 to 31.
 

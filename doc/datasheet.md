@@ -1,6 +1,6 @@
 # DIBRA datasheet
 
-DIBRA is a continuous-time bandpass sigma-delta modulator that digitizes a 2 MHz channel at an 80 MHz IF. It runs from a single 1.2 V supply on IHP SG13G2, clocks at 320 MHz and delivers a 4-level NRZ code (2 bits, offset binary) on every clock edge. The loop is second order, with one Gm-C resonator placing the noise notch at fs/4. After reset, the block calibrates itself: logic on the same clock retunes the resonator's 5-bit capacitor bank, first by a search on two test tones at 75 and 85 MHz and then by a last step on an 80 MHz tone that finds the code whose pole lies nearest 80 MHz, and then releases the input. The whole sequence takes 27.3 to 38.1 us.
+DIBRA is a continuous-time bandpass sigma-delta modulator that digitizes a 2 MHz channel at an 80 MHz IF. It runs from a single 1.2 V supply on IHP SG13G2, clocks at 320 MHz and delivers a 4-level NRZ code (2 bits, offset binary) on every clock edge. The loop is second order, with one Gm-C resonator placing the noise notch at fs/4. After reset, the block calibrates itself: logic on the same clock retunes the resonator's 5-bit capacitor bank, first by a search on two test tones at 75 and 85 MHz and then by a last step on an 80 MHz tone that steps the code towards 80 MHz until the pole crosses it, and then releases the input. The whole sequence takes 27.3 to 38.1 us.
 
 The IP is two parts that are placed side by side. The analog macro `dibra` holds the transconductor, resonator, summing amplifier, quantizer, DAC, bias and clock driver (circuits/). The calibration logic `calibration` (rtl/calibration.sv) is standard cells and goes through the kit's stock OpenROAD flow.
 
@@ -68,7 +68,7 @@ The calibration starts when rst_n is released and needs nothing from the user ex
 | the last decision | 44 | |
 | done | 8750 to 12206 in all, 27.3 to 38.1 us | held |
 
-The two test tones are the sign bits of a 64-entry sine table read at steps of 15 and 17, so they fall at 75 and 85 MHz. Each tone enters the summing amplifier at about a quarter of the threshold spacing and is shaped by the loop's noise transfer, so the power of each tone left in the output code tells on which side of 80 MHz the notch lies. A set bank bit adds capacitance and lowers the notch, so the search keeps a bit while the 75 MHz power is the larger. That balance can lie a few codes from the resonator's pole, so in the last step both tone cells carry an 80 MHz (fs/4) tone. The part of it left in the output in phase with the tone changes sign where the pole crosses 80 MHz. The last step reads that part at the search's code and then one code at a time towards 80 MHz, until its sign turns, and keeps the nearer of the last two codes. Once done rises the tones are off, the code is held and y carries the converted input. The code is held until the next reset and does not follow the die temperature, so the notch moves away from 80 MHz as the die warms or cools after calibration, and rst_n starts a new calibration. An 80 MHz input (and DC) cancels exactly in every 64-cycle window of the correlators, so an input applied early does no harm, but the mute makes that case moot.
+The two test tones are the sign bits of a 64-entry sine table read at steps of 15 and 17, so they fall at 75 and 85 MHz. Each tone enters the summing amplifier at about a quarter of the threshold spacing and is shaped by the loop's noise transfer, so the power of each tone left in the output code tells on which side of 80 MHz the notch lies. A set bank bit adds capacitance and lowers the notch, so the search keeps a bit while the 75 MHz power is the larger. That balance can lie a few codes from the resonator's pole, so in the last step both tone cells carry an 80 MHz (fs/4) tone. The part of it left in the output in phase with the tone changes sign where the pole crosses 80 MHz. The last step reads that part at the search's code and then one code at a time towards 80 MHz, until its sign turns, and keeps the one of the last two codes where that part is smaller. In the model the sign turns with the pole 0.02 to 0.58% above 80 MHz, so the code kept is the nearest one, or, with the pole near the midpoint of two codes, sometimes the one above 80 MHz. The notch after calibration reads -0.45% to +1.30% over the five corners and -0.01% to +1.16% over five mismatch samples at tt (model, sign-off run of commit 2fe5345). Once done rises the tones are off, the code is held and y carries the converted input. The code is held until the next reset and does not follow the die temperature, so the notch moves away from 80 MHz as the die warms or cools after calibration, and rst_n starts a new calibration. An 80 MHz input (and DC) cancels exactly in every 64-cycle window of the correlators, so an input applied early does no harm, but the mute makes that case moot.
 
 The output y follows dout from the first cycle after reset. It carries the tones and no input until done rises, so a user should discard it until then.
 

@@ -327,7 +327,7 @@ The model bench did not run at ss_hv_cold, where its whole-top-level AC run stop
 
 **At the crossed corners.** `make crossed` on the tree of commit 2fe5345 (2026-12-22, doc/crossed-corners.md) reads notch_after_pct -0.40% at tt_hv_cold and +0.98% at ff_lv_hot. The model's peak SNDR there reads 52.92 dB (code 17, as before) and 46.46 dB (code 12, was 45.09 dB at code 13). The whole modulator's -6 dBFS tone at ff_lv_hot now runs at code 12 and reads -2.11 dB from the ideal STF, against -1.92 dB at code 13 before. At tt_lv_hot it stays at code 6 and -1.11 dB. Code 12 is the code nearest 80 MHz there. The tone row stays open at that corner, as the section on that corner records.
 
-**Logic.** The last step adds a 36-bit candidate register, a fourth bit to the step counter and the walk's direction. The correlators and the serial squarer stay as they were. In the last step the first correlator takes the tone's signs and the other three are held at zero. Synthesis gives 2472 cells, 407 of them flip-flops. The flow (`signoff sim signoff/dibra.toml flow`, 2026-12-22) reads a setup slack of 0.130 ns at the slow corner on the path from the mute flip-flop to the tone_en port, a hold slack of 0.121 ns and no violation. The logic bench now holds the final code to the code nearest the pole (within half a step) at seven synthetic resonators, including 13.2, 13.8 and 25.75. A planted fault that keeps the farther of the last two codes fails it.
+**Logic.** The last step adds a 36-bit candidate register, a fourth bit to the step counter and the walk's direction. The correlators and the serial squarer stay as they were. In the last step the first correlator takes the tone's signs and the other three are held at zero. Synthesis gives 2472 cells, 407 of them flip-flops. The flow (`signoff sim signoff/dibra.toml flow`, 2026-12-22) reads a setup slack of 0.130 ns at the slow corner on the path from the mute flip-flop to the tone_en port, a hold slack of 0.121 ns and no violation. The logic bench now holds the final code to the code nearest the pole (within half a step) at seven synthetic resonators, including 13.2, 13.8 and 25.75. A planted fault that keeps the farther of the last two codes fails it. The first cut switched the tones to the fs/4 tone one cycle after the window ended, so the first table period of the last step began with one sample of the old tones, and the logic bench's check of the tone signs failed there; the switch now takes the step's next value, on the edge that starts the table period. The check on the final code is not a claim that the walk finds the nearest code on the circuit's loop: at the model bench's corners and samples it ended on the nearest code in 21 of 30 calibrations, and one code above 80 MHz in the others, all within the notch row.
 
 ## Characterization
 
